@@ -1,0 +1,40 @@
+# shelteredsigma build
+
+XSCHEMRC ?= $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+LEAVES   := $(basename $(notdir $(wildcard xschem/*.sch)))
+NETLISTS := $(LEAVES:%=build/xschem/%.spice)
+
+.PHONY: all netlist clean
+all: netlist
+
+netlist: $(NETLISTS)
+
+# xschem can exit 0 without a netlist, so check the subcircuit line
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p build/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' --rcfile $(XSCHEMRC) -o build/xschem $< >build/xschem/$*.log 2>&1
+	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; cat build/xschem/$*.log; rm -f $@; exit 1; }
+
+clean:
+	rm -rf build
+
+# Self-test logic for ngspice's d_cosim
+.PHONY: rtl test convert
+all: rtl
+rtl: build/rtl/selftest.vvp
+
+build/rtl/selftest.vvp: $(wildcard rtl/*.sv)
+	@mkdir -p build/rtl
+	iverilog -g2012 -o $@ $^
+
+test: all
+	tclsh tests/run.tcl
+
+convert: all
+	signoff sim signoff/shelteredsigma.toml dc --corner tt
+
+# Transistor-bench build of the logic: COUNT 256 and a 12-count (5%) window
+rtl: build/rtl/selftest_bench.vvp
+build/rtl/selftest_bench.vvp: rtl/selftest.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -P selftest.COUNT=256 -P selftest.WINDOW=12 -o $@ $<

@@ -1,0 +1,28 @@
+first OTA differential psrr in integrating-phase feedback
+.param ac_vdd=0 ac_vref=1 ac_sum=0
+.param cmc_rest=0.9 cmc_sign=1
+.include $ROOT/benches/integ1_held.inc
+
+.control
+set num_threads=1
+op
+let out_diff_mv = 1000 * (v(outp) - v(outn))
+echo "out_diff_mv = $&out_diff_mv"
+
+* signal path from vref, then the supply
+ac dec 20 10 100k
+let signal = mag(v(outp) - v(outn))
+set signal_plot = $curplot
+alter vreference acmag = 0
+alter vsupply acmag = 1
+ac dec 20 10 100k
+let supply = mag(v(outp) - v(outn))
+let signal = {$signal_plot}.signal
+
+* worst ratio over the band, and the signal gain against a1 = 1/4
+let ratio = db(signal / supply)
+meas ac psrr_db min ratio from=10 to=100k
+let a1_error = abs(db(signal / 0.25))
+meas ac a1_error_db max a1_error from=10 to=100k
+.endc
+.end

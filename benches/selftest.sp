@@ -1,0 +1,103 @@
+production self-test on the transistor modulator
+* modulator converting the internal levels, the self-test logic in Icarus
+
+.param period=488.28n count=256
+.param t_enable=25u t_stop=495u
+
+xmod vdd 0 vref clk inp inn tm apos aneg dout modulator
+.include $ROOT/spice/modulator.spice
+
+* supply ramp through 1 ohm, reference through 10 ohm
+vsupply supply 0 PWL(0 0 1u {vdd})
+rsupply supply vdd 1
+vreference reference 0 {vref}
+rreference reference vref 10
+
+* clock through 50 ohm, inputs parked at mid-scale through 1 kohm
+vclock clock_source 0 PULSE(0 {vdd} {period/2} 1n 1n {period/2-1n} {period})
+rclock clock_source clk 50
+rinp vref inp 1k
+rinn vref inn 1k
+
+* test_en low for 51 cycles after the supply ramp
+venable enable 0 PWL(0 0 {t_enable} 0 {t_enable+1n} {vdd})
+
+* logic in Icarus, COUNT 256 and a 12-count (5%) window
+.model selftest_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/selftest_bench.vvp"]
+.model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=100p fall_delay=100p
+.model from_logic dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
+abridge_in [clk enable dout] [clk_d enable_d y_d] to_logic
+aselftest [clk_d enable_d y_d] [tm_d apos_d aneg_d done_d pass_d sdo_d] selftest_logic
+abridge_out [tm_d apos_d aneg_d done_d pass_d sdo_d] [tm_out apos_out aneg_out test_done test_pass test_sdo] from_logic
+
+* logic outputs through 200 ohm, as from a gate
+rtm tm_out tm 200
+rapos apos_out apos 200
+raneg aneg_out aneg 200
+
+* reltol 1e-4 keeps the comparator's millivolt decisions right; KLU and a 5 ns step limit save about half the time
+.options reltol=1e-4 klu
+.ic v(xmod.y)=0 v(xmod.yb)={vdd}
+.tran 1n {t_stop} 0 5n
+.save v(clk) v(dout) v(tm) v(apos) v(aneg) v(test_done) v(test_pass) v(test_sdo) i(vsupply)
+
+.control
+set num_threads=1
+run
+let half = 0.5 * vecmax(v(clk))
+let bits_per_count = 9
+
+* time the sequence
+meas tran tm_at when v(tm)=$&half rise=1
+meas tran done_at when v(test_done)=$&half rise=1
+meas tran supply_avg avg i(vsupply) from=30u to=$&done_at
+let idd_ma = -1000 * supply_avg
+
+* read the flag and the three counts from test_sdo, one bit a cycle
+let flag = 0
+let count_neg = 0
+let count_zero = 0
+let count_pos = 0
+let bit_index = 0
+while bit_index < 1 + 3 * bits_per_count
+  let at = done_at + (bit_index + 0.5) * 488.28e-9
+  meas tran sdo_now find v(test_sdo) at=$&at
+  let bit = 0
+  if sdo_now > half
+    let bit = 1
+  end
+  if bit_index = 0
+    let flag = bit
+  end
+  if bit_index > 0 and bit_index <= bits_per_count
+    let count_neg = 2 * count_neg + bit
+  end
+  if bit_index > bits_per_count and bit_index <= 2 * bits_per_count
+    let count_zero = 2 * count_zero + bit
+  end
+  if bit_index > 2 * bits_per_count
+    let count_pos = 2 * count_pos + bit
+  end
+  let bit_index = bit_index + 1
+end
+
+* decoded levels from the counts
+let level_neg = 2 * count_neg / 256 - 1
+let level_zero = 2 * count_zero / 256 - 1
+let level_pos = 2 * count_pos / 256 - 1
+meas tran pass_level find v(test_pass) at=$&at
+let pass = 0
+if pass_level > half
+  let pass = 1
+end
+echo "count_neg = $&count_neg"
+echo "count_zero = $&count_zero"
+echo "count_pos = $&count_pos"
+echo "level_neg = $&level_neg"
+echo "level_zero = $&level_zero"
+echo "level_pos = $&level_pos"
+echo "shifted_flag = $&flag"
+echo "idd_ma = $&idd_ma"
+echo "pass = $&pass"
+.endc
+.end

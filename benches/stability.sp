@@ -1,0 +1,162 @@
+integrator small-step stability held in p1 and in p2
+* the whole loop clocked for 16 cycles, then held; copy a holds p1, copy b holds p2
+
+.param period=488.28n hold=7.9u
+.param t_dm1=10u t_cm1=12u t_dm2=14u t_cm2=16u
+
+.subckt held_copy clk vdd vref dm_p dm_n cm_1 cm_2
+xclock vdd 0 clk p1 p1b p1e p1eb p2 p2b p2e p2eb clockgen
+xbias vdd 0 ib1 ib2 bias
+xinteg1 vdd 0 vref mid mid p1 p1b p1e p1eb p2 p2b p2e p2eb y yb 0 0 0 ib1 out1p out1n sum1p sum1n cmc1 integ1
+xinteg2 vdd 0 vref out1p out1n p1 p1b p1e p1eb p2 p2b p2e p2eb y yb ib2 out2p out2n sum2p sum2n cmc2 integ2
+xquant vdd 0 out2p out2n p1 y yb comparator
+
+* input at mid-scale through 1 kohm, the loop closed by the comparator until the clock stops
+rmid vref mid 1k
+
+* differential charge steps into the summing nodes
+xinject1p dm_p sum1p sky130_fd_pr__cap_mim_m3_1 w=5 l=5 mf=1 m=1
+xinject1n dm_n sum1n sky130_fd_pr__cap_mim_m3_1 w=5 l=5 mf=1 m=1
+xinject2p dm_p sum2p sky130_fd_pr__cap_mim_m3_1 w=5 l=5 mf=1 m=1
+xinject2n dm_n sum2n sky130_fd_pr__cap_mim_m3_1 w=5 l=5 mf=1 m=1
+
+* common-mode kicks into the outputs
+xkick1p cm_1 out1p sky130_fd_pr__cap_mim_m3_1 w=5 l=5 mf=1 m=1
+xkick1n cm_1 out1n sky130_fd_pr__cap_mim_m3_1 w=5 l=5 mf=1 m=1
+xkick2p cm_2 out2p sky130_fd_pr__cap_mim_m3_1 w=5 l=5 mf=1 m=1
+xkick2n cm_2 out2n sky130_fd_pr__cap_mim_m3_1 w=5 l=5 mf=1 m=1
+.ends held_copy
+
+* supplies through their source impedances
+vsupply supply 0 {vdd}
+rsupply supply vdd 1
+vreference reference 0 {vref}
+rreference reference vref 10
+
+* clock, stopped high in copy a and low in copy b
+vpulse pulse 0 PULSE(0 {vdd} {period/2} 1n 1n {period/2-1n} {period})
+bclock_a clock_a 0 v = time < hold ? v(pulse) : {vdd}
+bclock_b clock_b 0 v = time < hold ? v(pulse) : 0
+rclock_a clock_a clk_a 50
+rclock_b clock_b clk_b 50
+
+* step sources shared by both copies
+vdm_p dm_p 0 PWL(0 0 {t_dm1} 0 {t_dm1+1n} 0.25 {t_dm2} 0.25 {t_dm2+1n} 0.5)
+vdm_n dm_n 0 PWL(0 0 {t_dm1} 0 {t_dm1+1n} -0.25 {t_dm2} -0.25 {t_dm2+1n} -0.5)
+vcm_1 cm_1 0 PWL(0 0 {t_cm1} 0 {t_cm1+1n} 0.25)
+vcm_2 cm_2 0 PWL(0 0 {t_cm2} 0 {t_cm2+1n} 0.25)
+
+xa clk_a vdd vref dm_p dm_n cm_1 cm_2 held_copy
+xb clk_b vdd vref dm_p dm_n cm_1 cm_2 held_copy
+.ic v(xa.y)=0 v(xa.yb)={vdd} v(xb.y)=0 v(xb.yb)={vdd}
+
+.options reltol=1e-5 abstol=1e-13 vntol=1e-8
+.tran 1n 18u 0 2n
+.save @m.xa.xinteg1.xota.xmpt.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xa.xinteg1.xota.xmpt.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+.save @m.xb.xinteg1.xota.xmpt.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xb.xinteg1.xota.xmpt.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+.save v(xa.out1p) v(xa.out1n) v(xa.out2p) v(xa.out2n) v(xb.out1p) v(xb.out1n) v(xb.out2p) v(xb.out2n)
+
+.control
+set num_threads=1
+run
+
+* differential and common-mode outputs of each copy
+let dm1_a = v(xa.out1p) - v(xa.out1n)
+let dm2_a = v(xa.out2p) - v(xa.out2n)
+let cm1_a = (v(xa.out1p) + v(xa.out1n)) / 2
+let cm2_a = (v(xa.out2p) + v(xa.out2n)) / 2
+let dm1_b = v(xb.out1p) - v(xb.out1n)
+let dm2_b = v(xb.out2p) - v(xb.out2n)
+let cm1_b = (v(xb.out1p) + v(xb.out1n)) / 2
+let cm2_b = (v(xb.out2p) + v(xb.out2n)) / 2
+
+* input-pair tail margin above saturation while held, before the steps
+meas tran tail_vds_a find @m.xa.xinteg1.xota.xmpt.msky130_fd_pr__pfet_01v8_lvt[vds] at=9.9u
+meas tran tail_vdsat_a find @m.xa.xinteg1.xota.xmpt.msky130_fd_pr__pfet_01v8_lvt[vdsat] at=9.9u
+meas tran tail_vds_b find @m.xb.xinteg1.xota.xmpt.msky130_fd_pr__pfet_01v8_lvt[vds] at=9.9u
+meas tran tail_vdsat_b find @m.xb.xinteg1.xota.xmpt.msky130_fd_pr__pfet_01v8_lvt[vdsat] at=9.9u
+let margin_a = abs(tail_vds_a) - abs(tail_vdsat_a)
+let margin_b = abs(tail_vds_b) - abs(tail_vdsat_b)
+let tail_margin = margin_a
+if margin_b < margin_a
+  let tail_margin = margin_b
+end
+echo "tail_margin_v = $&tail_margin"
+
+* step times of each case
+let at_dm1_a = 10u
+let at_dm1_b = 10u
+let at_cm1_a = 12u
+let at_cm1_b = 12u
+let at_dm2_a = 14u
+let at_dm2_b = 14u
+let at_cm2_a = 16u
+let at_cm2_b = 16u
+
+* differential steps: overshoot past the final level, as a share of the step
+foreach name dm1_a dm1_b dm2_a dm2_b
+  let at = at_$name
+  let until = at + 1.9u
+  meas tran before find $name at=$&at
+  meas tran after find $name at=$&until
+  meas tran high max $name from=$&at to=$&until
+  meas tran low min $name from=$&at to=$&until
+  let step = after - before
+  if step > 0
+    let over_$name = 100 * (high - after) / step
+  else
+    let over_$name = 100 * (after - low) / (0 - step)
+  end
+  let step_$name = 1000 * step
+end
+
+* common-mode kicks: swing back past the final level, as a share of the kick
+foreach name cm1_a cm1_b cm2_a cm2_b
+  let at = at_$name
+  let begin = at + 2n
+  let until = at + 1.9u
+  meas tran before find $name at=$&at
+  meas tran after find $name at=$&until
+  meas tran high max $name from=$&begin to=$&until
+  meas tran low min $name from=$&begin to=$&until
+  if high - before > before - low
+    let over_$name = 100 * (after - low) / (high - after)
+  else
+    let over_$name = 100 * (high - after) / (after - low)
+  end
+  let step_$name = 1000 * (high - low)
+end
+
+* worse of the two held phases
+let worse_dm1 = over_dm1_a
+if over_dm1_b > over_dm1_a
+  let worse_dm1 = over_dm1_b
+end
+let worse_cm1 = over_cm1_a
+if over_cm1_b > over_cm1_a
+  let worse_cm1 = over_cm1_b
+end
+let worse_dm2 = over_dm2_a
+if over_dm2_b > over_dm2_a
+  let worse_dm2 = over_dm2_b
+end
+let worse_cm2 = over_cm2_a
+if over_cm2_b > over_cm2_a
+  let worse_cm2 = over_cm2_b
+end
+echo "int1_dm_p1_pct = $&over_dm1_a"
+echo "int1_dm_p2_pct = $&over_dm1_b"
+echo "int1_cm_p1_pct = $&over_cm1_a"
+echo "int1_cm_p2_pct = $&over_cm1_b"
+echo "int2_dm_p1_pct = $&over_dm2_a"
+echo "int2_dm_p2_pct = $&over_dm2_b"
+echo "int2_cm_p1_pct = $&over_cm2_a"
+echo "int2_cm_p2_pct = $&over_cm2_b"
+echo "int1_dm_step_mv = $&step_dm1_b"
+echo "int2_dm_step_mv = $&step_dm2_b"
+echo "int1_dm_overshoot_pct = $&worse_dm1"
+echo "int1_cm_overshoot_pct = $&worse_cm1"
+echo "int2_dm_overshoot_pct = $&worse_dm2"
+echo "int2_cm_overshoot_pct = $&worse_cm2"
+.endc
+.end

@@ -1,0 +1,27 @@
+# Design notes
+
+Each entry is a failure met while the first circuit was built, with its cause and the fix that was kept.
+
+## Bias
+
+- **The core stuck near 0.5 uA at ss_cold.** A pfet_01v8 mirror needs about 1.24 V of source-gate voltage at 5 uA at ss, -40 C, which leaves no headroom at 1.62 V. The mirror was moved to pfet_01v8_lvt (about 0.79 V).
+- **The outputs moved 20 to 30 %/V with the supply.** Plain long-channel mirrors were not enough. Cascoded core mirrors and self-cascode outputs brought this to 2 to 4.4 %/V with the OTA's diode as load. A stacked output cascode does not fit the 0.22 V that the output pin reaches at ss_cold.
+- **The diode-side PMOS cascode MP1C is in triode at ff_hot** (0.05 V across it). A wider MPB fixes it but pushes MP1 toward triode and doubles the supply sensitivity, so it was kept. Only the diode side is affected.
+- **pfet_01v8 at L = 40 um has no model bin.** Two L = 20 um devices in series are used instead.
+- **A subcircuit parameter named ln clashed with ngspice's ln() function** in a scratch deck, which failed with "Undefined parameter". It was renamed.
+
+## Clock generator and comparator
+
+- **Clock timings were wrong at coarse time steps.** At a 0.5 ns maximum step the 50% crossings moved by up to 0.4 ns, and the early phase read only 3 ps ahead of its main phase on one side. Timing figures are taken at a 20 ps maximum step.
+- **The comparator decided the wrong way at coarse time steps.** With a 1 ns maximum step and the default reltol of 1e-3, five of nine 1 mV decisions were wrong, because the step jumps through the regeneration. Every bench that runs the comparator sets reltol to 1e-4, which gives the right decisions at a 1 ns step.
+- **Kickback was high in the first comparator sizing.** A 2/0.15 um tail and minimum-length reset devices gave 20 mV differential and 37 mV common-mode kicks at ff_hot. A weaker tail and longer reset devices cut these to 8 and 12 mV, and the slowest decision went from 2.9 ns to 5.3 ns, well inside 20 ns.
+- **The early-phase margin was thin at ff, -40 C** (2.21 ns). Longer delay-chain devices gave 2.90 ns there, with the narrowest phase still 234 ns.
+
+## Benches
+
+- **A transmission gate is not a listed cell**, so a bench that instantiates it alone finds no subcircuit. The switch bench includes the gate's netlist itself.
+- **The first settling run stepped by 12 mV instead of 450 mV**, because the bench's decision followed the input, so the sampled input and the feedback cancelled. The decision is now opposite to the input, which gives the largest step of a1 (0.9 + 0.9) V.
+- **The settling figure read the whole p2 phase.** The switch edges at the end of p2 kick the output by about 0.65 mV, more than the 0.45 mV band, so the final level is now taken 1 ns before p2e opens the top plates.
+- **With the feedback held at y = 1 the integrators railed** before the hold, and the stability steps read gains near zero. The stability bench now runs the whole loop, closed by the comparator at a mid-scale input, and stops the clock.
+- **The summing nodes sit near 0.65 V, not 0.45 V, in the held small-signal benches.** The lvt switches' off-state leakage (about 7 pA at tt) flows through the 30 Gohm scaffold. The differential output stays within a few millivolts, and the benches print the summing-node level.
+- **ngspice's second .ac run hides the first run's vectors.** The psrr bench names the first plot explicitly when it takes the ratio.
