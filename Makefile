@@ -31,7 +31,7 @@ test: all
 	tclsh tests/run.tcl
 
 convert: all
-	signoff sim signoff/shelteredsigma.toml dc --corner tt
+	signoff sim signoff/shelteredsigma.toml dc --corner tt --samples 0
 
 # Transistor-bench build of the logic: COUNT 256 and a 12-count (5%) window
 rtl: build/rtl/selftest_bench.vvp

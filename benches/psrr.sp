@@ -7,7 +7,9 @@ first OTA differential psrr in integrating-phase feedback
 set num_threads=1
 op
 let out_diff_mv = 1000 * (v(outp) - v(outn))
+let sum_cm = (v(sump) + v(sumn)) / 2
 echo "out_diff_mv = $&out_diff_mv"
+echo "sum_cm_v = $&sum_cm"
 
 * signal path from vref, then the supply
 ac dec 20 10 100k

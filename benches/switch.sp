@@ -12,12 +12,11 @@ vacross a b 0.01
 .dc va 0.01 {vdd} 0.01
 
 .control
+set num_threads=1
 run
 let ron = 0.01 / abs(i(vacross))
 meas dc ron_worst max ron
-meas dc v_at_worst when ron=ron_worst
 let ron_kohm = ron_worst / 1000
 echo "ron_kohm = $&ron_kohm"
-echo "ron_worst_at_v = $&v_at_worst"
 .endc
 .end

@@ -16,7 +16,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
      - With pfet_01v8 inputs and the summing nodes at 0.45 V, the input pair's source must sit above a 1.62 V supply at ss, -40 C, so the tail has no headroom. The test levels +1/2 and -1/2 raise the summing nodes to 0.675 V, which starves the pair even at typical.
      - high
      - pfet_01v8_lvt input pairs with their wells tied to their sources. Half A's top plates return to vss at the +1/2 and -1/2 levels, which puts the summing nodes near 0.225 V. The pair must work from 0.2 V to 0.55 V at ss_cold.
-     - The ota1_gain and stability benches print the tail's source-drain margin above saturation at every corner (tail_margin_v). The selftest deck at ss, -40 C, 1.62 V has not been run yet.
+     - The ota1_gain and stability benches print the tail's source-drain margin above saturation at every corner (tail_margin_v, 0.28 V at ss_cold in the stability bench). The selftest deck at ss, -40 C, 1.62 V has not been run yet.
    * - DR2
      - A plain 1.8 V transmission gate is nearly off at 0.9 V at ss, -40 C, 1.62 V (about 450 kohm for W 2/4 um), so no switch can settle in a 230 ns phase.
      - high
@@ -26,7 +26,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
      - 1 Gohm scaffold resistors put poles inside the PSRR band, fix no differential DC level, and add noise 57 times the budget.
      - high
      - On each side 30 Gohm in series with 0.45 V from the output to its own summing node, a DC-only loop on cmc, and every scaffold resistor written noisy=0.
-     - The psrr and ota1_gain benches print the differential output at the operating point (out_diff_mv, under 10 mV) and psrr prints the vref-to-output gain against a1 (a1_error_db, within 0.1 dB). The comparison of .noise with and without the scaffold waits for the model's noise run.
+     - The psrr and ota1_gain benches print the differential output at the operating point (out_diff_mv) and the summing-node level, and psrr prints the vref-to-output gain against a1 (a1_error_db). Both hold at tt and ss_cold. At ff_hot one psrr sample reads -11.06 mV and the gain lies up to 0.119 dB from a1, so both stand in signoff/pending. The comparison of .noise with and without the scaffold waits for the model's noise run.
    * - DR4
      - Settling was planned at exactly 180 ns at typical; at ss_cold the capacitors are 13% larger, the bias gives 0.64 times its current and slewing carries 1.1 pC per side, which gave 194 to 217 ns.
      - high
@@ -51,7 +51,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
      - The locked rows imply about 160 CPU minutes, near the CI limit on two cores.
      - medium
      - .ac and .noise decks run no clocked cycles, and the budget is 100 CPU minutes.
-     - Each bench's time from the final CI run is recorded in the README.
+     - Each bench's time from a whole sign-off run is recorded in the README. That run took 222 CPU minutes, over the 100 budgeted, and stands in signoff/pending.
    * - DR9
      - The plan gave a quantizer gain of 4 where the coefficients need 8.
      - low

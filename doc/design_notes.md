@@ -10,6 +10,14 @@ Each entry is a failure met while the first circuit was built, with its cause an
 - **pfet_01v8 at L = 40 um has no model bin.** Two L = 20 um devices in series are used instead.
 - **A subcircuit parameter named ln clashed with ngspice's ln() function** in a scratch deck, which failed with "Undefined parameter". It was renamed.
 
+## Amplifiers and integrators
+
+- **The first ota1 draft had 49 dB of gain.** The lvt top sources and cascodes had gm/gds of only 10 to 22 at low drain voltage. The top sources were moved to pfet_01v8 and the sinks to L = 2 um, which gave 71 to 73 dB.
+- **The CMFB balance point drifted with the corner.** W = 2 um reference diodes, with their narrow-width threshold shift, spread cmc's balance point from -34 to +13 mV across corners. W = 4 um references and a trimmed sink ratio bring it to -13 to +8 mV.
+- **Controlled sinks at L = 1 um moved the balance point by 20 to 50 mV**, because the threshold depends on L and the replica is L = 2 um. They stay at L = 2 um.
+- **Settling at ss_cold has a slow tail that was not removed.** Slewing is unequal (23 uA of top source against a 30 uA half tail), which upsets the common mode, and part of its 18 ns recovery reaches the differential output. Doubling the sense capacitors did not change it. It was left because the step settles in 120.7 ns there in a scratch run, inside the 150 ns design target.
+- **The unit capacitor is 11.03 um square, not 11.2 um.** The kit model gives 0.2500 pF at 11.03 um and 0.2576 pF at 11.2 um.
+
 ## Clock generator and comparator
 
 - **Clock timings were wrong at coarse time steps.** At a 0.5 ns maximum step the 50% crossings moved by up to 0.4 ns, and the early phase read only 3 ps ahead of its main phase on one side. Timing figures are taken at a 20 ps maximum step.
@@ -23,5 +31,8 @@ Each entry is a failure met while the first circuit was built, with its cause an
 - **The first settling run stepped by 12 mV instead of 450 mV**, because the bench's decision followed the input, so the sampled input and the feedback cancelled. The decision is now opposite to the input, which gives the largest step of a1 (0.9 + 0.9) V.
 - **The settling figure read the whole p2 phase.** The switch edges at the end of p2 kick the output by about 0.65 mV, more than the 0.45 mV band, so the final level is now taken 1 ns before p2e opens the top plates.
 - **With the feedback held at y = 1 the integrators railed** before the hold, and the stability steps read gains near zero. The stability bench now runs the whole loop, closed by the comparator at a mid-scale input, and stops the clock.
-- **The summing nodes sit near 0.65 V, not 0.45 V, in the held small-signal benches.** The lvt switches' off-state leakage (about 7 pA at tt) flows through the 30 Gohm scaffold. The differential output stays within a few millivolts, and the benches print the summing-node level.
+- **The summing nodes sat near 0.65 V, not 0.45 V, in the held small-signal benches.** ngspice's default gmin of 1e-12 S across every junction on a summing node passed about 7 pA through the 30 Gohm scaffold. The held benches set gmin to 1e-15 S, which puts the nodes at 0.45 V at tt. At ff_hot the junctions' own leakage of a few picoamps still pulls them toward 0.3 V, so every held bench prints the summing-node level.
+- **The dc bench ran past its 30 minute limit** at a 1 ns step limit with the default sparse solver, about 4.7 ms of CPU for each of 500 time points a cycle. KLU and a 5 ns step limit cut this by about 45% with the same decisions over 20 cycles, and the tt run took 19.5 minutes.
+- **The switch bench failed at ss_cold on a measure of where its worst point lies**, because an equality test on the maximum found no crossing there. The bench now prints the worst resistance alone.
+- **The stability bench's operating point converges only through ngspice's transient fallback**, since the comparator latch and the capacitor-only nodes have no DC solution. Its 16 clocked cycles before the hold bring every node to its operating state, and the latch starts from .ic.
 - **ngspice's second .ac run hides the first run's vectors.** The psrr bench names the first plot explicitly when it takes the ratio.
