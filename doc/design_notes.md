@@ -15,7 +15,7 @@ Each entry is a failure met while the first circuit was built, with its cause an
 - **The first ota1 draft had 49 dB of gain.** The lvt top sources and cascodes had gm/gds of only 10 to 22 at low drain voltage. The top sources were moved to pfet_01v8 and the sinks to L = 2 um, which gave 71 to 73 dB.
 - **The CMFB balance point drifted with the corner.** W = 2 um reference diodes, with their narrow-width threshold shift, spread cmc's balance point from -34 to +13 mV across corners. W = 4 um references and a trimmed sink ratio bring it to -13 to +8 mV.
 - **Controlled sinks at L = 1 um moved the balance point by 20 to 50 mV**, because the threshold depends on L and the replica is L = 2 um. They stay at L = 2 um.
-- **Settling at ss_cold has a slow tail that was not removed.** Slewing is unequal (23 uA of top source against a 30 uA half tail), which upsets the common mode, and part of its 18 ns recovery reaches the differential output. Doubling the sense capacitors did not change it. It was left because the step settles in 120.7 ns there in a scratch run, inside the 150 ns design target.
+- **Settling at ss_cold has a slow tail that was not removed.** Slewing is unequal (23 uA of top source against a 30 uA half tail), which upsets the common mode, and part of its 18 ns recovery reaches the differential output. Doubling the sense capacitors did not change it. It was left because the step settles in 108.5 ns at ss_cold in the sign-off run, inside the 150 ns design target.
 - **The unit capacitor is 11.03 um square, not 11.2 um.** The kit model gives 0.2500 pF at 11.03 um and 0.2576 pF at 11.2 um.
 
 ## Clock generator and comparator
