@@ -35,5 +35,5 @@ Each entry is a failure met while the first circuit was built, with its cause an
 - **The dc bench ran past its 30 minute limit** at a 1 ns step limit with the default sparse solver, about 4.7 ms of CPU for each of 500 time points a cycle. KLU and a 5 ns step limit cut this by about 45% with the same decisions over 20 cycles, and the tt run took 19.5 minutes.
 - **The switch bench failed at ss_cold on a measure of where its worst point lies**, because an equality test on the maximum found no crossing there. The bench now prints the worst resistance alone.
 - **The stability bench's operating point converges only through ngspice's transient fallback**, since the comparator latch and the capacitor-only nodes have no DC solution. Its 16 clocked cycles before the hold bring every node to its operating state, and the latch starts from .ic.
-- **The whole sign-off run took 80 minutes of wall time on 8 cores**, because the 67-minute selftest deck starts only after the dc runs. Listing the selftest bench first in the configuration did not change that, since the runs follow the order of the rows, so the bench list keeps its first order.
+- **The whole sign-off run took 80 minutes of wall time on 8 cores**, because the 67-minute selftest deck starts only after the dc runs. Listing the selftest bench first in the configuration did not change that: in the next run it again waited behind the dc and stability runs. The bench list keeps its first order.
 - **ngspice's second .ac run hides the first run's vectors.** The psrr bench names the first plot explicitly when it takes the ratio.
