@@ -34,7 +34,7 @@ Every figure below comes from one whole sign-off run, `signoff run signoff/shelt
 | SNDR at -6 dBFS, supply spur, model agreement | | | | | model not built |
 | Logic bench, reset test, flow slack and violations | | | | | not built |
 
-In that run the switch bench's ss_cold run failed on a secondary measure (the voltage of the worst point), which found no crossing, although it printed 7.62 kohm. The bench no longer makes that measure, and `signoff sim signoff/shelteredsigma.toml switch --corner ss_cold` then met the row at 7.62 kohm. The whole run has not been repeated since.
+In that run the switch bench's ss_cold run failed on a secondary measure (the voltage of the worst point), which found no crossing, although it printed 7.62 kohm. The bench no longer makes that measure, and a second whole run, `.ci/run` on a clean clone of commit e920177, met the row at every corner and ended SIGNOFF OPEN. Its other figures match the first run.
 
 The DC levels decode exactly at tt because the loop settles into patterns whose triangular-weighted density is exact. The estimator's resolution is 2/4160 of full scale (0.048%), which is the step seen at the other corners and samples.
 
