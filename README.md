@@ -53,7 +53,7 @@ That run's report.json gives 4813 s for the whole spec check on the 8-core CI ma
 
 ## Running it
 
-The main job converts the three DC levels (-0.5, 0 and +0.5 of full scale) on transistors at the typical corner and prints the decoded levels, the worst error and the supply current. The dc runs at tt in the sign-off run above took 19 to 23 minutes each on one core:
+The main job converts the three DC levels (-0.5, 0 and +0.5 of full scale) on transistors at the typical corner and prints the decoded levels, the worst error and the supply current. Each dc run took up to 23 minutes on one core in the sign-off run above, and the command below took 19.5 minutes alone at tt on commit 955a6ea:
 
 ```
 make convert
