@@ -38,3 +38,8 @@ rtl: build/rtl/selftest_bench.vvp
 build/rtl/selftest_bench.vvp: rtl/selftest.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -P selftest.COUNT=256 -P selftest.WINDOW=12 -o $@ $<
+
+# Crossings of the specification's ranges, outside CI
+.PHONY: crossings
+crossings: all
+	tclsh crossings/run.tcl
