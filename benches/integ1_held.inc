@@ -1,7 +1,6 @@
 * first integrator held in p2 with its small-signal scaffold
 xdut vdd 0 vref inp inn p1 p1b p1e p1eb p2 p2b p2e p2eb y yb 0 0 0 ib1 outp outn sump sumn cmc integ1
 xbias vdd 0 ib1 ib2 bias
-xmload2 ib2 ib2 vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * supplies through their source impedances, both able to carry an ac signal
 vsupply supply 0 {vdd} ac {ac_vdd}
@@ -10,28 +9,47 @@ vreference reference 0 {vref} ac {ac_vref}
 rreference reference vref 10
 
 * switches held in p2, feedback at y = 1, inputs at mid-scale
+* The high gate levels come from the vdd node, as the chip's drivers do, so supply ripple reaches the gates.
 vp1 p1 0 0
-vp1b p1b 0 {vdd}
+rp1b vdd p1b 50
 vp1e p1e 0 0
-vp1eb p1eb 0 {vdd}
-vp2 p2 0 {vdd}
+rp1eb vdd p1eb 50
+rp2 vdd p2 50
 vp2b p2b 0 0
-vp2e p2e 0 {vdd}
+rp2e vdd p2e 50
 vp2eb p2eb 0 0
-vy y 0 {vdd}
+ry vdd y 50
 vyb yb 0 0
 rinp vref inp 1k
 rinn vref inn 1k
 
-* differential scaffold: 30 Gohm and 0.45 V from each output to its own summing node
-vscaffold_p outp scaffold_p 0.45 ac {ac_sum/2}
+* second integrator held beside it, loading ib2 and the first outputs as on the chip
+xload vdd 0 vref outp outn p1 p1b p1e p1eb p2 p2b p2e p2eb y yb ib2 out2p out2n sum2p sum2n cmc2 integ2
+
+* differential scaffold: 30 Gohm from a follower of each output, 0.45 V and half the held level below it
+* The sum_cm term is a dc-only loop that holds the summing nodes at 0.45 V against junction leakage.
+vlevel level 0 0
+vlevel2 level2 0 0
+escaffold_p follow_p 0 value={v(outp) - 0.45 - v(level)/2 - 1000 * ((v(sump) + v(sumn)) / 2 - 0.45)}
+vscaffold_p follow_p scaffold_p 0 ac {ac_sum/2}
 rscaffold_p scaffold_p sump 30G noisy=0
-vscaffold_n outn scaffold_n 0.45 ac {-ac_sum/2}
+escaffold_n follow_n 0 value={v(outn) - 0.45 + v(level)/2 - 1000 * ((v(sump) + v(sumn)) / 2 - 0.45)}
+vscaffold_n follow_n scaffold_n 0 ac {-ac_sum/2}
 rscaffold_n scaffold_n sumn 30G noisy=0
+
+* the same scaffold on the second integrator
+escaffold2_p follow2_p 0 value={v(out2p) - 0.45 - v(level2)/2 - 1000 * ((v(sum2p) + v(sum2n)) / 2 - 0.45)}
+vscaffold2_p follow2_p scaffold2_p 0 ac {ac_sum2/2}
+rscaffold2_p scaffold2_p sum2p 30G noisy=0
+escaffold2_n follow2_n 0 value={v(out2n) - 0.45 + v(level2)/2 - 1000 * ((v(sum2p) + v(sum2n)) / 2 - 0.45)}
+vscaffold2_n follow2_n scaffold2_n 0 ac {-ac_sum2/2}
+rscaffold2_n scaffold2_n sum2n 30G noisy=0
 
 * gmin across each junction would pass picoamps through the 30 Gohm scaffold, so it is lowered
 .options gmin=1e-15
 
-* common-mode scaffold: a dc-only loop from the output common mode to cmc
+* common-mode scaffold: a dc-only loop from each output common mode to its cmc
 ecommon common 0 value={cmc_rest + cmc_sign * 1000 * ((v(outp) + v(outn)) / 2 - vref)}
 rcommon common cmc 30G noisy=0
+ecommon2 common2 0 value={cmc_rest + cmc_sign * 1000 * ((v(out2p) + v(out2n)) / 2 - vref)}
+rcommon2 common2 cmc2 30G noisy=0

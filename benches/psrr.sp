@@ -1,5 +1,5 @@
 first OTA differential psrr in integrating-phase feedback
-.param ac_vdd=0 ac_vref=1 ac_sum=0
+.param ac_vdd=0 ac_vref=1 ac_sum=0 ac_sum2=0
 .param cmc_rest=0.9 cmc_sign=1
 .include $ROOT/benches/integ1_held.inc
 
