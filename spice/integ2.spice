@@ -60,4 +60,13 @@ Cwire_sump sump vss 20f
 Cwire_sumn sumn vss 20f
 Cwire_outp outp vss 20f
 Cwire_outn outn vss 20f
+Cwire_dacp dacp vss 15f
+Cwire_dacn dacn vss 15f
+Cwire_topp topp vss 10f
+Cwire_topn topn vss 10f
+Cwire_botsp botsp vss 10f
+Cwire_botsn botsn vss 10f
+Cwire_botdp botdp vss 10f
+Cwire_botdn botdn vss 10f
+Cwire_cmc cmc vss 10f
 .ends

@@ -39,61 +39,61 @@ C {lab_pin.sym} 2080 0 0 0 {name=l14 lab=inn}
 C {lab_pin.sym} 2120 30 0 1 {name=l15 lab=foldp}
 C {lab_pin.sym} 2120 0 0 1 {name=l16 lab=tail}
 T {matched to MIP} 2200 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=MTP L=2 W=22 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=MTP L=1 W=236 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 170 0 1 {name=l17 lab=vdd}
 C {lab_pin.sym} -20 200 0 0 {name=l18 lab=vbp}
 C {lab_pin.sym} 20 230 0 1 {name=l19 lab=topp}
 C {lab_pin.sym} 20 200 0 1 {name=l20 lab=vdd}
-T {top source 12 uA; pfet_01v8 holds gm/gds at 0.25 V where lvt does not} 100 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 700 200 0 0 {name=MTN L=2 W=22 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {top source 0.77 of the tail at the density of ota1, so the cascode biases below serve both} 100 190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 700 200 0 0 {name=MTN L=1 W=236 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 170 0 1 {name=l21 lab=vdd}
 C {lab_pin.sym} 680 200 0 0 {name=l22 lab=vbp}
 C {lab_pin.sym} 720 230 0 1 {name=l23 lab=topn}
 C {lab_pin.sym} 720 200 0 1 {name=l24 lab=vdd}
 T {matched to MTP} 800 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 200 0 0 {name=MQP L=0.5 W=16 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 200 0 0 {name=MQP L=0.5 W=196 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 170 0 1 {name=l25 lab=topp}
 C {lab_pin.sym} 1380 200 0 0 {name=l26 lab=vbpc}
 C {lab_pin.sym} 1420 230 0 1 {name=l27 lab=outp}
 C {lab_pin.sym} 1420 200 0 1 {name=l28 lab=vdd}
-T {PMOS cascode, L 0.5 keeps the topp node fast at gm/gds near 100} 1500 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 200 0 0 {name=MQN L=0.5 W=16 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {PMOS cascode at the density of ota1, vdsat 0.08 V hot} 1500 190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 200 0 0 {name=MQN L=0.5 W=196 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2120 170 0 1 {name=l29 lab=topn}
 C {lab_pin.sym} 2080 200 0 0 {name=l30 lab=vbpc}
 C {lab_pin.sym} 2120 230 0 1 {name=l31 lab=outn}
 C {lab_pin.sym} 2120 200 0 1 {name=l32 lab=vdd}
 T {matched to MQP} 2200 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=MCP L=1 W=10 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=MCP L=1 W=32 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 370 0 1 {name=l33 lab=outp}
 C {lab_pin.sym} -20 400 0 0 {name=l34 lab=vbnc}
 C {lab_pin.sym} 20 430 0 1 {name=l35 lab=foldp}
 C {lab_pin.sym} 20 400 0 1 {name=l36 lab=vss}
-T {NMOS cascode, vdsat 0.13 V leaves the 0.58 V output in saturation} 100 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 700 400 0 0 {name=MCN L=1 W=10 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {NMOS cascode at the density of ota1} 100 390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 700 400 0 0 {name=MCN L=1 W=32 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 370 0 1 {name=l37 lab=outn}
 C {lab_pin.sym} 680 400 0 0 {name=l38 lab=vbnc}
 C {lab_pin.sym} 720 430 0 1 {name=l39 lab=foldn}
 C {lab_pin.sym} 720 400 0 1 {name=l40 lab=vss}
 T {matched to MCP} 800 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 400 0 0 {name=MSP L=2 W=14 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 400 0 0 {name=MSP L=2 W=20 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 370 0 1 {name=l41 lab=foldp}
 C {lab_pin.sym} 1380 400 0 0 {name=l42 lab=vbn}
 C {lab_pin.sym} 1420 430 0 1 {name=l43 lab=vss}
 C {lab_pin.sym} 1420 400 0 1 {name=l44 lab=vss}
 T {fixed sink, L 2 for output resistance} 1500 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 400 0 0 {name=MSN L=2 W=14 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 400 0 0 {name=MSN L=2 W=20 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2120 370 0 1 {name=l45 lab=foldn}
 C {lab_pin.sym} 2080 400 0 0 {name=l46 lab=vbn}
 C {lab_pin.sym} 2120 430 0 1 {name=l47 lab=vss}
 C {lab_pin.sym} 2120 400 0 1 {name=l48 lab=vss}
 T {matched to MSP} 2200 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=MKP L=2 W=9 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=MKP L=2 W=14 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 570 0 1 {name=l49 lab=foldp}
 C {lab_pin.sym} -20 600 0 0 {name=l50 lab=cmc}
 C {lab_pin.sym} 20 630 0 1 {name=l51 lab=vss}
 C {lab_pin.sym} 20 600 0 1 {name=l52 lab=vss}
-T {cmc sink, 40% of the fold current, balances with cmc at vbn} 100 590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 700 600 0 0 {name=MKN L=2 W=9 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {cmc sink, 40% of the fold current, balances with cmc within 15 mV of vbn} 100 590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 700 600 0 0 {name=MKN L=2 W=14 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 570 0 1 {name=l53 lab=foldn}
 C {lab_pin.sym} 680 600 0 0 {name=l54 lab=cmc}
 C {lab_pin.sym} 720 630 0 1 {name=l55 lab=vss}
@@ -117,33 +117,33 @@ C {lab_pin.sym} 1380 800 0 0 {name=l66 lab=vbn}
 C {lab_pin.sym} 1420 830 0 1 {name=l67 lab=vss}
 C {lab_pin.sym} 1420 800 0 1 {name=l68 lab=vss}
 T {4 uA into the vbp diode} 1500 790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 800 0 0 {name=MPD L=2 W=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 800 0 0 {name=MPD L=1 W=46 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2120 770 0 1 {name=l69 lab=vdd}
 C {lab_pin.sym} 2080 800 0 0 {name=l70 lab=vbp}
 C {lab_pin.sym} 2120 830 0 1 {name=l71 lab=vbp}
 C {lab_pin.sym} 2120 800 0 1 {name=l72 lab=vdd}
-T {vbp diode at the top sources density} 2200 790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1000 0 0 {name=MPNC L=1 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {vbp diode, one fifth of the top source, L matched} 2200 790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1000 0 0 {name=MPNC L=1 W=4.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 970 0 1 {name=l73 lab=vdd}
 C {lab_pin.sym} -20 1000 0 0 {name=l74 lab=ib}
 C {lab_pin.sym} 20 1030 0 1 {name=l75 lab=vbnc}
 C {lab_pin.sym} 20 1000 0 1 {name=l76 lab=vdd}
-T {2 uA for the NMOS cascode bias} 100 990 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 700 1000 0 0 {name=MNBC L=4 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {4.5 uA for the NMOS cascode bias} 100 990 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 700 1000 0 0 {name=MNBC L=2 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 970 0 1 {name=l77 lab=vbnc}
 C {lab_pin.sym} 680 1000 0 0 {name=l78 lab=vbnc}
 C {lab_pin.sym} 720 1030 0 1 {name=l79 lab=vss}
 C {lab_pin.sym} 720 1000 0 1 {name=l80 lab=vss}
-T {vbnc: long narrow diode, sinks 0.1 V above vdsat at every corner} 800 990 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 1000 0 0 {name=MNPC L=2 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {vbnc diode, L 2 at 9 uA/um sits near its zero-tempco point, so sinks and cascodes share the swing hot and cold} 800 990 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 1000 0 0 {name=MNPC L=2 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 970 0 1 {name=l81 lab=vbpc}
 C {lab_pin.sym} 1380 1000 0 0 {name=l82 lab=vbn}
 C {lab_pin.sym} 1420 1030 0 1 {name=l83 lab=vss}
 C {lab_pin.sym} 1420 1000 0 1 {name=l84 lab=vss}
-T {2 uA for the PMOS cascode bias} 1500 990 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 1000 0 0 {name=MPBC L=5 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {4 uA for the PMOS cascode bias} 1500 990 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 2100 1000 0 0 {name=MPBC L=4 W=36 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 2120 970 0 1 {name=l85 lab=vdd}
 C {lab_pin.sym} 2080 1000 0 0 {name=l86 lab=vbpc}
 C {lab_pin.sym} 2120 1030 0 1 {name=l87 lab=vbpc}
 C {lab_pin.sym} 2120 1000 0 1 {name=l88 lab=vdd}
-T {vbpc: long narrow diode, top sources 0.1 V above vdsat at ss_cold} 2200 990 0 0 0.2 0.2 {}
+T {vbpc diode, hvt at L 4: its source-gate voltage tracks the cascode with temperature, which a plain pfet_01v8 diode does not} 2200 990 0 0 0.2 0.2 {}
