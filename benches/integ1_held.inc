@@ -45,6 +45,9 @@ escaffold2_n follow2_n 0 value={v(out2n) - 0.45 + v(level2)/2 - 1000 * ((v(sum2p
 vscaffold2_n follow2_n scaffold2_n 0 ac {-ac_sum2/2}
 rscaffold2_n scaffold2_n sum2n 30G noisy=0
 
+* differential current into the outputs, used to read the feedback factor
+iprobe outp outn dc 0 ac 0
+
 * gmin across each junction would pass picoamps through the 30 Gohm scaffold, so it is lowered
 .options gmin=1e-15
 

@@ -20,11 +20,26 @@ alter vsupply acmag = 1
 ac dec 20 10 100k
 let supply = mag(v(outp) - v(outn))
 let signal = {$signal_plot}.signal
+set supply_plot = $curplot
+
+* feedback factor from a current into the outputs, at 1 kHz where the scaffold is open
+alter vsupply acmag = 0
+alter iprobe acmag = 1
+ac lin 1 1k 1k
+let feedback = mag(v(sump) - v(sumn)) / mag(v(outp) - v(outn))
+let noise_gain = 1 / feedback
+echo "noise_gain = $&noise_gain"
+set noise_gain = $&noise_gain
+setplot $supply_plot
 
 * worst ratio over the band, and the signal gain against a1 = 1/4
 let ratio = db(signal / supply)
 meas ac psrr_db min ratio from=10 to=100k
 let a1_error = abs(db(signal / 0.25))
 meas ac a1_error_db max a1_error from=10 to=100k
+
+* input-referred figure, the row's ratio divided by the noise gain
+let psrr_input = psrr_db - db($noise_gain)
+echo "psrr_input_db = $&psrr_input"
 .endc
 .end
