@@ -43,3 +43,6 @@ Each entry is a failure met while the first circuit was built, with its cause an
 - **Held benches drifted off their summing-node level when hot.** The scaffold's 0.45 V sources now come from a follower of each output with a dc-only term that holds the summing-node common mode at 0.45 V, so junction leakage no longer pulls it to 0.26 V at ff_hot. The psrr bench's output offset at ff_hot fell from -11.06 mV to within 3.4 mV over 10 samples.
 - **Nothing loaded ib2 like the second integrator.** The held benches now hold integ2 in p2 beside integ1, on ib2 and on the first outputs, with its own scaffold.
 - **A level read after an .ac run came back from the ac plot.** The gain bench reads its held levels into variables right after the first operating point.
+- **The settling bench measured before the common modes settled.** At cycles 10 and 11 the summing nodes still sat near 0.72 V at ss_cold. The bench now clocks 44 cycles at a 2 ns step limit and forces a time point every 0.1 ns, through an idle pulse source, only over the measured p2, p1 and p2. A six-cycle input pattern makes the step up end near the 0.62 V peak while the second integrator's input averages zero, so it does not rail in the lead-in.
+- **Device-name probes break on an extracted netlist.** The gain, stability and psrr benches now read node voltages only (the tail, the fold nodes and the top-source drains of the OTAs, named as in the schematic).
+- **The feedback factor in the held psrr bench is 0.74, not 0.79.** The OTA's input capacitance and the wire estimate add to Cs1 on the summing node, so the noise gain read from a current into the outputs is 1.35 at tt.
