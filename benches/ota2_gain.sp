@@ -6,6 +6,7 @@ second OTA dc gain in the second integrator
 * the gain is also taken 0.1 V beyond it. Replace with the dc bench's measured peak when it prints one.
 .param peak_out=0.48 beyond_out=0.58
 .include $ROOT/benches/integ1_held.inc
+.include $ROOT/benches/ota2_replica.inc
 vpeak_value peak_value 0 {peak_out}
 vbeyond_value beyond_value 0 {beyond_out}
 
@@ -26,6 +27,19 @@ set beyond_level = $&level_beyond
 * node headroom of the tail, top sources and cascodes
 let tail_vsd = v(vdd) - v(xload.xota.tail)
 echo "tail_vsd_v = $&tail_vsd"
+
+* margins above vdsat from the replicas
+let tail_margin = abs(@m.xreplica_ota2_tail.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xreplica_ota2_tail.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let top_margin = abs(@m.xreplica_ota2_top.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xreplica_ota2_top.msky130_fd_pr__pfet_01v8[vdsat])
+let cascode_margin = abs(@m.xreplica_ota2_cascode.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xreplica_ota2_cascode.msky130_fd_pr__pfet_01v8[vdsat])
+let ncascode_margin = abs(@m.xreplica_ota2_ncascode.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xreplica_ota2_ncascode.msky130_fd_pr__nfet_01v8[vdsat])
+let sink_margin = abs(@m.xreplica_ota2_sink.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xreplica_ota2_sink.msky130_fd_pr__nfet_01v8[vdsat])
+echo "tail_margin_v = $&tail_margin"
+echo "top_margin_v = $&top_margin"
+echo "cascode_margin_v = $&cascode_margin"
+echo "ncascode_margin_v = $&ncascode_margin"
+echo "sink_margin_v = $&sink_margin"
+
 ac dec 10 1 1k
 let gain = db((v(out2p) - v(out2n)) / (v(sum2p) - v(sum2n)))
 meas ac gain_db find gain at=1
@@ -45,6 +59,16 @@ echo "top_vsd_peak_v = $&top_vsd"
 echo "cascode_vsd_peak_v = $&cascode_vsd"
 echo "cascode_n_vds_peak_v = $&cascode_n_vds"
 echo "sink_vds_peak_v = $&sink_vds"
+let tail_margin = abs(@m.xreplica_ota2_tail.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xreplica_ota2_tail.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let top_margin = abs(@m.xreplica_ota2_top.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xreplica_ota2_top.msky130_fd_pr__pfet_01v8[vdsat])
+let cascode_margin = abs(@m.xreplica_ota2_cascode.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xreplica_ota2_cascode.msky130_fd_pr__pfet_01v8[vdsat])
+let ncascode_margin = abs(@m.xreplica_ota2_ncascode.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xreplica_ota2_ncascode.msky130_fd_pr__nfet_01v8[vdsat])
+let sink_margin = abs(@m.xreplica_ota2_sink.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xreplica_ota2_sink.msky130_fd_pr__nfet_01v8[vdsat])
+echo "tail_margin_peak_v = $&tail_margin"
+echo "top_margin_peak_v = $&top_margin"
+echo "cascode_margin_peak_v = $&cascode_margin"
+echo "ncascode_margin_peak_v = $&ncascode_margin"
+echo "sink_margin_peak_v = $&sink_margin"
 ac dec 10 1 1k
 let gain = db((v(out2p) - v(out2n)) / (v(sum2p) - v(sum2n)))
 meas ac gain_peak_db find gain at=1
@@ -62,6 +86,16 @@ echo "top_vsd_beyond_v = $&top_vsd"
 echo "cascode_vsd_beyond_v = $&cascode_vsd"
 echo "cascode_n_vds_beyond_v = $&cascode_n_vds"
 echo "sink_vds_beyond_v = $&sink_vds"
+let tail_margin = abs(@m.xreplica_ota2_tail.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xreplica_ota2_tail.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let top_margin = abs(@m.xreplica_ota2_top.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xreplica_ota2_top.msky130_fd_pr__pfet_01v8[vdsat])
+let cascode_margin = abs(@m.xreplica_ota2_cascode.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xreplica_ota2_cascode.msky130_fd_pr__pfet_01v8[vdsat])
+let ncascode_margin = abs(@m.xreplica_ota2_ncascode.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xreplica_ota2_ncascode.msky130_fd_pr__nfet_01v8[vdsat])
+let sink_margin = abs(@m.xreplica_ota2_sink.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xreplica_ota2_sink.msky130_fd_pr__nfet_01v8[vdsat])
+echo "tail_margin_beyond_v = $&tail_margin"
+echo "top_margin_beyond_v = $&top_margin"
+echo "cascode_margin_beyond_v = $&cascode_margin"
+echo "ncascode_margin_beyond_v = $&ncascode_margin"
+echo "sink_margin_beyond_v = $&sink_margin"
 ac dec 10 1 1k
 let gain = db((v(out2p) - v(out2n)) / (v(sum2p) - v(sum2n)))
 meas ac gain_beyond_db find gain at=1
