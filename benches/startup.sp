@@ -10,15 +10,48 @@ rsup_slow sup_slow vdd_slow 1
 xbias vdd 0 ib1 ib2 bias
 xbias_slow vdd_slow 0 ib1_slow ib2_slow bias
 
-* OTA bias loads, each a diode-connected pfet behind an ammeter
+* reference for the loads
+vreference vref 0 {vref}
+
+* Integrators held in p2 as the bias loads, each output behind an ammeter
+.subckt held_loads vdd vref ib1 ib2
+xinteg1 vdd 0 vref inp inp p1 p1b p1e p1eb p2 p2b p2e p2eb y yb 0 0 0 ib1 out1p out1n sum1p sum1n cmc1 integ1
+xinteg2 vdd 0 vref out1p out1n p1 p1b p1e p1eb p2 p2b p2e p2eb y yb ib2 out2p out2n sum2p sum2n cmc2 integ2
+rinp vref inp 1k
+
+* switches held in p2 from the local supply, feedback at y = 1
+vp1 p1 0 0
+rp1b vdd p1b 50
+vp1e p1e 0 0
+rp1eb vdd p1eb 50
+rp2 vdd p2 50
+vp2b p2b 0 0
+rp2e vdd p2e 50
+vp2eb p2eb 0 0
+ry vdd y 50
+vyb yb 0 0
+
+* dc scaffold, clamped to the rails so the supply ramp starts from a sane state
+bscaffold1_p follow1_p 0 v = v(out1p) - 0.45
+rscaffold1_p follow1_p sum1p 30G noisy=0
+bscaffold1_n follow1_n 0 v = v(out1n) - 0.45
+rscaffold1_n follow1_n sum1n 30G noisy=0
+bscaffold2_p follow2_p 0 v = v(out2p) - 0.45
+rscaffold2_p follow2_p sum2p 30G noisy=0
+bscaffold2_n follow2_n 0 v = v(out2n) - 0.45
+rscaffold2_n follow2_n sum2n 30G noisy=0
+bcommon1 common1 0 v = max(0, min(v(vdd), 0.9 + 1000 * ((v(out1p) + v(out1n)) / 2 - v(vref))))
+rcommon1 common1 cmc1 30G noisy=0
+bcommon2 common2 0 v = max(0, min(v(vdd), 0.9 + 1000 * ((v(out2p) + v(out2n)) / 2 - v(vref))))
+rcommon2 common2 cmc2 30G noisy=0
+.ends held_loads
+
 vib1 load1 ib1 0
-XMload1 load1 load1 vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 vib2 load2 ib2 0
-XMload2 load2 load2 vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xloads vdd vref load1 load2 held_loads
 vib1_slow load1_slow ib1_slow 0
-XMload1_slow load1_slow load1_slow vdd_slow vdd_slow sky130_fd_pr__pfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 vib2_slow load2_slow ib2_slow 0
-XMload2_slow load2_slow load2_slow vdd_slow vdd_slow sky130_fd_pr__pfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xloads_slow vdd_slow vref load1_slow load2_slow held_loads
 
 .save i(vib1) i(vib2) i(vib1_slow) i(vib2_slow) i(vsup_fast) v(vdd) v(vdd_slow)
 
