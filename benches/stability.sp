@@ -1,8 +1,9 @@
 integrator small-step stability held in p1 and in p2
-* the whole loop clocked for 16 cycles, then held; copy a holds p1, copy b holds p2
+* the whole loop clocked for 40 cycles, then held; copy a holds p1, copy b holds p2
 
-.param period=488.28n hold=7.9u
-.param t_dm1=10u t_cm1=12u t_dm2=14u t_cm2=16u
+* The common modes of capacitor-only nodes need about 35 cycles to settle from the operating point.
+.param period=488.28n hold={40.5*period}
+.param t_dm1=21.5u t_cm1=23.5u t_dm2=25.5u t_cm2=27.5u
 
 .subckt held_copy clk vdd vref dm_p dm_n cm_1 cm_2
 xclock vdd 0 clk p1 p1b p1e p1eb p2 p2b p2e p2eb clockgen
@@ -51,9 +52,9 @@ xb clk_b vdd vref dm_p dm_n cm_1 cm_2 held_copy
 .ic v(xa.y)=0 v(xa.yb)={vdd} v(xb.y)=0 v(xb.yb)={vdd}
 
 .options reltol=1e-5 abstol=1e-13 vntol=1e-8
-.tran 1n 18u 0 2n
-.save @m.xa.xinteg1.xota.xmpt.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xa.xinteg1.xota.xmpt.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-.save @m.xb.xinteg1.xota.xmpt.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xb.xinteg1.xota.xmpt.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+.tran 1n 29.5u 0 2n
+.save v(vdd) v(xa.xinteg1.xota.tail) v(xb.xinteg1.xota.tail) v(xa.sum1p) v(xa.sum1n) v(xb.sum1p) v(xb.sum1n)
+.save v(xa.sum2p) v(xa.sum2n) v(xb.sum2p) v(xb.sum2n)
 .save v(xa.out1p) v(xa.out1n) v(xa.out2p) v(xa.out2n) v(xb.out1p) v(xb.out1n) v(xb.out2p) v(xb.out2n)
 
 .control
@@ -70,28 +71,43 @@ let dm2_b = v(xb.out2p) - v(xb.out2n)
 let cm1_b = (v(xb.out1p) + v(xb.out1n)) / 2
 let cm2_b = (v(xb.out2p) + v(xb.out2n)) / 2
 
-* input-pair tail margin above saturation while held, before the steps
-meas tran tail_vds_a find @m.xa.xinteg1.xota.xmpt.msky130_fd_pr__pfet_01v8_lvt[vds] at=9.9u
-meas tran tail_vdsat_a find @m.xa.xinteg1.xota.xmpt.msky130_fd_pr__pfet_01v8_lvt[vdsat] at=9.9u
-meas tran tail_vds_b find @m.xb.xinteg1.xota.xmpt.msky130_fd_pr__pfet_01v8_lvt[vds] at=9.9u
-meas tran tail_vdsat_b find @m.xb.xinteg1.xota.xmpt.msky130_fd_pr__pfet_01v8_lvt[vdsat] at=9.9u
-let margin_a = abs(tail_vds_a) - abs(tail_vdsat_a)
-let margin_b = abs(tail_vds_b) - abs(tail_vdsat_b)
-let tail_margin = margin_a
-if margin_b < margin_a
-  let tail_margin = margin_b
+* input-pair tail and common modes while held, before the steps
+let tail_a = v(vdd) - v(xa.xinteg1.xota.tail)
+let sum1_cm_a = (v(xa.sum1p) + v(xa.sum1n)) / 2
+let out1_cm_a = (v(xa.out1p) + v(xa.out1n)) / 2
+let sum2_cm_a = (v(xa.sum2p) + v(xa.sum2n)) / 2
+let out2_cm_a = (v(xa.out2p) + v(xa.out2n)) / 2
+let tail_b = v(vdd) - v(xb.xinteg1.xota.tail)
+let sum1_cm_b = (v(xb.sum1p) + v(xb.sum1n)) / 2
+let out1_cm_b = (v(xb.out1p) + v(xb.out1n)) / 2
+let sum2_cm_b = (v(xb.sum2p) + v(xb.sum2n)) / 2
+let out2_cm_b = (v(xb.out2p) + v(xb.out2n)) / 2
+foreach name tail_a tail_b sum1_cm_a sum1_cm_b out1_cm_a out1_cm_b sum2_cm_a sum2_cm_b out2_cm_a out2_cm_b
+  meas tran held_$name find $name at=21.4u
 end
-echo "tail_margin_v = $&tail_margin"
+let tail_vsd_v = held_tail_a
+if held_tail_b < held_tail_a
+  let tail_vsd_v = held_tail_b
+end
+echo "tail_vsd_v = $&tail_vsd_v"
+echo "int1_sum_cm_p1_v = $&held_sum1_cm_a"
+echo "int1_sum_cm_p2_v = $&held_sum1_cm_b"
+echo "int1_out_cm_p1_v = $&held_out1_cm_a"
+echo "int1_out_cm_p2_v = $&held_out1_cm_b"
+echo "int2_sum_cm_p1_v = $&held_sum2_cm_a"
+echo "int2_sum_cm_p2_v = $&held_sum2_cm_b"
+echo "int2_out_cm_p1_v = $&held_out2_cm_a"
+echo "int2_out_cm_p2_v = $&held_out2_cm_b"
 
 * step times of each case
-let at_dm1_a = 10u
-let at_dm1_b = 10u
-let at_cm1_a = 12u
-let at_cm1_b = 12u
-let at_dm2_a = 14u
-let at_dm2_b = 14u
-let at_cm2_a = 16u
-let at_cm2_b = 16u
+let at_dm1_a = 21.5u
+let at_dm1_b = 21.5u
+let at_cm1_a = 23.5u
+let at_cm1_b = 23.5u
+let at_dm2_a = 25.5u
+let at_dm2_b = 25.5u
+let at_cm2_a = 27.5u
+let at_cm2_b = 27.5u
 
 * differential steps: overshoot past the final level, as a share of the step
 foreach name dm1_a dm1_b dm2_a dm2_b
