@@ -31,19 +31,20 @@ vp2eb p2eb 0 0
 ry vdd y 50
 vyb yb 0 0
 
-* dc scaffold, clamped to the rails so the supply ramp starts from a sane state
+* Hold the loads near their operating point through 1 Mohm, so that their summing nodes and cmc
+* follow the supply ramp in microseconds; a 30 Gohm scaffold leaves them off for milliseconds.
 bscaffold1_p follow1_p 0 v = v(out1p) - 0.45
-rscaffold1_p follow1_p sum1p 30G noisy=0
+rscaffold1_p follow1_p sum1p 1Meg noisy=0
 bscaffold1_n follow1_n 0 v = v(out1n) - 0.45
-rscaffold1_n follow1_n sum1n 30G noisy=0
+rscaffold1_n follow1_n sum1n 1Meg noisy=0
 bscaffold2_p follow2_p 0 v = v(out2p) - 0.45
-rscaffold2_p follow2_p sum2p 30G noisy=0
+rscaffold2_p follow2_p sum2p 1Meg noisy=0
 bscaffold2_n follow2_n 0 v = v(out2n) - 0.45
-rscaffold2_n follow2_n sum2n 30G noisy=0
-bcommon1 common1 0 v = max(0, min(v(vdd), 0.9 + 1000 * ((v(out1p) + v(out1n)) / 2 - v(vref))))
-rcommon1 common1 cmc1 30G noisy=0
-bcommon2 common2 0 v = max(0, min(v(vdd), 0.9 + 1000 * ((v(out2p) + v(out2n)) / 2 - v(vref))))
-rcommon2 common2 cmc2 30G noisy=0
+rscaffold2_n follow2_n sum2n 1Meg noisy=0
+bcommon1 common1 0 v = max(0, min(v(vdd), 0.9 + 10 * ((v(out1p) + v(out1n)) / 2 - v(vref))))
+rcommon1 common1 cmc1 1Meg noisy=0
+bcommon2 common2 0 v = max(0, min(v(vdd), 0.9 + 10 * ((v(out2p) + v(out2n)) / 2 - v(vref))))
+rcommon2 common2 cmc2 1Meg noisy=0
 .ends held_loads
 
 vib1 load1 ib1 0
