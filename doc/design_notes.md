@@ -46,3 +46,5 @@ Each entry is a failure met while the first circuit was built, with its cause an
 - **The settling bench measured before the common modes settled.** At cycles 10 and 11 the summing nodes still sat near 0.72 V at ss_cold. The bench now clocks 44 cycles at a 2 ns step limit and forces a time point every 0.1 ns, through an idle pulse source, only over the measured p2, p1 and p2. A six-cycle input pattern makes the step up end near the 0.62 V peak while the second integrator's input averages zero, so it does not rail in the lead-in.
 - **Device-name probes break on an extracted netlist.** The gain, stability and psrr benches now read node voltages only (the tail, the fold nodes and the top-source drains of the OTAs, named as in the schematic).
 - **The feedback factor in the held psrr bench is 0.74, not 0.79.** The OTA's input capacitance and the wire estimate add to Cs1 on the summing node, so the noise gain read from a current into the outputs is 1.35 at tt.
+- **With the integrators as its loads, the bias read 228 us of settling at ff_hot.** The held loads' 30 Gohm scaffold left their summing nodes near 1.6 V for milliseconds after the supply ramp, and ib1 crept across the 2% band. The startup bench holds its loads through 1 Mohm instead, which brings them to their operating point within microseconds (0.85 us of settling at ff_hot).
+- **The stability bench takes about 12 CPU minutes at tt.** Its 40 cycles of lead-in run two clocked copies of the loop, and the clock generator's edges set most time points. This is over the 5 minute aim and is not mended yet.
