@@ -18,7 +18,7 @@ Each entry is a failure met while the first circuit was built, with its cause an
 - **Settling at ss_cold has a slow tail that was not removed.** Slewing is unequal (23 uA of top source against a 30 uA half tail), which upsets the common mode, and part of its 18 ns recovery reaches the differential output. Doubling the sense capacitors did not change it. It was left because the step settles in 108.5 ns at ss_cold in the sign-off run, inside the 150 ns design target.
 - **The unit capacitor is 11.03 um square, not 11.2 um.** The kit model gives 0.2500 pF at 11.03 um and 0.2576 pF at 11.2 um.
 - **The fold sinks carried less than the tail.** With 36 uA top sources the sinks carried 0.85 tails, so the loaded side's NMOS cascode cut off in slewing. The top sources now carry 0.77 of the tail (8 uA into a W 94 diode, W 720 sources) and the sinks 1.24 to 1.28 tails at every corner and crossing, at a cost of about 95 uA of supply at tt.
-- **The PMOS cascode left saturation hot at 1.62 V.** A plain pfet_01v8 diode for vbpc gives a top-source drain voltage that rises by about 0.1 V from -40 C to 85 C, while the room above a 1.21 V output shrinks. Widening the top sources and cascodes (vdsat under 0.09 V) and moving the vbpc diode to pfet_01v8_hvt at L 4 um, whose drift with temperature follows the cascode, leaves 0.10 to 0.15 V above vdsat on both devices at the 0.62 V peak in scratch runs at the three corners and the 1.62 V crossings. The NMOS cascode diode moved to L 2 um for the same reason.
+- **The PMOS cascode left saturation hot at 1.62 V.** A plain pfet_01v8 diode for vbpc gives a top-source drain voltage that rises by about 0.1 V from -40 C to 85 C, while the room above a 1.21 V output shrinks. Widening the top sources and cascodes (vdsat under 0.09 V) and moving the vbpc diode to pfet_01v8_hvt at L 4 um, whose drift with temperature follows the cascode, leaves 0.11 to 0.45 V above vdsat on every top source and cascode at the 0.62 V peak at tt, ss_cold and ff_hot. At ss, 85 C, 1.62 V the PMOS and NMOS cascodes keep only 0.098 V, which is still short of the 0.1 V aim. The NMOS cascode diode moved to L 2 um for the same reason.
 - **The gain 0.1 V beyond the peak is 58.1 dB at ss, 85 C, 1.62 V.** The NMOS cascode on the low output is near the edge there (0.16 V across it). The peak itself holds 63.7 dB. This is not mended yet.
 
 ## Clock generator and comparator
