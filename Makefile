@@ -38,3 +38,15 @@ rtl: build/rtl/selftest_bench.vvp
 build/rtl/selftest_bench.vvp: rtl/selftest.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -P selftest.COUNT=256 -P selftest.WINDOW=12 -o $@ $<
+
+# integ1 layout, drawn in a clean folder so that no stale generated cell is read back
+.PHONY: layout
+all: layout
+layout: build/layout/integ1.gds
+
+build/layout/integ1.gds: layout/integ1.tcl
+	rm -rf build/layout/work
+	mkdir -p build/layout/work
+	cd build/layout/work && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc ../../../layout/integ1.tcl >integ1.log 2>&1
+	@test -s build/layout/work/integ1.gds || { tail -20 build/layout/work/integ1.log; exit 1; }
+	mv build/layout/work/integ1.gds $@

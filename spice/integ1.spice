@@ -122,9 +122,4 @@ XCin14 sumn outn sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03
 XCin15 sumn outn sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03
 XCin16 sumn outn sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03
 
-* estimated wire loads, to be removed when the drawn layout's extraction replaces them
-Cwire_sump sump vss 20f
-Cwire_sumn sumn vss 20f
-Cwire_outp outp vss 20f
-Cwire_outn outn vss 20f
 .ends
