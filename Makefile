@@ -50,3 +50,8 @@ build/layout/integ1.gds: layout/integ1.tcl
 	cd build/layout/work && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc ../../../layout/integ1.tcl >integ1.log 2>&1
 	@test -s build/layout/work/integ1.gds || { tail -20 build/layout/work/integ1.log; exit 1; }
 	mv build/layout/work/integ1.gds $@
+
+# Picture of the drawn integ1 for the documents
+.PHONY: picture
+picture: build/layout/integ1.gds
+	$(PYTHON_EXE) layout/picture.py build/layout/integ1.gds doc/integ1_layout.png
