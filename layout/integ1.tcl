@@ -242,7 +242,27 @@ proc row {devices x0 base} {
         set x [expr {$right + $device_gap}]
         set top [expr {max($top, $high)}]
     }
-    return $top
+    return [list $top [expr {$x - $device_gap}]]
+}
+
+# Draw a substrate guard ring and tie it to vss at the middle of its left side
+proc ring {x1 y1 x2 y2} {
+    foreach {a b c d} [list $x1 $y1 $x2 $y1  $x1 $y2 $x2 $y2] {
+        rect psd [expr {$a - 0.25}] [expr {$b - 0.25}] [expr {$c + 0.25}] [expr {$d + 0.25}]
+    }
+    foreach {a b c d} [list $x1 $y1 $x1 $y2  $x2 $y1 $x2 $y2] {
+        rect psd [expr {$a - 0.25}] [expr {$b - 0.25}] [expr {$c + 0.25}] [expr {$d + 0.25}]
+    }
+    foreach {a b c d} [list $x1 $y1 $x2 $y1  $x1 $y2 $x2 $y2  $x1 $y1 $x1 $y2  $x2 $y1 $x2 $y2] {
+        rect psc [expr {$a - 0.085}] [expr {$b - 0.085}] [expr {$c + 0.085}] [expr {$d + 0.085}]
+    }
+    foreach {a b c d} [list $x1 $y1 $x2 $y1  $x1 $y2 $x2 $y2  $x1 $y1 $x1 $y2  $x2 $y1 $x2 $y2] {
+        rect li [expr {$a - 0.165}] [expr {$b - 0.165}] [expr {$c + 0.165}] [expr {$d + 0.165}]
+    }
+    set y [expr {($y1 + $y2) / 2.0}]
+    rect mcon [expr {$x1 - 0.085}] [expr {$y - 0.085}] [expr {$x1 + 0.085}] [expr {$y + 0.085}]
+    via1 $x1 $y
+    terminal vss $x1 $y sd
 }
 
 # Start from an empty cell
@@ -376,11 +396,25 @@ set ota_p {
 lassign $size(ota_input) type width length fingers
 set size(ota_input) [list $type [expr {$width / 2.0}] $length [expr {$fingers / 2}]]
 
-# Place the device rows, each with its channel above
-foreach devices [list $nrow $prow $logic $ota_n $ota_p] {
-    set top [row $devices $x0 [expr {$y + 0.6}]]
+# Place the switch rows, each with its channel above
+foreach devices [list $nrow $prow] {
+    set top [lindex [row $devices $x0 [expr {$y + 0.6}]] 0]
     set y [channel [expr {$top + 0.4}]]
 }
+
+# Place the decode and CMFB row inside its guard ring
+set base [expr {$y + 2.0}]
+lassign [row $logic $x0 $base] top right
+ring [expr {$x0 - 1.1}] [expr {$base - 1.1}] [expr {$right + 1.1}] [expr {$top + 0.9}]
+set y [channel [expr {$top + 0.4}]]
+
+# Place the two ota1 rows inside one guard ring
+set base [expr {$y + 2.0}]
+lassign [row $ota_n $x0 $base] top right_n
+set y [channel [expr {$top + 0.4}]]
+lassign [row $ota_p $x0 [expr {$y + 0.6}]] top right_p
+ring [expr {$x0 - 1.1}] [expr {$base - 1.1}] [expr {max($right_n, $right_p) + 1.1}] [expr {$top + 0.9}]
+set y [channel [expr {$top + 0.4}]]
 
 # Join the tracks of each net on a metal4 trunk at the left
 array set levels {}
