@@ -34,24 +34,25 @@ array set size {
 }
 
 # Transmission gates: name, a, b, en, enb
+# The summing-node switches come first, nearest the trunks, to keep those tracks short.
 set tgates {
+    topap2 topap sump p2e p2eb  topbp2 topbp sump p2e p2eb
+    topan2 topan sumn p2e p2eb  topbn2 topbn sumn p2e p2eb
+    topap1 toprefa topap p1e p1eb  topbp1 vref topbp p1e p1eb
+    topan1 toprefa topan p1e p1eb  topbn1 vref topbn p1e p1eb
+    botap1 sourceap botap p1 p1b   botap2 dacp botap p2 p2b
+    botan1 sourcean botan p1 p1b   botan2 dacn botan p2 p2b
+    botbp1 sourcebp botbp p1 p1b   botbp2 dacp botbp p2 p2b
+    botbn1 sourcebn botbn p1 p1b   botbn2 dacn botbn p2 p2b
     dacp1 vref dacp y yb      dacp2 vref dacp y yb      dacp3 vss dacp yb y
     dacn1 vref dacn yb y      dacn2 vref dacn yb y      dacn3 vss dacn y yb
-    levelp1 vref levelap anegb aneg   levelp2 vss levelap aneg anegb
-    leveln1 vref levelan aposb apos   leveln2 vss levelan apos aposb
-    topref1 vref toprefa anyhalfb anyhalf   topref2 vss toprefa anyhalf anyhalfb
     sourceap1 inp sourceap tmb tm     sourceap2 levelap sourceap tm tmb
     sourcean1 inn sourcean tmb tm     sourcean2 levelan sourcean tm tmb
     sourcebp1 inp sourcebp tmb tm     sourcebp2 vref sourcebp tm tmb
     sourcebn1 inn sourcebn tmb tm     sourcebn2 vref sourcebn tm tmb
-    botap1 sourceap botap p1 p1b   botap2 dacp botap p2 p2b
-    topap1 toprefa topap p1e p1eb  topap2 topap sump p2e p2eb
-    botan1 sourcean botan p1 p1b   botan2 dacn botan p2 p2b
-    topan1 toprefa topan p1e p1eb  topan2 topan sumn p2e p2eb
-    botbp1 sourcebp botbp p1 p1b   botbp2 dacp botbp p2 p2b
-    topbp1 vref topbp p1e p1eb     topbp2 topbp sump p2e p2eb
-    botbn1 sourcebn botbn p1 p1b   botbn2 dacn botbn p2 p2b
-    topbn1 vref topbn p1e p1eb     topbn2 topbn sumn p2e p2eb
+    levelp1 vref levelap anegb aneg   levelp2 vss levelap aneg anegb
+    leveln1 vref levelan aposb apos   leveln2 vss levelan apos aposb
+    topref1 vref toprefa anyhalfb anyhalf   topref2 vss toprefa anyhalf anyhalfb
 }
 
 # Capacitor array, top row first: P and N are Ci1 units of each side,
@@ -265,15 +266,6 @@ proc ring {x1 y1 x2 y2} {
     terminal vss $x1 $y sd
 }
 
-# Start from an empty cell
-load integ1 -quiet
-snap internal
-set terminals {}
-set tracks {}
-
-# Count the nets that need a vertical trunk once all tracks are known
-set x0 [expr {80 * $trunk_pitch}]
-
 # Count the tracks that a row of units needs below it
 proc unit_row {units x0 y} {
     global unit_pitch track_pitch
@@ -301,7 +293,7 @@ load integ1 -quiet
 snap internal
 set terminals {}
 set tracks {}
-set x0 [expr {70 * $trunk_pitch}]
+set x0 [expr {60 * $trunk_pitch}]
 
 # Place the CMFB capacitors below the array
 set y [unit_row [list \
@@ -429,7 +421,8 @@ foreach net [lsort [array names levels]] {
         incr index
     }
 }
-if {$index + 2 > 70} {error "trunks overflow their region"}
+if {($index + 2) * $trunk_pitch > $x0} {error "trunks overflow their region"}
+puts "$index trunks"
 foreach t $tracks {
     lassign $t net level lo hi
     if {[info exists trunk($net)]} {

@@ -37,3 +37,10 @@ Each entry is a failure met while the first circuit was built, with its cause an
 - **The stability bench's operating point converges only through ngspice's transient fallback**, since the comparator latch and the capacitor-only nodes have no DC solution. Its 16 clocked cycles before the hold bring every node to its operating state, and the latch starts from .ic.
 - **The whole sign-off run took 80 minutes of wall time on 8 cores**, because the 67-minute selftest deck starts only after the dc runs. Listing the selftest bench first in the configuration did not change that: in the next run it again waited behind the dc and stability runs. The bench list keeps its first order.
 - **ngspice's second .ac run hides the first run's vectors.** The psrr bench names the first plot explicitly when it takes the ratio.
+
+## Layout
+
+- **Magic's full rules refused the first array** (capm.11, capm.2b_a). A MIM bottom plate needs 1.2 um to any other metal3 and the capacitor 1.34 um to unrelated metal3, which the 0.7 um gaps between units and the tracks below them broke. Units now sit on a 14.2 um pitch, with 1.3 um between a unit's bottom plate and the nearest track.
+- **Single-finger devices failed the metal1 minimum area** (met1.6) at their lower gate contacts, which nothing else touches. The script grows each unused lower gate contact to 0.29 by 0.31 um.
+- **The substrate guard rings failed li.5 at their corners**, where the local interconnect only covered the contacts. The rings now carry local interconnect 0.08 um wider than the contacts on each side.
+- **Magic's PNM plot drew only some layers in batch mode** and left the capacitor array out. The picture of the block is drawn by KLayout from the GDS instead.
