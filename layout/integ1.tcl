@@ -172,6 +172,18 @@ proc unit {name side top bottom x y} {
     return [expr {$y2 / 200.0}]
 }
 
+# Order tracks so that each summing node and top plate lies beside its own side only
+set track_priority {outp sump botap topap botbp topbp vss topbn botbn topan botan sumn outn}
+proc track_order {a b} {
+    global track_priority
+    set i [lsearch $track_priority $a]
+    set j [lsearch $track_priority $b]
+    if {$i < 0 && $j < 0} {return [string compare $a $b]}
+    if {$i < 0} {return 1}
+    if {$j < 0} {return -1}
+    return [expr {$i - $j}]
+}
+
 # Lay out one channel of tracks above base and wire every terminal to it
 proc channel {base} {
     global terminals tracks track_pitch
@@ -185,11 +197,9 @@ proc channel {base} {
             lappend sd $net
         }
     }
-    set order [concat [lsort $sd] [lsort $gates]]
     set y [expr {$base + 0.8}]
     array set level {}
-    set index 0
-    foreach net [lsort $sd] {
+    foreach net [lsort -command track_order $sd] {
         set level(sd,$net) $y
         set y [expr {$y + $track_pitch}]
     }
