@@ -418,14 +418,16 @@ lassign [row $ota_p $x0 [expr {$y + 0.6}]] top right_p
 ring [expr {$x0 - 1.1}] [expr {$base - 1.1}] [expr {max($right_n, $right_p) + 1.1}] [expr {$top + 0.9}]
 set y [channel [expr {$top + 0.4}]]
 
-# Join the tracks of each net on a metal4 trunk at the left
+# Join the tracks of each net on a metal4 trunk at the left, the summing nodes between quiet nets,
+# since the input follows the source in p2 and would kick the summing nodes through a long trunk
 array set levels {}
 foreach t $tracks {
     lappend levels([lindex $t 0]) [lindex $t 1]
 }
 set index 0
 array set trunk {}
-foreach net [lsort [array names levels]] {
+set track_priority {outp sump vss vdd vref ib sumn outn}
+foreach net [lsort -command track_order [array names levels]] {
     if {[llength $levels($net)] > 1} {
         set trunk($net) [expr {(1 + $index) * $trunk_pitch}]
         incr index
