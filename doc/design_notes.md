@@ -45,4 +45,4 @@ Each entry is a failure met while the first circuit was built, with its cause an
 - **The substrate guard rings failed li.5 at their corners**, where the local interconnect only covered the contacts. The rings now carry local interconnect 0.08 um wider than the contacts on each side.
 - **Magic's PNM plot drew only some layers in batch mode** and left the capacitor array out. The picture of the block is drawn by KLayout from the GDS instead.
 - **The first extraction put 53 fF from outp to sumn against 9 fF from outn to sump**, because the array channels sorted their tracks by name and laid outp beside sumn. That capacitance feeds each output back to the wrong summing node. The channels now order their tracks as outp, sump, vss, sumn, outn (and the Cs1 plates likewise by side), which leaves 9 fF on both cross pairs.
-- **The extracted step settled in 128 to 140 ns at tt against 56 ns on the schematic.** The output reached its band by 60 ns, but the bench's input edge, 108 ns into p2, kicked the summing nodes by about 3 mV through 13 fF between the sourcebp and sumn trunks, which the name order had put side by side. The trunks now place outp, sump, vss, vdd, vref, ib, sumn and outn first, which leaves under 1 fF from any input-side net to a summing node or top plate.
+- **The extracted step settled in 128 to 140 ns at tt against 56 ns on the schematic.** The output reached its band by 60 ns, but the bench's input edge, 108 ns into p2, coupled into sumn through 13 fF between the sourcebp and sumn trunks, which the name order had put side by side, and moved the output by about 3 mV. The trunks now place outp, sump, vss, vdd, vref, ib, sumn and outn first, which leaves under 1 fF from any input-side net to a summing node or top plate.
