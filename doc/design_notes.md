@@ -48,3 +48,14 @@ Each entry is a failure met while the first circuit was built, with its cause an
 - **The feedback factor in the held psrr bench is 0.74, not 0.79.** The OTA's input capacitance and the wire estimate add to Cs1 on the summing node, so the noise gain read from a current into the outputs is 1.35 at tt.
 - **With the integrators as its loads, the bias read 228 us of settling at ff_hot.** The held loads' 30 Gohm scaffold left their summing nodes near 1.6 V for milliseconds after the supply ramp, and ib1 crept across the 2% band. The startup bench holds its loads through 1 Mohm instead, which brings them to their operating point within microseconds (0.85 us of settling at ff_hot).
 - **The stability bench takes about 12 CPU minutes at tt.** Its 40 cycles of lead-in run two clocked copies of the loop, and the clock generator's edges set most time points. This is over the 5 minute aim and is not mended yet.
+
+
+## Layout
+
+- **Magic's full rules refused the first array** (capm.11, capm.2b_a). A MIM bottom plate needs 1.2 um to any other metal3 and the capacitor 1.34 um to unrelated metal3, which the 0.7 um gaps between units and the tracks below them broke. Units now sit on a 14.2 um pitch, with 1.3 um between a unit's bottom plate and the nearest track.
+- **Single-finger devices failed the metal1 minimum area** (met1.6) at their lower gate contacts, which nothing else touches. The script grows each unused lower gate contact to 0.29 by 0.31 um.
+- **The substrate guard rings failed li.5 at their corners**, where the local interconnect only covered the contacts. The rings now carry local interconnect 0.08 um wider than the contacts on each side.
+- **Magic's PNM plot drew only some layers in batch mode** and left the capacitor array out. The picture of the block is drawn by KLayout from the GDS instead.
+- **The first extraction put 53 fF from outp to sumn against 9 fF from outn to sump**, because the array channels sorted their tracks by name and laid outp beside sumn. That capacitance feeds each output back to the wrong summing node. The channels now order their tracks as outp, sump, vss, sumn, outn (and the Cs1 plates likewise by side), which leaves 9 fF on both cross pairs.
+- **The extracted step settled in 128 to 140 ns at tt against 56 ns on the schematic.** The output reached its band by 60 ns, but the bench's input edge, 108 ns into p2, coupled into sumn through 13 fF between the sourcebp and sumn trunks, which the name order had put side by side, and moved the output by about 3 mV. The trunks now place outp, sump, vss, vdd, vref, ib, sumn and outn first, which leaves under 1 fF from any input-side net to a summing node or top plate.
+- **The drawn block still settles slower than its schematic** (111 ns at tt against 56 ns). The input kick is gone, but a slow tail of about 2 mV remains from 60 to 100 ns and follows the output common mode as it recovers from 0.93 V. It is not fixed yet.
