@@ -13,12 +13,27 @@ foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER} {
 set dir $env(SIGNOFF_DIR)
 file mkdir $dir
 
+# Take an override from the environment, or the default
+proc setting {name default} {
+    if {[info exists ::env($name)] && $::env($name) ne ""} {
+        return $::env($name)
+    }
+    return $default
+}
+
+# Simulator settings, relaxed unless a reference run asks for tight ones
+set options [setting DC_OPTIONS "reltol=1e-4 klu"]
+set max_step [setting DC_MAX_STEP 20n]
+set ramp [setting DC_RAMP 1e-6]
+
 # Conversion plan
 set period [expr {1.0 / 2.048e6}]
-set hold 41
+set ramp_cycles [expr {int(ceil($ramp / $period)) - 1}]
+if {$ramp_cycles < 0} {set ramp_cycles 0}
+set hold [expr {41 + $ramp_cycles}]
 set settle 32
 set length 128
-set levels {-0.5 0.0 0.5}
+set levels [setting DC_LEVELS {-0.5 0.0 0.5}]
 set segment [expr {$settle + $length}]
 set cycles [expr {$hold + $segment * [llength $levels]}]
 set stop [expr {($cycles + 0.75) * $period}]
@@ -47,8 +62,8 @@ puts $handle "modulator dc levels
 xmod vdd 0 vref clk inp inn 0 0 0 dout modulator
 cdout dout 0 20f
 
-* supply ramp through 1 ohm, then 41 cycles of hold
-vsupply supply 0 PWL(0 0 1u {vdd})
+* supply ramp through 1 ohm, then 41 cycles of hold after it
+vsupply supply 0 PWL(0 0 [format %.9e $ramp] {vdd})
 rsupply supply vdd 1
 vreference reference 0 {vref}
 rreference reference vref 10
@@ -61,11 +76,11 @@ rinp inp_source inp 1k
 vinn inn_source 0 PWL($inn)
 rinn inn_source inn 1k
 
-* reltol 1e-4 keeps the comparator's millivolt decisions right; KLU and a 5 ns step limit save about half the time
-.options reltol=1e-4 klu
+* The relaxed settings decode the same levels as reltol 1e-5 at a 1 ns step, as the design notes record.
+.options $options
 .ic v(xmod.y)=0 v(xmod.yb)={vdd}
-.tran 1n [format %.9e $stop] 0 5n
-.save v(clk) v(dout) i(vsupply)
+.tran 1n [format %.9e $stop] 0 $max_step
+.save v(clk) v(dout) i(vsupply) v(xmod.out1p) v(xmod.out1n) v(xmod.out2p) v(xmod.out2n)
 
 .control
 set num_threads=1
@@ -73,24 +88,40 @@ run
 wrdata $waves v(clk) v(dout)
 meas tran supply_avg avg i(vsupply) from=[format %.9e [expr {$first_edge + $hold * $period}]] to=[format %.9e [expr {$first_edge + $cycles * $period}]]
 let idd_ma = -supply_avg * 1000
+let out1_peak_v = vecmax(abs(v(xmod.out1p) - v(xmod.out1n)))
+let out2_peak_v = vecmax(abs(v(xmod.out2p) - v(xmod.out2n)))
 echo \"idd_ma = \$&idd_ma\"
+echo \"out1_peak_v = \$&out1_peak_v\"
+echo \"out2_peak_v = \$&out2_peak_v\"
+rusage totiter traniter tranpoints tranaccepts tranrejects trancuriters
 .endc
 .end"
 close $handle
 
 # Run ngspice
-puts "dc: simulating $cycles cycles at $env(SIGNOFF_CORNER)"
+puts "dc: simulating $cycles cycles at $env(SIGNOFF_CORNER) ($options, $max_step maximum step)"
 set log [file join $dir dc.log]
+set started [clock milliseconds]
 if {[catch {exec ngspice -b $deck >& $log} message]} {
     puts stderr "dc: ngspice failed: $message (see $log)"
     exit 1
 }
+set wall_s [expr {([clock milliseconds] - $started) / 1000.0}]
 set handle [open $log r]
 set text [read $handle]
 close $handle
 if {![regexp -line {^idd_ma = ([-0-9.eE+]+)} $text -> idd_ma]} {
     puts stderr "dc: no supply current in $log"
     exit 1
+}
+foreach name {out1_peak_v out2_peak_v} {
+    if {![regexp -line "^$name = (\\S+)" $text -> $name]} {
+        puts stderr "dc: no $name in $log"
+        exit 1
+    }
+}
+if {![regexp -line {^Total analysis time \(seconds\) = ([0-9.]+)} $text -> cpu_s]} {
+    set cpu_s $wall_s
 }
 if {[regexp -line {^.*(Error|[Ss]imulation interrupted|doAnalyses).*$} $text line]} {
     puts stderr "dc: ngspice reported '$line' (see $log)"
@@ -122,6 +153,11 @@ if {[llength $bits] < $cycles} {
     exit 1
 }
 
+# Keep the bits for comparisons between runs
+set handle [open [file join $dir dc_bits.txt] w]
+puts $handle [join $bits \n]
+close $handle
+
 # Decode each level
 set decoded {}
 set names {}
@@ -136,3 +172,6 @@ foreach level $levels {
 lassign [dcest::worst_error $decoded $levels] error_pct worst_level
 puts [format "error_pct = %.4f" $error_pct]
 puts [format "idd_ma = %.5f" $idd_ma]
+puts [format "out1_peak_v = %.4f" $out1_peak_v]
+puts [format "out2_peak_v = %.4f" $out2_peak_v]
+puts [format "dc: %d cycles took %.1f s of analysis, %.1f s of wall time" $cycles $cpu_s $wall_s]

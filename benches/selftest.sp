@@ -13,11 +13,15 @@ rsupply supply vdd 1
 vreference reference 0 {vref}
 rreference reference vref 10
 
-* clock through 50 ohm, inputs parked at mid-scale through 1 kohm
+* clock through 50 ohm
 vclock clock_source 0 PULSE(0 {vdd} {period/2} 1n 1n {period/2-1n} {period})
 rclock clock_source clk 50
-rinp vref inp 1k
-rinn vref inn 1k
+
+* Leave the inputs open, as on a tester. The 1 Gohm leaks only give the operating point a solution.
+rinp_high vdd inp 1G
+rinp_low inp 0 1G
+rinn_high vdd inn 1G
+rinn_low inn 0 1G
 
 * test_en low for 51 cycles after the supply ramp
 venable enable 0 PWL(0 0 {t_enable} 0 {t_enable+1n} {vdd})
@@ -35,14 +39,17 @@ rtm tm_out tm 200
 rapos apos_out apos 200
 raneg aneg_out aneg 200
 
-* reltol 1e-4 keeps the comparator's millivolt decisions right; KLU and a 5 ns step limit save about half the time
+* The relaxed settings decode the same levels as reltol 1e-5 at a 1 ns step, as the design notes record.
 .options reltol=1e-4 klu
 .ic v(xmod.y)=0 v(xmod.yb)={vdd}
-.tran 1n {t_stop} 0 5n
+.tran 1n {t_stop} 0 20n
 .save v(clk) v(dout) v(tm) v(apos) v(aneg) v(test_done) v(test_pass) v(test_sdo) i(vsupply)
 
 .control
 set num_threads=1
+
+* Keep the analog truncation tolerance. XSPICE devices cut it to 1 otherwise, which doubles the time points.
+set xtrtol=7
 run
 let half = 0.5 * vecmax(v(clk))
 let bits_per_count = 9

@@ -1,0 +1,122 @@
+# Relaxed against tight simulator settings
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+cd $root
+source [file join $root scripts dcest.tcl]
+
+set corners [expr {[llength $argv] > 0 ? $argv : {tt ss_cold}}]
+set levels {-0.5 0.0 0.5}
+set hold 41
+set settle 32
+set length 128
+set parallel 3
+set settings {
+    tight   {reltol=1e-5} 1n
+    relaxed {reltol=1e-4 klu} 20n
+}
+
+# List one run for each corner, level and setting
+set jobs {}
+foreach corner $corners {
+    foreach level $levels {
+        foreach {mode options step} $settings {
+            set name [string map {- minus . p} $level]
+            lappend jobs [list $corner $level $mode $options $step \
+                [file join build reference $corner $mode $name]]
+        }
+    }
+}
+
+# Start one run in the background
+proc start {job} {
+    lassign $job corner level mode options step out
+    file delete -force $out
+    file mkdir $out
+    set env "DC_LEVELS=$level DC_OPTIONS='$options' DC_MAX_STEP=$step"
+    set command "env $env signoff sim signoff/shelteredsigma.toml dc --corner $corner --out $out/run > $out/sim.log 2>&1; echo \$? > $out/rc"
+    exec sh -c $command &
+    puts "reference: started $corner $mode level $level"
+}
+
+# Run at most three at a time
+set waiting $jobs
+set running {}
+while {[llength $waiting] > 0 || [llength $running] > 0} {
+    set still {}
+    foreach job $running {
+        set out [lindex $job 5]
+        if {[file exists $out/rc]} {
+            puts "reference: finished [lrange $job 0 2]"
+        } else {
+            lappend still $job
+        }
+    }
+    set running $still
+    while {[llength $running] < $parallel && [llength $waiting] > 0} {
+        set job [lindex $waiting 0]
+        set waiting [lrange $waiting 1 end]
+        start $job
+        lappend running $job
+    }
+    after 5000
+}
+
+# Read one run's bits and analysis time
+proc result {job} {
+    set out [lindex $job 5]
+    set handle [open $out/rc]
+    set rc [string trim [read $handle]]
+    close $handle
+    set files [split [string trim [exec find $out/run -name dc_bits.txt]] \n]
+    if {$rc ne "0" || [llength $files] != 1 || [lindex $files 0] eq ""} {
+        error "reference: run [lrange $job 0 2] failed (see $out/sim.log)"
+    }
+    set bits [dcest::read_bits [lindex $files 0]]
+    set seconds ""
+    set handle [open $out/sim.log]
+    regexp {took ([0-9.]+) s of analysis} [read $handle] -> seconds
+    close $handle
+    return [list [lrange $bits $::hold [expr {$::hold + $::settle + $::length - 1}]] $seconds]
+}
+
+# Compare each level, one estimator step being one bit at the heaviest weight
+set weights [dcest::weights $length]
+set total 0
+foreach weight $weights {incr total $weight}
+set step [expr {2.0 * $length / 2 / $total}]
+set failures 0
+puts [format "%-8s %6s %10s %10s %9s %6s %9s %9s" corner level tight relaxed difference bits tight_s relaxed_s]
+foreach corner $corners {
+    foreach level $levels {
+        set found {}
+        foreach job $jobs {
+            lassign $job job_corner job_level mode
+            if {$job_corner eq $corner && $job_level eq $level} {
+                if {[catch {result $job} value]} {
+                    puts stderr $value
+                    incr failures
+                    continue
+                }
+                dict set found $mode $value
+            }
+        }
+        if {[dict size $found] != 2} continue
+        lassign [dict get $found tight] tight_bits tight_s
+        lassign [dict get $found relaxed] relaxed_bits relaxed_s
+        set tight_level [dcest::level $tight_bits $settle $length]
+        set relaxed_level [dcest::level $relaxed_bits $settle $length]
+        set differing 0
+        foreach a $tight_bits b $relaxed_bits {
+            if {$a != $b} {incr differing}
+        }
+        set difference [expr {abs($tight_level - $relaxed_level)}]
+        if {$difference > $step} {incr failures}
+        puts [format "%-8s %6s %10.5f %10.5f %9.5f %6d %9s %9s" $corner $level $tight_level $relaxed_level $difference $differing $tight_s $relaxed_s]
+    }
+}
+puts [format "reference: one estimator step is %.5f" $step]
+if {$failures > 0} {
+    puts "reference: FAIL, $failures levels differ by more than one step or did not run"
+    exit 1
+}
+puts "reference: relaxed settings within one step of the tight reference"
