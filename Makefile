@@ -38,3 +38,42 @@ rtl: build/rtl/selftest_bench.vvp
 build/rtl/selftest_bench.vvp: rtl/selftest.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -P selftest.COUNT=256 -P selftest.WINDOW=12 -o $@ $<
+
+# Long runs outside CI; their results go into the design notes
+.PHONY: reference selftest-inputs selftest-ss-cold dc-slow-ramp
+LONG := build/long
+
+# Compare the relaxed simulator settings with reltol 1e-5 at a 1 ns step
+reference: all
+	tclsh scripts/reference.tcl tt ss_cold
+
+# Self-test with the analog inputs tied to either rail through 1 kohm
+$(LONG)/selftest_vss.sp: benches/selftest.sp
+	@mkdir -p $(LONG)
+	sed -e 's/^rinp_low inp 0 1G/rinp_low inp 0 1k/' -e 's/^rinn_low inn 0 1G/rinn_low inn 0 1k/' $< >$@
+	@grep -q '^rinp_low inp 0 1k' $@ && grep -q '^rinn_low inn 0 1k' $@
+
+$(LONG)/selftest_vdd.sp: benches/selftest.sp
+	@mkdir -p $(LONG)
+	sed -e 's/^rinp_high vdd inp 1G/rinp_high vdd inp 1k/' -e 's/^rinn_high vdd inn 1G/rinn_high vdd inn 1k/' $< >$@
+	@grep -q '^rinp_high vdd inp 1k' $@ && grep -q '^rinn_high vdd inn 1k' $@
+
+$(LONG)/long.toml: Makefile
+	@mkdir -p $(LONG)
+	printf '%s\n' 'include = "signoff/shelteredsigma.toml"' '' \
+	  '[[bench]]' 'name = "selftest_vss"' 'deck = "$(LONG)/selftest_vss.sp"' 'minutes = 90' '' \
+	  '[[bench]]' 'name = "selftest_vdd"' 'deck = "$(LONG)/selftest_vdd.sp"' 'minutes = 90' '' \
+	  '[[bench]]' 'name = "dc_slow_ramp"' 'command = "env DC_RAMP=1e-3 tclsh benches/dc.tcl"' \
+	  'cell = ["integ1", "integ2", "comparator", "clockgen", "bias"]' 'minutes = 150' >$@
+
+selftest-inputs: all $(LONG)/long.toml $(LONG)/selftest_vss.sp $(LONG)/selftest_vdd.sp
+	signoff sim $(LONG)/long.toml selftest_vss --corner tt --samples 0 --out $(LONG)/vss
+	signoff sim $(LONG)/long.toml selftest_vdd --corner tt --samples 0 --out $(LONG)/vdd
+
+# Self-test at slow process, -40 C and 1.62 V
+selftest-ss-cold: all
+	signoff sim signoff/shelteredsigma.toml selftest --corner ss_cold --samples 0 --out $(LONG)/selftest_ss_cold
+
+# dc levels at ss_cold after a 1 ms supply ramp; the hold starts when the ramp ends
+dc-slow-ramp: all $(LONG)/long.toml
+	signoff sim $(LONG)/long.toml dc_slow_ramp --corner ss_cold --samples 0 --out $(LONG)/dc_slow_ramp

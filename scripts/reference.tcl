@@ -9,7 +9,7 @@ set levels {-0.5 0.0 0.5}
 set hold 41
 set settle 32
 set length 128
-set parallel 3
+set parallel [expr {[info exists env(REFERENCE_PARALLEL)] ? $env(REFERENCE_PARALLEL) : 3}]
 set settings {
     tight   {reltol=1e-5} 1n
     relaxed {reltol=1e-4 klu} 20n
@@ -33,7 +33,7 @@ proc start {job} {
     file delete -force $out
     file mkdir $out
     set env "DC_LEVELS=$level DC_OPTIONS='$options' DC_MAX_STEP=$step"
-    set command "env $env signoff sim signoff/shelteredsigma.toml dc --corner $corner --out $out/run > $out/sim.log 2>&1; echo \$? > $out/rc"
+    set command "env $env signoff sim signoff/shelteredsigma.toml dc --corner $corner --samples 0 --out $out/run > $out/sim.log 2>&1; echo \$? > $out/rc"
     exec sh -c $command &
     puts "reference: started $corner $mode level $level"
 }
