@@ -28,9 +28,11 @@ set ramp [setting DC_RAMP 1e-6]
 
 # Conversion plan
 set period [expr {1.0 / 2.048e6}]
-set ramp_cycles [expr {int(ceil($ramp / $period)) - 1}]
-if {$ramp_cycles < 0} {set ramp_cycles 0}
-set hold [expr {41 + $ramp_cycles}]
+set ramp_cycles 0
+if {$ramp > 1e-6} {
+    set ramp_cycles [expr {int(ceil(($ramp - 1e-6) / $period))}]
+}
+set hold [expr {[setting DC_HOLD 41] + $ramp_cycles}]
 set settle 32
 set length 128
 set levels [setting DC_LEVELS {-0.5 0.0 0.5}]
@@ -62,7 +64,7 @@ puts $handle "modulator dc levels
 xmod vdd 0 vref clk inp inn 0 0 0 dout modulator
 cdout dout 0 20f
 
-* supply ramp through 1 ohm, then 41 cycles of hold after it
+* supply ramp through 1 ohm, then the hold; a ramp longer than 1 us adds its own cycles
 vsupply supply 0 PWL(0 0 [format %.9e $ramp] {vdd})
 rsupply supply vdd 1
 vreference reference 0 {vref}

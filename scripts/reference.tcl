@@ -6,7 +6,6 @@ source [file join $root scripts dcest.tcl]
 
 set corners [expr {[llength $argv] > 0 ? $argv : {tt ss_cold}}]
 set levels {-0.5 0.0 0.5}
-set hold 41
 set settle 32
 set length 128
 set parallel [expr {[info exists env(REFERENCE_PARALLEL)] ? $env(REFERENCE_PARALLEL) : 3}]
@@ -33,32 +32,46 @@ proc start {job} {
     file delete -force $out
     file mkdir $out
     set env "DC_LEVELS=$level DC_OPTIONS='$options' DC_MAX_STEP=$step"
+    if {[info exists ::env(REFERENCE_HOLD)]} {
+        append env " DC_HOLD=$::env(REFERENCE_HOLD)"
+    }
     set command "env $env signoff sim signoff/shelteredsigma.toml dc --corner $corner --samples 0 --out $out/run > $out/sim.log 2>&1; echo \$? > $out/rc"
     exec sh -c $command &
     puts "reference: started $corner $mode level $level"
 }
 
-# Run at most three at a time
-set waiting $jobs
-set running {}
-while {[llength $waiting] > 0 || [llength $running] > 0} {
-    set still {}
-    foreach job $running {
-        set out [lindex $job 5]
-        if {[file exists $out/rc]} {
-            puts "reference: finished [lrange $job 0 2]"
-        } else {
-            lappend still $job
+# Count this worktree's simulations, so that other runs share the limit
+proc busy {} {
+    set count 0
+    catch {set count [exec pgrep -fc "ngspice -b [pwd]/build"]}
+    return [string trim $count]
+}
+
+# Run at most three simulations at a time; a run already started is only awaited
+set waiting {}
+foreach job $jobs {
+    if {![file exists [lindex $job 5]/sim.log] || [info exists env(REFERENCE_FRESH)]} {
+        lappend waiting $job
+    }
+}
+if {[info exists env(REFERENCE_COMPARE_ONLY)]} {
+    set waiting {}
+}
+while 1 {
+    set unfinished 0
+    foreach job $jobs {
+        if {![file exists [lindex $job 5]/rc] && [lsearch -exact $waiting $job] < 0} {
+            incr unfinished
         }
     }
-    set running $still
-    while {[llength $running] < $parallel && [llength $waiting] > 0} {
-        set job [lindex $waiting 0]
+    if {$unfinished == 0 && [llength $waiting] == 0} break
+    if {[llength $waiting] > 0 && [busy] < $parallel} {
+        start [lindex $waiting 0]
         set waiting [lrange $waiting 1 end]
-        start $job
-        lappend running $job
+        after 20000
+        continue
     }
-    after 5000
+    after 10000
 }
 
 # Read one run's bits and analysis time
@@ -76,7 +89,8 @@ proc result {job} {
     set handle [open $out/sim.log]
     regexp {took ([0-9.]+) s of analysis} [read $handle] -> seconds
     close $handle
-    return [list [lrange $bits $::hold [expr {$::hold + $::settle + $::length - 1}]] $seconds]
+    set count [expr {$::settle + $::length}]
+    return [list [lrange $bits end-[expr {$count - 1}] end] $seconds]
 }
 
 # Compare each level, one estimator step being one bit at the heaviest weight

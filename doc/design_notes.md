@@ -24,6 +24,8 @@ Each entry is a failure met while the first circuit was built, with its cause an
 - **The comparator decided the wrong way at coarse time steps.** With a 1 ns maximum step and the default reltol of 1e-3, five of nine 1 mV decisions were wrong, because the step jumps through the regeneration. Every bench that runs the comparator sets reltol to 1e-4, which gives the right decisions at a 1 ns step.
 - **Kickback was high in the first comparator sizing.** A 2/0.15 um tail and minimum-length reset devices gave 20 mV differential and 37 mV common-mode kicks at ff_hot. A weaker tail and longer reset devices cut these to 8 and 12 mV, and the slowest decision went from 2.9 ns to 5.3 ns, well inside 20 ns.
 - **The early-phase margin was thin at ff, -40 C** (2.21 ns). Longer delay-chain devices gave 2.90 ns there, with the narrowest phase still 234 ns.
+- **The first clock generator set most of the simulator's time points.** Each phase went through five delay inverters, two of them at L = 2.3 um, then two NAND gates and three driver stages, so every clock edge was a chain of about 25 switching events, each with its own burst of points. A 40-cycle copy of the dc deck at +0.5 FS (tt, reltol 1e-4, KLU, 20 ns maximum step) took 2.12 CPU s a cycle, with 450 accepted and 176 rejected points and 2578 Newton iterations a cycle. The generator was rebuilt around one RC a phase (60 kohm of res_high_po and a 7 um MIM square). A NOR of the clock and the other phase's loaded output enables the phase, the RC delays the enable, and the early phase is the AND of the enable and its delayed copy, so it rises with the main phase and falls one delay sooner. The RC node ramps smoothly and needs few points, and the generator went from 92 to 48 MOSFETs. The same deck with a 50 kohm first sizing took 1.31 CPU s a cycle, with 327 accepted and 120 rejected points and 1777 iterations.
+- **The 50 kohm first sizing left 0.68 ns of non-overlap margin at ff_hot** (3.68 ns, with 3.53 ns of early lead). 60 kohm gives 4.26 ns and 4.15 ns there, and the narrowest phase stays above 230 ns at the slow corners.
 
 ## Benches
 
@@ -37,3 +39,7 @@ Each entry is a failure met while the first circuit was built, with its cause an
 - **The stability bench's operating point converges only through ngspice's transient fallback**, since the comparator latch and the capacitor-only nodes have no DC solution. Its 16 clocked cycles before the hold bring every node to its operating state, and the latch starts from .ic.
 - **The whole sign-off run took 80 minutes of wall time on 8 cores**, because the 67-minute selftest deck starts only after the dc runs. Listing the selftest bench first in the configuration did not change that: in the next run it again waited behind the dc and stability runs. The bench list keeps its first order.
 - **ngspice's second .ac run hides the first run's vectors.** The psrr bench names the first plot explicitly when it takes the ratio.
+- **The comparator bench's offset search lost its loop variables.** Each tran inside the control loop opens a new plot, which hides the vectors that let made in the plot before. The loop now keeps its vectors in the const plot and carries the decision across in a string variable.
+- **Load devices written with an m prefix failed** with "could not find a valid modelname", because the kit's MOSFETs are subcircuits. The CMFB switch loads in the clock generator bench use the X prefix.
+- **A dc run through signoff sim also ran the three mismatch samples**, which quadrupled its time. The make targets and the reference script pass --samples 0.
+- **Two signoff sim runs of one bench at once stopped with "another run is using"** the output folder. Each parallel run gets its own --out.
