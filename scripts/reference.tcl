@@ -14,11 +14,11 @@ set settings {
     relaxed {reltol=1e-4 klu} 20n
 }
 
-# List one run for each corner, level and setting
+# List one run for each corner, level and setting, the long tight runs first
 set jobs {}
-foreach corner $corners {
-    foreach level $levels {
-        foreach {mode options step} $settings {
+foreach {mode options step} $settings {
+    foreach corner $corners {
+        foreach level $levels {
             set name [string map {- minus . p} $level]
             lappend jobs [list $corner $level $mode $options $step \
                 [file join build reference $corner $mode $name]]

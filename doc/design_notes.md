@@ -27,6 +27,25 @@ Each entry is a failure met while the first circuit was built, with its cause an
 - **The first clock generator set most of the simulator's time points.** Each phase went through five delay inverters, two of them at L = 2.3 um, then two NAND gates and three driver stages, so every clock edge was a chain of about 25 switching events, each with its own burst of points. A 40-cycle copy of the dc deck at +0.5 FS (tt, reltol 1e-4, KLU, 20 ns maximum step) took 2.12 CPU s a cycle, with 450 accepted and 176 rejected points and 2578 Newton iterations a cycle. The generator was rebuilt around one RC a phase (60 kohm of res_high_po and a 7 um MIM square). A NOR of the clock and the other phase's loaded output enables the phase, the RC delays the enable, and the early phase is the AND of the enable and its delayed copy, so it rises with the main phase and falls one delay sooner. The RC node ramps smoothly and needs few points, and the generator went from 92 to 48 MOSFETs. The same deck with a 50 kohm first sizing took 1.31 CPU s a cycle, with 327 accepted and 120 rejected points and 1777 iterations.
 - **The 50 kohm first sizing left 0.68 ns of non-overlap margin at ff_hot** (3.68 ns, with 3.53 ns of early lead). 60 kohm gives 4.26 ns and 4.15 ns there, and the narrowest phase stays above 230 ns at the slow corners.
 
+The clock generator and comparator benches gave these figures on the schematic. The crossings were run once with `signoff sim crossings/crossings.toml BENCH --corner NAME`, and the switch bench's worst on-resistance is listed beside them.
+
+| Corner | Non-overlap (ns) | Early lead (ns) | Narrowest phase (ns) | Slowest edge (ns) | Decision (ns) | Kickback (mV) | Switch (kohm) |
+|---|---|---|---|---|---|---|---|
+| tt | 5.71 | 5.43 | 238.1 | 0.46 | 3.34 | 2.79 | |
+| ss_cold | 8.68 | 8.64 | 234.9 | 0.61 | 4.11 | 1.54 | |
+| ff_hot | 4.26 | 4.15 | 239.6 | 0.46 | 2.87 | 3.29 | |
+| ss_cold_hv | 5.41 | 5.50 | 238.3 | 0.42 | 3.53 | 2.72 | 2.20 |
+| ff_hot_lv | 6.12 | 5.41 | 237.7 | 0.58 | 3.31 | 2.75 | 2.16 |
+| tt_hot_lv | 6.41 | 5.42 | 237.4 | 0.55 | 3.81 | 2.48 | 2.73 |
+| ss_hot_lv | 6.84 | 5.54 | 236.9 | 0.58 | 4.50 | 2.22 | 3.67 |
+| ff_cold_hv | 4.97 | 5.50 | 238.8 | 0.41 | 2.52 | 3.32 | 1.33 |
+| tt_rc_high | 7.13 | 6.89 | 236.6 | 0.51 | 3.34 | 2.79 | 2.14 |
+| tt_rc_low | 4.46 | 4.16 | 239.3 | 0.41 | 3.34 | 2.79 | 2.14 |
+| ss_cold_rc_low | 5.58 | 5.34 | 238.1 | 0.47 | 4.11 | 1.54 | 7.62 |
+| ff_hot_rc_high | 6.98 | 7.01 | 236.9 | 0.60 | 2.87 | 3.29 | 1.47 |
+
+Every crossing meets the project's rows (3 ns, 2 ns, 230 ns, 20 ns, 10 mV, 40 kohm). The RC sets the delay, so the resistor corner moves the clock timing more than the transistors do, and ff_hot with low passives stays the tightest case.
+
 ## Benches
 
 - **A transmission gate is not a listed cell**, so a bench that instantiates it alone finds no subcircuit. The switch bench includes the gate's netlist itself.
