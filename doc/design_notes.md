@@ -27,6 +27,27 @@ Each entry is a failure met while the first circuit was built, with its cause an
 - **The comparator decided the wrong way at coarse time steps.** With a 1 ns maximum step and the default reltol of 1e-3, five of nine 1 mV decisions were wrong, because the step jumps through the regeneration. Every bench that runs the comparator sets reltol to 1e-4, which gives the right decisions at a 1 ns step.
 - **Kickback was high in the first comparator sizing.** A 2/0.15 um tail and minimum-length reset devices gave 20 mV differential and 37 mV common-mode kicks at ff_hot. A weaker tail and longer reset devices cut these to 8 and 12 mV, and the slowest decision went from 2.9 ns to 5.3 ns, well inside 20 ns.
 - **The early-phase margin was thin at ff, -40 C** (2.21 ns). Longer delay-chain devices gave 2.90 ns there, with the narrowest phase still 234 ns.
+- **The first clock generator set most of the simulator's time points.** Each phase went through five delay inverters, two of them at L = 2.3 um, then two NAND gates and three driver stages, so every clock edge was a chain of about 25 switching events, each with its own burst of points. A 40-cycle copy of the dc deck at +0.5 FS (tt, reltol 1e-4, KLU, 20 ns maximum step) took 2.12 CPU s a cycle, with 450 accepted and 176 rejected points and 2578 Newton iterations a cycle. The generator was rebuilt around one RC a phase (60 kohm of res_high_po and a 7 um MIM square). A NOR of the clock and the other phase's loaded output enables the phase, the RC delays the enable, and the early phase is the AND of the enable and its delayed copy, so it rises with the main phase and falls one delay sooner. The RC node ramps smoothly and needs few points, and the generator went from 92 to 48 MOSFETs. The same deck with a 50 kohm first sizing took 1.31 CPU s a cycle, with 327 accepted and 120 rejected points and 1777 iterations.
+- **The 50 kohm first sizing left 0.68 ns of non-overlap margin at ff_hot** (3.68 ns, with 3.53 ns of early lead). 60 kohm gives 4.26 ns and 4.15 ns there, and the narrowest phase stays above 230 ns at the slow corners.
+
+The clock generator and comparator benches gave these figures on the schematic. The crossings were run once with `signoff sim crossings/crossings.toml BENCH --corner NAME`, and the switch bench's worst on-resistance is listed beside them.
+
+| Corner | Non-overlap (ns) | Early lead (ns) | Narrowest phase (ns) | Slowest edge (ns) | Decision (ns) | Kickback (mV) | Switch (kohm) |
+|---|---|---|---|---|---|---|---|
+| tt | 5.71 | 5.43 | 238.1 | 0.46 | 3.34 | 2.79 | |
+| ss_cold | 8.68 | 8.64 | 234.9 | 0.61 | 4.11 | 1.54 | |
+| ff_hot | 4.26 | 4.15 | 239.6 | 0.46 | 2.87 | 3.29 | |
+| ss_cold_hv | 5.41 | 5.50 | 238.3 | 0.42 | 3.53 | 2.72 | 2.20 |
+| ff_hot_lv | 6.12 | 5.41 | 237.7 | 0.58 | 3.31 | 2.75 | 2.16 |
+| tt_hot_lv | 6.41 | 5.42 | 237.4 | 0.55 | 3.81 | 2.48 | 2.73 |
+| ss_hot_lv | 6.84 | 5.54 | 236.9 | 0.58 | 4.50 | 2.22 | 3.67 |
+| ff_cold_hv | 4.97 | 5.50 | 238.8 | 0.41 | 2.52 | 3.32 | 1.33 |
+| tt_rc_high | 7.13 | 6.89 | 236.6 | 0.51 | 3.34 | 2.79 | 2.14 |
+| tt_rc_low | 4.46 | 4.16 | 239.3 | 0.41 | 3.34 | 2.79 | 2.14 |
+| ss_cold_rc_low | 5.58 | 5.34 | 238.1 | 0.47 | 4.11 | 1.54 | 7.62 |
+| ff_hot_rc_high | 6.98 | 7.01 | 236.9 | 0.60 | 2.87 | 3.29 | 1.47 |
+
+Every crossing meets the project's rows (3 ns, 2 ns, 230 ns, 20 ns, 10 mV, 40 kohm). The RC sets the delay, so the resistor corner moves the clock timing more than the transistors do, and ff_hot with low passives stays the tightest case.
 
 ## Benches
 
@@ -48,6 +69,10 @@ Each entry is a failure met while the first circuit was built, with its cause an
 - **The feedback factor in the held psrr bench is 0.74, not 0.79.** The OTA's input capacitance and the wire estimate add to Cs1 on the summing node, so the noise gain read from a current into the outputs is 1.35 at tt.
 - **With the integrators as its loads, the bias read 228 us of settling at ff_hot.** The held loads' 30 Gohm scaffold left their summing nodes near 1.6 V for milliseconds after the supply ramp, and ib1 crept across the 2% band. The startup bench holds its loads through 1 Mohm instead, which brings them to their operating point within microseconds (0.85 us of settling at ff_hot).
 - **The stability bench takes about 12 CPU minutes at tt.** Its 40 cycles of lead-in run two clocked copies of the loop, and the clock generator's edges set most time points. This is over the 5 minute aim and is not mended yet.
+- **The comparator bench's offset search lost its loop variables.** Each tran inside the control loop opens a new plot, which hides the vectors that let made in the plot before. The loop now keeps its vectors in the const plot and carries the decision across in a string variable.
+- **Load devices written with an m prefix failed** with "could not find a valid modelname", because the kit's MOSFETs are subcircuits. The CMFB switch loads in the clock generator bench use the X prefix.
+- **A dc run through signoff sim also ran the three mismatch samples**, which quadrupled its time. The make targets and the reference script pass --samples 0.
+- **Two signoff sim runs of one bench at once stopped with "another run is using"** the output folder. Each parallel run gets its own --out.
 
 
 ## Layout
