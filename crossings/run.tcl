@@ -6,6 +6,12 @@ set jobs 4
 if {[info exists env(CROSSINGS_JOBS)]} {set jobs $env(CROSSINGS_JOBS)}
 if {[info exists env(CROSSINGS_BENCHES)]} {set benches $env(CROSSINGS_BENCHES)}
 set out build/crossings
+set source "the extracted first integrator and the other blocks' schematics"
+set extra {}
+if {[info exists env(CROSSINGS_SCHEMATIC)] && $env(CROSSINGS_SCHEMATIC)} {
+    set extra --schematic
+    set source "every block's schematic"
+}
 set report doc/crossings.md
 
 # Keep only the benches that the configuration lists
@@ -23,7 +29,7 @@ if {[llength $run_benches] == 0} {
 }
 
 # Run every bench at every crossing
-set command [list signoff sim crossings/crossings.toml {*}$run_benches --corner [join $corners ,] -j $jobs --out $out]
+set command [list signoff sim crossings/crossings.toml {*}$run_benches --corner [join $corners ,] -j $jobs --out $out {*}$extra]
 puts "crossings: [join $command]"
 set log [file join build crossings.log]
 file mkdir build
@@ -98,7 +104,7 @@ set date [clock format [clock seconds] -format %Y-%m-%d -gmt 1]
 set handle [open $report w]
 puts $handle "# Corner crossings\n"
 puts $handle "This page is written by crossings/run.tcl (`make crossings`). The records of the long runs below the table are kept in crossings/long_runs.md and copied in.\n"
-puts $handle "Each block's shortest bench was run at the crossings of the specification's ranges that the locked corners do not cover, by `make crossings` on commit $commit$dirty ($date). The command was `[join $command]`. A figure marked missed is outside its limit, and each such case is listed in signoff/pending or mended.\n"
+puts $handle "Each block's shortest bench was run at the crossings of the specification's ranges that the locked corners do not cover, by `make crossings` on commit $commit$dirty ($date), on $source. The command was `[join $command]`. A figure marked missed is outside its limit, and each such case is listed in signoff/pending or mended.\n"
 puts $handle "| Corner | Process | Supply | Temperature | Passives |"
 puts $handle "|---|---|---|---|---|"
 set handle_config [open crossings/crossings.toml r]
