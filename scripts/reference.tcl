@@ -81,14 +81,19 @@ proc result {job} {
     set rc [string trim [read $handle]]
     close $handle
     set files [split [string trim [exec find $out/run -name dc_bits.txt]] \n]
-    if {$rc ne "0" || [llength $files] != 1 || [lindex $files 0] eq ""} {
+    # signoff sim exits 1 while a row of the bench stays unmeasured, so judge the run by its bits and time
+    set log ""
+    if {[llength $files] == 1 && [file exists [file dirname [lindex $files 0]]/command.log]} {
+        set handle [open [file dirname [lindex $files 0]]/command.log]
+        set log [read $handle]
+        close $handle
+    }
+    if {$rc eq "" || [llength $files] != 1 || [lindex $files 0] eq "" || ![regexp {took [0-9.]+ s of analysis} $log]} {
         error "reference: run [lrange $job 0 2] failed (see $out/sim.log)"
     }
     set bits [dcest::read_bits [lindex $files 0]]
     set seconds ""
-    set handle [open $out/sim.log]
-    regexp {took ([0-9.]+) s of analysis} [read $handle] -> seconds
-    close $handle
+    regexp {took ([0-9.]+) s of analysis} $log -> seconds
     set count [expr {$::settle + $::length}]
     return [list [lrange $bits end-[expr {$count - 1}] end] $seconds]
 }

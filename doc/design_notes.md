@@ -62,3 +62,25 @@ Every crossing meets the project's rows (3 ns, 2 ns, 230 ns, 20 ns, 10 mV, 40 ko
 - **Load devices written with an m prefix failed** with "could not find a valid modelname", because the kit's MOSFETs are subcircuits. The CMFB switch loads in the clock generator bench use the X prefix.
 - **A dc run through signoff sim also ran the three mismatch samples**, which quadrupled its time. The make targets and the reference script pass --samples 0.
 - **Two signoff sim runs of one bench at once stopped with "another run is using"** the output folder. Each parallel run gets its own --out.
+- **The reference comparison first read every run as failed**, because signoff sim exits 1 while the dc bench's model_agreement row has no figure. The script now judges a run by its bits and its printed analysis time.
+
+## Simulator settings
+
+The dc and selftest benches run at reltol 1e-4 with KLU and a 20 ns maximum step, and the selftest deck sets xtrtol to 7. These settings were compared with reltol 1e-5 at a 1 ns maximum step on the default solver, one level a run (43 hold cycles, then 32 settling and 128 decoded cycles), by this command:
+
+    REFERENCE_HOLD=43 tclsh scripts/reference.tcl tt ss_cold
+
+`make reference` runs the same comparison with the bench's own 41-cycle hold. One estimator step is one bit at the heaviest triangular weight, 0.0308 of full scale.
+
+| Corner | Level | Tight | Relaxed | Difference | Differing bits of 160 | Tight CPU s | Relaxed CPU s |
+|---|---|---|---|---|---|---|---|
+| tt | -0.5 | -0.49952 | -0.49952 | 0 | 4 | 1014 | 312 |
+| tt | 0 | 0.00048 | 0.00048 | 0 | 0 | 1080 | 336 |
+| tt | +0.5 | 0.50000 | 0.50000 | 0 | 8 | 1145 | 322 |
+| ss_cold | -0.5 | -0.49952 | -0.50000 | 0.00048 | 44 | 1148 | 324 |
+| ss_cold | 0 | 0 | 0 | 0 | 44 | 1143 | 312 |
+| ss_cold | +0.5 | 0.50000 | 0.50000 | 0 | 48 | 1021 | 302 |
+
+Every level agrees within 0.00048, the lightest weight of the estimator. At ss_cold the bit sequences drift apart after the first cycles while the decoded levels stay the same. xtrtol was not compared on its own: it gives the analog devices of the d_cosim deck the same truncation tolerance of 7 that the dc deck uses by default, which this comparison covers.
+
+A relaxed dc run of 203 cycles took 302 to 336 CPU s (1.5 to 1.65 s a cycle), against 2.12 s a cycle with the first clock generator. The three-level dc run (521 cycles) is therefore expected near 14 minutes, and the selftest deck (about 1014 cycles) near 26 minutes; neither was run whole with the new clock generator yet. The make targets selftest-inputs, selftest-ss-cold and dc-slow-ramp were not run, because the reference runs held the three simulation slots.
