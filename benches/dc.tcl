@@ -90,8 +90,11 @@ run
 wrdata $waves v(clk) v(dout)
 meas tran supply_avg avg i(vsupply) from=[format %.9e [expr {$first_edge + $hold * $period}]] to=[format %.9e [expr {$first_edge + $cycles * $period}]]
 let idd_ma = -supply_avg * 1000
-let out1_peak_v = vecmax(abs(v(xmod.out1p) - v(xmod.out1n)))
-let out2_peak_v = vecmax(abs(v(xmod.out2p) - v(xmod.out2n)))
+* Take the peak swings over the conversion only, since the outputs rail while the bias starts.
+let out1_swing = abs(v(xmod.out1p) - v(xmod.out1n))
+let out2_swing = abs(v(xmod.out2p) - v(xmod.out2n))
+meas tran out1_peak_v max out1_swing from=[format %.9e [expr {$first_edge + $hold * $period}]] to=[format %.9e [expr {$first_edge + $cycles * $period}]]
+meas tran out2_peak_v max out2_swing from=[format %.9e [expr {$first_edge + $hold * $period}]] to=[format %.9e [expr {$first_edge + $cycles * $period}]]
 echo \"idd_ma = \$&idd_ma\"
 echo \"out1_peak_v = \$&out1_peak_v\"
 echo \"out2_peak_v = \$&out2_peak_v\"
