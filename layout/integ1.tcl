@@ -12,19 +12,19 @@ array set size {
     ota_pt      {pfet_01v8_lvt 98   1    14}
     ota_input   {pfet_01v8_lvt 100  1    20}
     ota_dummy   {pfet_01v8_lvt 10   1    2}
-    ota_top     {pfet_01v8     64   2    8}
-    ota_pcas    {pfet_01v8     40   0.5  8}
-    ota_ncas    {nfet_01v8     24   1    6}
-    ota_sink    {nfet_01v8     40   2    8}
-    ota_control {nfet_01v8     28   2    7}
+    ota_top     {pfet_01v8     720  1    48}
+    ota_pcas    {pfet_01v8     600  0.5  40}
+    ota_ncas    {nfet_01v8     96   1    12}
+    ota_sink    {nfet_01v8     60   2    8}
+    ota_control {nfet_01v8     42   2    6}
     ota_pn      {pfet_01v8_lvt 4    1    1}
     ota_nb      {nfet_01v8     4    2    1}
-    ota_np      {nfet_01v8     4    2    1}
-    ota_pd      {pfet_01v8     8    2    2}
-    ota_pnc     {pfet_01v8_lvt 2    1    1}
-    ota_nbc     {nfet_01v8     0.5  4    1}
-    ota_npc     {nfet_01v8     2    2    1}
-    ota_pbc     {pfet_01v8     1    5    1}
+    ota_np      {nfet_01v8     8    2    2}
+    ota_pd      {pfet_01v8     94   1    12}
+    ota_pnc     {pfet_01v8_lvt 4.5  1    1}
+    ota_nbc     {nfet_01v8     0.5  2    1}
+    ota_npc     {nfet_01v8     4    2    1}
+    ota_pbc     {pfet_01v8_hvt 36   4    5}
     cmfb_rp     {pfet_01v8_lvt 4    1    1}
     cmfb_rn     {nfet_01v8     4    2    1}
     cmfb_n      {nfet_01v8_lvt 0.5  0.15 1}
@@ -384,14 +384,18 @@ set ota_p {
     {xota_min2 ota_input xota_foldp sump xota_tail xota_tail}
     {xota_mip2 ota_input xota_foldn sumn xota_tail xota_tail}
     {xota_dummy2 ota_dummy xota_tail xota_tail xota_tail xota_tail}
+    {xota_mpn ota_pn xota_vbn ib vdd vdd}
+    {xota_mpnc ota_pnc xota_vbnc ib vdd vdd}
+    {xota_mpd ota_pd xota_vbp xota_vbp vdd vdd}
+    {xota_mpbc ota_pbc xota_vbpc xota_vbpc vdd vdd}
+}
+
+# ota1 output p devices, each top source beside its cascode
+set ota_top {
     {xota_mtp ota_top xota_topp xota_vbp vdd vdd}
-    {xota_mtn ota_top xota_topn xota_vbp vdd vdd}
     {xota_mqp ota_pcas outp xota_vbpc xota_topp vdd}
     {xota_mqn ota_pcas outn xota_vbpc xota_topn vdd}
-    {xota_mpn ota_pn xota_vbn ib vdd vdd}
-    {xota_mpd ota_pd xota_vbp xota_vbp vdd vdd}
-    {xota_mpnc ota_pnc xota_vbnc ib vdd vdd}
-    {xota_mpbc ota_pbc xota_vbpc xota_vbpc vdd vdd}
+    {xota_mtn ota_top xota_topn xota_vbp vdd vdd}
 }
 
 # Draw each input device as two halves of half the width
@@ -410,12 +414,16 @@ lassign [row $logic $x0 $base] top right
 ring [expr {$x0 - 1.1}] [expr {$base - 1.1}] [expr {$right + 1.1}] [expr {$top + 0.9}]
 set y [channel [expr {$top + 0.4}]]
 
-# Place the two ota1 rows inside one guard ring
+# Place the three ota1 rows inside one guard ring
 set base [expr {$y + 2.0}]
 lassign [row $ota_n $x0 $base] top right_n
 set y [channel [expr {$top + 0.4}]]
 lassign [row $ota_p $x0 [expr {$y + 0.6}]] top right_p
-ring [expr {$x0 - 1.1}] [expr {$base - 1.1}] [expr {max($right_n, $right_p) + 1.1}] [expr {$top + 0.9}]
+set y [channel [expr {$top + 0.4}]]
+lassign [row $ota_top $x0 [expr {$y + 0.6}]] top right_top
+puts "ota1 rows end at $right_n, $right_p and $right_top um"
+ring [expr {$x0 - 1.1}] [expr {$base - 1.1}] [expr {max($right_n, $right_p, $right_top) + 1.1}] \
+    [expr {$top + 0.9}]
 set y [channel [expr {$top + 0.4}]]
 
 # Join the tracks of each net on a metal4 trunk at the left, the summing nodes between quiet nets,
