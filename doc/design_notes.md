@@ -59,4 +59,4 @@ Each entry is a failure met while the first circuit was built, with its cause an
 - **The first extraction put 53 fF from outp to sumn against 9 fF from outn to sump**, because the array channels sorted their tracks by name and laid outp beside sumn. That capacitance feeds each output back to the wrong summing node. The channels now order their tracks as outp, sump, vss, sumn, outn (and the Cs1 plates likewise by side), which leaves 9 fF on both cross pairs.
 - **The extracted step settled in 128 to 140 ns at tt against 56 ns on the schematic.** The output reached its band by 60 ns, but the bench's input edge, 108 ns into p2, coupled into sumn through 13 fF between the sourcebp and sumn trunks, which the name order had put side by side, and moved the output by about 3 mV. The trunks now place outp, sump, vss, vdd, vref, ib, sumn and outn first, which leaves under 1 fF from any input-side net to a summing node or top plate.
 - **The drawn block still settles slower than its schematic** (111 ns at tt against 56 ns before the ota1 resize). The input kick is gone, but a slow tail of about 2 mV remains from 60 to 100 ns and follows the output common mode as it recovers from 0.93 V. With the resized ota1 drawn in, the extracted step settles in 110.05 ns at tt, 116.96 ns at ss_cold and 112.7 ns at ff_hot. It is not fixed yet.
-- **Output coupling into the bias nets does not cause that tail.** The extraction puts 268 fF from outp, outn, cmc and the fold and top nodes onto vbp, vbpc, vbn and vbnc. Moved to each bias net's own supply in a copy of the extracted netlist, it left the step at 110.05 ns at tt.
+- **Output coupling into the bias nets does not cause that tail.** The extraction puts 268 fF from outp, outn, cmc and the fold and top nodes onto vbp, vbpc, vbn and vbnc. Moved to each bias net's own supply in a copy of the extracted netlist, it left the step at 110.05 ns at tt. Dropping the 927 fF of wiring on sump and sumn, or the 651 fF on outp and outn to other nets, gave 110.02 ns in each case. The tail therefore does not come from wiring capacitance on these nets, and the drawn devices themselves are the next suspects. The 264 fF from each summing node to its output sits across Ci1, and the step to the peak grew from 470 to 497 mV without it.
