@@ -1,0 +1,48 @@
+# Corner crossings
+
+This page is written by crossings/run.tcl (`make crossings`). The records of the long runs below the table are kept in crossings/long_runs.md and copied in.
+
+Each block's shortest bench was run at the crossings of the specification's ranges that the locked corners do not cover, by `make crossings` on commit a9d96ff with uncommitted changes (2026-12-23), on every block's schematic. The command was `signoff sim crossings/crossings.toml startup ota1_gain ota2_gain settling stability switch clockgen comparator --corner ss_cold_hv,ff_hot_lv,tt_hot_lv,ss_hot_lv,ff_cold_hv,tt_rc_high,tt_rc_low,ss_cold_rc_low,ff_hot_rc_high -j 5 --out build/crossings --schematic`. A figure marked missed is outside its limit, and each such case is listed in signoff/pending or mended.
+
+| Corner | Process | Supply | Temperature | Passives |
+|---|---|---|---|---|
+| ss_cold_hv | ss | 1.98 V | -40 C | typical |
+| ff_hot_lv | ff | 1.62 V | 85 C | typical |
+| tt_hot_lv | tt | 1.62 V | 85 C | typical |
+| ss_hot_lv | ss | 1.62 V | 85 C | typical |
+| ff_cold_hv | ff | 1.98 V | -40 C | typical |
+| tt_rc_high | tt | 1.8 V | 27 C | high |
+| tt_rc_low | tt | 1.8 V | 27 C | low |
+| ss_cold_rc_low | ss | 1.62 V | -40 C | low |
+| ff_hot_rc_high | ff | 1.98 V | 85 C | high |
+
+| Row | Limit | Unit | ss_cold_hv | ff_hot_lv | tt_hot_lv | ss_hot_lv | ff_cold_hv | tt_rc_high | tt_rc_low | ss_cold_rc_low | ff_hot_rc_high |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| ota1_gain | at least 60 | dB | 69.51 | 67.57 | 68.37 | 68.94 | 68.36 | 69.1 | 69.35 | 69.99 | 68.11 |
+| int1_settling | at most 180 | ns | 43.66 | 47.69 | 50.35 | 55.54 | 43.65 | 55.64 | 35.85 | 59.93 | 51.5 |
+| int1_dm_stability | at most 5 | % | 0.009052 | 0.01071 | 0.009746 | 0.008841 | 0 | 0.01036 | 0.01078 | 0.007697 | 0.000148 |
+| int1_cm_stability | at most 10 | % | 0.6175 | 0.5258 | 0.3481 | 0.2503 | 1.118 | 0.568 | 0.4242 | 1.006 | 0.6327 |
+| int2_dm_stability | at most 5 | % | 0.0007545 | 0 | 0 | 0 | 0.0003773 | 0 | 0.0003849 | 0.001154 | 0.0003698 |
+| int2_cm_stability | at most 10 | % | 0.8314 | 0.7459 | 0.5374 | 0.3402 | 1.753 | 0.7596 | 0.6353 | 0.6304 | 0.8898 |
+| bias_startup | at most 20 | us | 1.195 | 1.102 | 1.149 | 1.272 | 1.097 | 1.356 | 1.031 | 999 (missed) | 0.9486 |
+| switch_ron | at most 40 | kohm | 2.2 | 2.165 | 2.73 | 3.675 | 1.33 | 2.143 | 2.143 | 7.618 | 1.474 |
+| ota1_gain_peak | at least 60 | dB | 64.4 | 64.26 | 64.41 | 63.73 | 67.69 | 67.79 | 67.36 | 68.51 | 66.08 |
+| ota1_gain_beyond | at least 60 | dB | 62.8 | 60.88 | 60.29 | 58.13 (missed) | 67.34 | 66.97 | 65.85 | 67.49 | 64.54 |
+| ota1_sum_cm | at least 0.43, at most 0.47 | V | 0.45 | 0.4498 | 0.4498 | 0.4498 | 0.45 | 0.45 | 0.45 | 0.45 | 0.4498 |
+| ota2_gain_peak | at least 60 | dB | 67.57 | 67.03 | 67.58 | 67.75 | 69.11 | 69.4 | 69.37 | 70.4 | 68.04 |
+| ota2_gain_beyond | at least 60 | dB | 66.24 | 65.88 | 66.17 | 65.82 | 68.91 | 68.98 | 68.7 | 69.92 | 67.35 |
+| ota2_sum_cm | at least 0.43, at most 0.47 | V | 0.45 | 0.4499 | 0.4499 | 0.4499 | 0.45 | 0.45 | 0.45 | 0.45 | 0.4499 |
+| clock_nonoverlap | at least 3 | ns | 5.413 | 6.121 | 6.405 | 6.842 | 4.975 | 7.132 | 4.461 | 5.577 | 6.982 |
+| clock_early_lead | at least 2 | ns | 5.503 | 5.41 | 5.419 | 5.536 | 5.5 | 6.887 | 4.159 | 5.343 | 7.011 |
+| clock_width | at least 230 | ns | 238.3 | 237.7 | 237.4 | 236.9 | 238.8 | 236.6 | 239.3 | 238 | 236.9 |
+| comparator_decision | at most 20 | ns | 3.528 | 3.306 | 3.812 | 4.501 | 2.524 | 3.343 | 3.343 | 4.109 | 2.873 |
+| comparator_kickback | at most 10 | mV | 2.723 | 2.754 | 2.481 | 2.224 | 3.324 | 2.788 | 2.788 | 1.535 | 3.287 |
+
+## Long runs
+
+The long clocked benches are run once at the slow and cold end of the ranges, outside CI.
+
+| Run | Command | Result |
+|---|---|---|
+| selftest at ss, -40 C, 1.62 V | not run yet | |
+| dc at ss, -40 C, 1.62 V with a 1 ms supply ramp | not run yet | |
