@@ -16,7 +16,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
      - With pfet_01v8 inputs and the summing nodes at 0.45 V, the input pair's source must sit above a 1.62 V supply at ss, -40 C, so the tail has no headroom. The test levels +1/2 and -1/2 raise the summing nodes to 0.675 V, which starves the pair even at typical.
      - high
      - pfet_01v8_lvt input pairs with their wells tied to their sources. Half A's top plates return to vss at the +1/2 and -1/2 levels, which puts the summing nodes near 0.225 V. The pair must work from 0.2 V to 0.55 V at ss_cold.
-     - The ota1_gain and stability benches print the tail's source-drain margin above saturation at every corner (tail_margin_v, 0.28 V at ss_cold in the stability bench of the sign-off run on commit 955a6ea). The selftest deck at ss, -40 C, 1.62 V has not been run yet.
+     - The ota1_gain and stability benches print the tail's source-drain margin above saturation at every corner (tail_margin_v, 0.29 V at ss_cold in the schematic ota1_gain run on commit 7e319c3). The selftest deck at ss, -40 C, 1.62 V passed on the schematic with counts 64, 128 and 192 (`signoff sim signoff/shelteredsigma.toml selftest --corner ss_cold --schematic` on commit d083795).
    * - DR2
      - A plain 1.8 V transmission gate is nearly off at 0.9 V at ss, -40 C, 1.62 V (about 450 kohm for W 2/4 um), so no switch can settle in a 230 ns phase.
      - high
@@ -26,7 +26,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
      - 1 Gohm scaffold resistors put poles inside the PSRR band, fix no differential DC level, and add noise 57 times the budget.
      - high
      - On each side 30 Gohm in series with 0.45 V from the output to its own summing node, a DC-only loop on cmc, and every scaffold resistor written noisy=0.
-     - The psrr and ota1_gain benches print the differential output at the operating point (out_diff_mv) and the summing-node level, and psrr prints the vref-to-output gain against a1 (a1_error_db). Both hold at tt and ss_cold. At ff_hot one psrr sample reads -11.06 mV and the gain lies up to 0.119 dB from a1, so both stand in signoff/pending. The comparison of .noise with and without the scaffold waits for the model's noise run.
+     - The psrr and ota1_gain benches print the differential output at the operating point (out_diff_mv) and the summing-node level, and psrr prints the vref-to-output gain against a1 (a1_error_db). With the summing-node level held, the offset stays within 3.6 mV in every sample at every corner (project row psrr_out_offset). The gain lies up to 0.107 dB from a1 at ff_hot and stands in signoff/pending. The comparison of .noise with and without the scaffold waits for the model's noise run.
    * - DR4
      - Settling was planned at exactly 180 ns at typical; at ss_cold the capacitors are 13% larger, the bias gives 0.64 times its current and slewing carries 1.1 pC per side, which gave 194 to 217 ns.
      - high
@@ -41,7 +41,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
      - The bias may take 20 us to start while the first level settles for only 15.6 us, and test_en high at power-up leaves the logic uncleared.
      - medium
      - The dc bench ramps the supply and holds 41 cycles. The first self-test level settles for 64 cycles, and test_en must stay low for two clocks after power-up and rise no sooner than 20 us after the supply.
-     - The dc bench (1 us ramp, 41 cycles of hold) at every corner, and the selftest bench, which starts with test_en low. The logic smoke test has a case with test_en high from time zero, which shows every output unknown until test_en has been low for two clocks. The dc run at ss_cold with a 1 ms ramp has not been run yet.
+     - The dc bench (1 us ramp, 41 cycles of hold) at every corner, and the selftest bench, which starts with test_en low. The logic smoke test has a case with test_en high from time zero, which shows every output unknown until test_en has been low for two clocks. The dc bench at ss_cold with a 1 ms ramp decoded -0.5, 0.00048 and 0.5 (`make dc-slow-ramp` on the schematic, commit d083795).
    * - DR7
      - An unwindowed coherent spectrum of this loop has a floor near 54 dB.
      - medium
@@ -51,9 +51,84 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
      - The locked rows imply about 160 CPU minutes, near the CI limit on two cores.
      - medium
      - .ac and .noise decks run no clocked cycles, and the budget is 100 CPU minutes.
-     - Each bench's time from a whole sign-off run is recorded in the README. That run took 222 CPU minutes, over the 100 budgeted, and stands in signoff/pending.
+     - Each bench's time from the clean-clone .ci/run on commit 7e319c3 is recorded in the README.
    * - DR9
      - The plan gave a quantizer gain of 4 where the coefficients need 8.
      - low
      - Corrected in the plan. A 1-bit quantizer's gain has no effect on the loop.
      - No test is needed.
+
+First-circuit review
+====================
+
+The first circuit, with every block as transistors on the schematic, was reviewed in short simulations at the locked corners and at a few crossings of the specification's ranges. Each finding below has a fix, or a reason for none, and the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - CR1
+     - At tt, 85 C, 1.62 V the first OTA's PMOS cascode has -0.135 V of margin at 0.62 V differential output, and the gain falls from 71.6 dB to 53.9 dB there (50.0 dB at 0.71 V). ota2 shares the design, and the gain row is taken at zero output only.
+     - high
+     - ota1's top sources (pfet_01v8 W 720 L 1) and PMOS cascodes (W 600 L 0.5) were widened for about 0.08 V of vdsat hot, and the PMOS cascode gate comes from a pfet_01v8_hvt diode whose drift with temperature follows the cascode's. ota2 was scaled to the same current densities and shares the bias scheme.
+     - ota1_gain and ota2_gain print the gain with the output held at the peak swing and 0.1 V beyond it, as project rows of at least 60 dB (ota1 on the schematic: 64.3 dB at the peak and 60.5 dB beyond it at ff_hot, the worst locked corner). The dc bench prints the peak swing of each integrator over its conversion. At the crossing ss, 85 C, 1.62 V the gain 0.1 V beyond the peak is 58.1 dB and the cascodes keep 0.098 V, listed in signoff/pending.
+   * - CR2
+     - ota1_gain and stability print the tail margin from device-name probes, which stop ngspice with 'no such device' once the block is simulated from its extracted layout.
+     - high
+     - Every margin is taken from node voltages. No bench uses a device-name probe.
+     - Every bench reads node voltages, and bench-only replica devices on copies of those voltages give vdsat. The benches run on the extracted first integrator in the clean-clone .ci/run on commit 7e319c3.
+   * - CR3
+     - At ff_hot junction leakage through the 30 Gohm scaffold pulls the summing nodes to 0.258 V instead of 0.45 V, so gain, PSRR and the tail margin are taken off the operating point.
+     - medium
+     - Each held bench holds the summing-node common mode at 0.45 V with a dc-only loop through the scaffold, beside the loop on cmc.
+     - Project rows ota1_sum_cm, ota2_sum_cm and psrr_sum_cm (0.45 V within 20 mV, the last over 10 samples), and psrr_out_offset (within 10 mV over 10 samples). The psrr bench's a1 error is still 0.107 dB at ff_hot, listed in signoff/pending.
+   * - CR4
+     - The settling bench measured at cycles 10 and 11, where at ss_cold the summing nodes still sat at 0.717 V, outside the input pair's range. Stability held at cycle 16.
+     - medium
+     - The settling bench clocks 44 cycles at a coarse step before its measured cycles, and the stability bench 40 cycles before the hold.
+     - Both benches print the summing-node and output common modes at the measured edge (settling at 0.46 V and 0.89 V at the crossings).
+   * - CR5
+     - ota1's fold sinks carried less than its tail (86.9 uA a side against 102.2 uA at tt), so in slewing the loaded side's NMOS cascode cut off.
+     - medium
+     - The top sources now carry 0.77 of the tail, so the fold sinks carry 1.24 to 1.28 tails at every corner and crossing.
+     - The settling rows at every corner, on the extracted first integrator (int1_settling in the models configuration and int1_settling_drawn in the analog one).
+   * - CR6
+     - In p1 the second integrator draws about 0.43 pC a side from the first one's outputs. At ss_cold the output common mode dips to 0.358 V, and the differential output needs 37.6 ns to return within 0.1%. No bench measured it.
+     - medium
+     - No change to the switching, since vss on Cs2's bottom plates sets the second summing node at 0.45 V. The excursion is measured.
+     - The settling bench prints p1_recovery_ns and p1_error_mv, on the extracted first integrator at every corner in the clean-clone .ci/run on commit 7e319c3.
+   * - CR7
+     - The clock generator's non-overlap and early-phase lead and the comparator's decision time were met but unguarded, and the model needs the comparator's offset.
+     - medium
+     - A clock-generator bench and a comparator bench, with project rows at every corner.
+     - Project rows clock_nonoverlap, clock_early_lead, clock_width, comparator_decision, comparator_kickback and comparator_offset (8 mismatch samples), and the crossing runs in the corner crossings record.
+   * - CR8
+     - The psrr bench held its switch gates from ground-referred sources, so supply ripple never reached them. The held figure refers the output to the input by a1 although the supply error is integrated once a cycle (noise gain 1.26).
+     - low
+     - The held benches drive the switch gates' high levels from the vdd node through 50 ohm. The psrr bench prints psrr_input_db, the row's figure less the measured noise gain (1.35 to 1.39) in dB, beside psrr_db.
+     - The psrr rows at every corner over 10 samples.
+   * - CR9
+     - The startup and held benches loaded the bias with diode stand-ins, and only the summing nodes and outputs carried wire estimates.
+     - low
+     - The startup and held benches load the bias with both integrators held. integ2 carries wire estimates on its dac, top-plate, bottom-plate and cmc nets. integ1 is drawn and extracted, so it carries none.
+     - bias_startup at every corner and crossing. At ss, -40 C, 1.62 V with low passives the startup bench prints 999 us, listed in signoff/pending.
+   * - CR10
+     - .ci/run copied the lock from the shared folder.
+     - rule
+     - The copies of the locked files are committed, and .ci/run names no folder outside the project. `signoff run` compares them with the lock.
+     - .ci/run on a clean clone: the clean-clone .ci/run on commit 7e319c3.
+   * - CR11
+     - A whole sign-off took 222 CPU minutes and 80 minutes of wall time on 8 cores, with the selftest deck alone 67 minutes on one core.
+     - cost
+     - The clock generator was rebuilt around one RC delay a phase (92 to 48 MOSFETs), which cut a 40-cycle dc copy from 2.12 to 1.31 CPU s a cycle. The selftest deck sets xtrtol to 7, and the dc and selftest decks run at reltol 1e-4 with KLU and a 20 ns maximum step, which decode the same levels as reltol 1e-5 at a 1 ns step at tt and ss_cold (the simulator-settings record in the design notes).
+     - Each bench's time from the clean-clone .ci/run on commit 7e319c3, recorded in the README.
+   * - CR12
+     - The selftest deck tied inp and inn to vref, so it did not show that the inputs play no part in test mode.
+     - low
+     - The selftest deck leaves both inputs open, with a 1 Gohm leak to each rail.
+     - The selftest row in CI with the inputs open. The runs with the inputs at vss and at vdd have not been made and are listed in signoff/pending.
