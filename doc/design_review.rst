@@ -41,7 +41,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
      - The bias may take 20 us to start while the first level settles for only 15.6 us, and test_en high at power-up leaves the logic uncleared.
      - medium
      - The dc bench ramps the supply and holds 41 cycles. The first self-test level settles for 64 cycles, and test_en must stay low for two clocks after power-up and rise no sooner than 20 us after the supply.
-     - The dc bench (1 us ramp, 41 cycles of hold) at every corner, and the selftest bench, which starts with test_en low. The logic smoke test has a case with test_en high from time zero, which shows every output unknown until test_en has been low for two clocks. The dc bench at ss_cold with a 1 ms ramp decoded -0.5, 0.00048 and 0.5 (`make dc-slow-ramp` on the schematic, commit d083795).
+     - The dc bench (1 us ramp, 41 cycles of hold) at every corner, and the selftest bench, which starts with test_en low. The logic smoke test has a case with test_en high from time zero, which shows every output unknown until test_en has been low for two clocks. The dc bench at ss_cold with a 1 ms ramp decoded -0.5, 0.00048 and 0.5 with 0.048% FS of error (`signoff sim build/long/long.toml dc_slow_ramp --corner ss_cold --samples 0 --schematic`, the configuration that `make dc-slow-ramp` writes, on commit d083795).
    * - DR7
      - An unwindowed coherent spectrum of this loop has a floor near 54 dB.
      - medium
