@@ -19,8 +19,11 @@ foreach top $argv {
         set bench [file tail $bench_dir]
         foreach run_dir [glob -nocomplain -type d [file join $bench_dir *]] {
             set times {}
+            # Skip links, whose times are their targets'
             foreach file [glob -nocomplain -type f [file join $run_dir *]] {
-                lappend times [file mtime $file]
+                if {[file type $file] eq "link"} continue
+                file lstat $file info
+                lappend times $info(mtime)
             }
             if {[llength $times] < 2} continue
             set seconds [expr {[tcl::mathfunc::max {*}$times] - [tcl::mathfunc::min {*}$times]}]
