@@ -96,7 +96,7 @@ The first circuit, with every block as transistors on the schematic, was reviewe
      - ota1's fold sinks carried less than its tail (86.9 uA a side against 102.2 uA at tt), so in slewing the loaded side's NMOS cascode cut off.
      - medium
      - The top sources now carry 0.77 of the tail, so the fold sinks carry 1.24 to 1.28 tails at every corner and crossing.
-     - The settling rows at every corner, on the extracted first integrator (int1_settling in the models configuration and int1_settling_drawn in the analog one).
+     - The settling rows at every corner: int1_settling (on the extracted block in the CI run on commit 7e319c3, 116.9 ns at worst, and on the schematic since) and int1_settling_drawn in the analog configuration.
    * - CR6
      - In p1 the second integrator draws about 0.43 pC a side from the first one's outputs. At ss_cold the output common mode dips to 0.358 V, and the differential output needs 37.6 ns to return within 0.1%. No bench measured it.
      - medium

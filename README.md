@@ -26,7 +26,7 @@ The models configuration, signoff/shelteredsigma.toml, now simulates every block
 | Peak differential swing, first and second integrator (V) | | extracted integ1 | 0.677, 0.440 | 0.707, 0.477 | 0.675, 0.464 | CI on 7e319c3 |
 | First integrator settling to 0.1% of a 0.45 V step (ns) | at most 180 | extracted integ1 | 111.1 | 116.9 | 114.3 | CI on 7e319c3 |
 | First integrator p1 recovery (ns) | | extracted integ1 | 24.1 | 41.3 | 16.2 | CI on 7e319c3 |
-| Bias settling after 1 us and 1 ms ramps (us) | at most 20 | schematic | 1.16 | 2.96 | 0.75 | CI on 7e319c3 |
+| Bias settling after 1 us and 1 ms ramps (us) | at most 20 | schematic bias, extracted integ1 as load | 1.16 | 2.96 | 0.75 | CI on 7e319c3 |
 | Clock non-overlap (ns) | at least 3 | schematic | 5.71 | 8.68 | 4.26 | CI on 7e319c3 |
 | Worst switch on-resistance (kohm) | at most 40 | schematic | 2.14 | 7.62 | 1.47 | CI on 7e319c3 |
 | First OTA DC gain (dB) | at least 60 | schematic | 69.25 | 69.58 | 68.13 | `signoff sim ... ota1_gain --schematic` on 7e319c3 |
@@ -57,7 +57,7 @@ These times are the wall times of one-thread runs, taken by `tclsh scripts/bench
 | comparator | schematic | 11 | 72 | 654 | CI on 7e319c3 |
 | psrr | extracted integ1 | 30 | 33 | 317 | CI on 7e319c3 |
 | clockgen | schematic | 3 | 124 | 313 | CI on 7e319c3 |
-| ota1_gain, ota2_gain, switch | extracted integ1 | 9 | 18 | 75 | CI on 7e319c3 |
+| ota1_gain, ota2_gain, switch | extracted integ1 (switch: one gate) | 9 | 18 | 75 | CI on 7e319c3 |
 | stability | schematic | 3 | 887 | 2464 | single runs while the amplifiers were repaired |
 | selftest | schematic | 1 | 1764 | 1764 | `signoff sim ... selftest --corner tt --schematic` on d083795 |
 
