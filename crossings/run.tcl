@@ -6,7 +6,7 @@ set jobs 4
 if {[info exists env(CROSSINGS_JOBS)]} {set jobs $env(CROSSINGS_JOBS)}
 if {[info exists env(CROSSINGS_BENCHES)]} {set benches $env(CROSSINGS_BENCHES)}
 set out build/crossings
-set source "the extracted first integrator and the other blocks' schematics"
+set source "the netlists that signoff/shelteredsigma.toml names"
 set extra {}
 if {[info exists env(CROSSINGS_SCHEMATIC)] && $env(CROSSINGS_SCHEMATIC)} {
     set extra --schematic
