@@ -74,6 +74,7 @@ Every crossing meets the project's rows (3 ns, 2 ns, 230 ns, 20 ns, 10 mV, 40 ko
 - **A dc run through signoff sim also ran the three mismatch samples**, which quadrupled its time. The make targets and the reference script pass --samples 0.
 - **Two signoff sim runs of one bench at once stopped with "another run is using"** the output folder. Each parallel run gets its own --out.
 - **The reference comparison first read every run as failed**, because signoff sim exits 1 while the dc bench's model_agreement row has no figure. The script now judges a run by its bits and its printed analysis time.
+- **The extracted first integrator made each dc run take 35 to 40 CPU minutes**, against about 8 on the schematic, because the drawn block extracts as 482 MOSFETs (one for each finger) and 1249 capacitors against about 190 devices. The selftest deck would then pass its 90 minute limit. The models configuration simulates the schematic for now, and only the settling row runs on the extracted block. A copy with fewer, wider fingers on the top sources, cascodes and tail (302 MOSFETs) passed DRC and LVS but has not been simulated.
 
 ## Simulator settings
 
