@@ -51,7 +51,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
      - The locked rows imply about 160 CPU minutes, near the CI limit on two cores.
      - medium
      - .ac and .noise decks run no clocked cycles, and the budget is 100 CPU minutes.
-     - Each bench's time from the clean-clone .ci/run on commit 7e319c3 is recorded in the README.
+     - Each bench's time from the clean-clone .ci/run on commit 7e319c3, or from the single runs named where that run was stopped first, is recorded in the README.
    * - DR9
      - The plan gave a quantizer gain of 4 where the coefficients need 8.
      - low
@@ -81,7 +81,7 @@ The first circuit, with every block as transistors on the schematic, was reviewe
      - ota1_gain and stability print the tail margin from device-name probes, which stop ngspice with 'no such device' once the block is simulated from its extracted layout.
      - high
      - Every margin is taken from node voltages. No bench uses a device-name probe.
-     - Every bench reads node voltages, and bench-only replica devices on copies of those voltages give vdsat. The benches run on the extracted first integrator in the clean-clone .ci/run on commit 7e319c3.
+     - Every bench reads node voltages, and bench-only replica devices on copies of those voltages give vdsat. The dc, settling, psrr, gain and startup benches ran to the end on the extracted first integrator in the clean-clone .ci/run on commit 7e319c3, which was stopped before its stability and selftest runs ended.
    * - CR3
      - At ff_hot junction leakage through the 30 Gohm scaffold pulls the summing nodes to 0.258 V instead of 0.45 V, so gain, PSRR and the tail margin are taken off the operating point.
      - medium
@@ -121,12 +121,12 @@ The first circuit, with every block as transistors on the schematic, was reviewe
      - .ci/run copied the lock from the shared folder.
      - rule
      - The copies of the locked files are committed, and .ci/run names no folder outside the project. `signoff run` compares them with the lock.
-     - .ci/run on a clean clone: the clean-clone .ci/run on commit 7e319c3.
+     - .ci/run on a clean clone: the clean-clone .ci/run on commit 7e319c3, which built, tested and ran signoff/integ1.toml to SIGNOFF OPEN before it was stopped in the models configuration.
    * - CR11
      - A whole sign-off took 222 CPU minutes and 80 minutes of wall time on 8 cores, with the selftest deck alone 67 minutes on one core.
      - cost
      - The clock generator was rebuilt around one RC delay a phase (92 to 48 MOSFETs), which cut a 40-cycle dc copy from 2.12 to 1.31 CPU s a cycle. The selftest deck sets xtrtol to 7, and the dc and selftest decks run at reltol 1e-4 with KLU and a 20 ns maximum step, which decode the same levels as reltol 1e-5 at a 1 ns step at tt and ss_cold (the simulator-settings record in the design notes).
-     - Each bench's time from the clean-clone .ci/run on commit 7e319c3, recorded in the README.
+     - Each bench's time from the clean-clone .ci/run on commit 7e319c3, or from the single runs named in the README where that run was stopped first. The sign-off is not yet within its budget and stands in signoff/pending.
    * - CR12
      - The selftest deck tied inp and inn to vref, so it did not show that the inputs play no part in test mode.
      - low
