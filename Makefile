@@ -56,6 +56,16 @@ build/layout/integ1.gds: layout/integ1.tcl
 	@test -s build/layout/work/integ1.gds || { tail -20 build/layout/work/integ1.log; exit 1; }
 	mv build/layout/work/integ1.gds $@
 
+# The extracted integ1 that the benches simulate: signoff's extraction of the drawn block (matched
+# against the schematic), with its parallel fingers merged into one device each
+.PHONY: extracted
+all: extracted
+extracted: build/layout/integ1_merged.spice
+
+build/layout/integ1_merged.spice: build/layout/integ1.gds $(NETLISTS) spice/integ1.spice scripts/merge_parallel.tcl
+	signoff extract signoff/integ1.toml -D extracted= integ1
+	tclsh scripts/merge_parallel.tcl build/extracted/integ1.spice $@
+
 # Picture of the drawn integ1 for the documents
 .PHONY: picture
 picture: build/layout/integ1.gds

@@ -2,7 +2,8 @@ comparator decision, kickback and offset
 .include $ROOT/build/xschem/tgate.spice
 
 .param period=488.28n
-.param offset_trial=-1m
+.param first_in=-1m
+.param centre=0
 .param step_in=1m
 
 xdut vdd 0 inp inn clock y yb comparator
@@ -17,10 +18,13 @@ rreference reference vref 10
 vclock clock_source 0 PULSE(0 {vdd} {period/2} 0.5n 0.5n {period/2-0.5n} {period})
 rclock clock_source clock 100
 
+* The first decision sees first_in, which the offset search bisects. The timed decisions then see
+* the measured offset (centre) plus and minus 1 mV, so that a mismatch sample is timed on 1 mV
+* of overdrive as the nominal run is.
 * Feed the inputs through the second integrator's output in p1. Its OTA in feedback looks like about
 * 10 kohm beside 200 fF of wire, sense capacitors and Ci2 in series with the floating summing node.
-vinp inp_source 0 PWL(0 {vref+offset_trial/2} 0.6u {vref+offset_trial/2} 0.61u {vref+step_in/2} 1.09u {vref+step_in/2} 1.1u {vref-step_in/2} 1.58u {vref-step_in/2} 1.59u {vref+step_in/2})
-vinn inn_source 0 PWL(0 {vref-offset_trial/2} 0.6u {vref-offset_trial/2} 0.61u {vref-step_in/2} 1.09u {vref-step_in/2} 1.1u {vref+step_in/2} 1.58u {vref+step_in/2} 1.59u {vref-step_in/2})
+vinp inp_source 0 PWL(0 {vref+first_in/2} 0.6u {vref+first_in/2} 0.61u {vref+(centre+step_in)/2} 1.09u {vref+(centre+step_in)/2} 1.1u {vref+(centre-step_in)/2} 1.58u {vref+(centre-step_in)/2} 1.59u {vref+(centre+step_in)/2})
+vinn inn_source 0 PWL(0 {vref-first_in/2} 0.6u {vref-first_in/2} 0.61u {vref-(centre+step_in)/2} 1.09u {vref-(centre+step_in)/2} 1.1u {vref-(centre-step_in)/2} 1.58u {vref-(centre-step_in)/2} 1.59u {vref-(centre+step_in)/2})
 rinp inp_source inp 10k
 rinn inn_source inn 10k
 cinp inp 0 200f
@@ -51,8 +55,45 @@ cwire_yb yb 0 15f
 
 .control
 set num_threads=1
+
+* bisect the offset on the first decision, 14 steps over 64 mV
+* Loop vectors live in the const plot, since every tran opens a new plot.
+setplot const
+let low = -0.032
+let high = 0.032
+let trial = 0
+while trial < 14
+  let middle = 0.5 * (low + high)
+  alterparam first_in = $&middle
+  reset
+  tran 10p 0.3u 0 50p
+  meas tran decided find v(y) at=0.29u
+  let half_supply = 0.5 * vecmax(v(clock))
+  set threshold = "$&half_supply"
+  set decision = "$&decided"
+  destroy
+  setplot const
+  if $decision > $threshold
+    let high = middle
+  else
+    let low = middle
+  end
+  let trial = trial + 1
+end
+let offset_v = 0.5 * (low + high)
+let offset_mv = 1000 * offset_v
+let offset_abs_mv = abs(offset_mv)
+echo "offset_mv = $&offset_mv"
+echo "offset_abs_mv = $&offset_abs_mv"
+
+* timed decisions about the measured offset
+let first_value = offset_v - 0.001
+alterparam centre = $&offset_v
+alterparam first_in = $&first_value
+reset
 run
 let half = 0.5 * vecmax(v(clock))
+
 
 * time both signs, each decision flipping y (the first, at -1 mV, keeps y low)
 meas tran clock_up2 when v(clock)=$&half rise=2
@@ -78,33 +119,5 @@ let kickback_cm_mv = 1000 * max(abs(common_high - common_before), abs(common_low
 echo "decision_ns = $&decision_ns"
 echo "kickback_mv = $&kickback_mv"
 echo "kickback_cm_mv = $&kickback_cm_mv"
-
-* bisect the offset on the first decision, 14 steps over 64 mV
-* Loop vectors live in the const plot, since every tran opens a new plot.
-set threshold = "$&half"
-setplot const
-let low = -0.032
-let high = 0.032
-let trial = 0
-while trial < 14
-  let middle = 0.5 * (low + high)
-  alterparam offset_trial = $&middle
-  reset
-  tran 10p 0.3u 0 50p
-  meas tran decided find v(y) at=0.29u
-  set decision = "$&decided"
-  destroy
-  setplot const
-  if $decision > $threshold
-    let high = middle
-  else
-    let low = middle
-  end
-  let trial = trial + 1
-end
-let offset_mv = 500 * (low + high)
-let offset_abs_mv = abs(offset_mv)
-echo "offset_mv = $&offset_mv"
-echo "offset_abs_mv = $&offset_abs_mv"
 .endc
 .end
