@@ -2,9 +2,10 @@ first OTA dc gain in the first integrator
 .param ac_vdd=0 ac_vref=0 ac_sum=1 ac_sum2=0
 .param cmc_rest=0.9 cmc_sign=1
 
-* Peak differential output of the first integrator from the behavioural loop (0.62 V at +-0.5 FS);
-* the gain is also taken 0.1 V beyond it. Replace with the dc bench's measured peak when it prints one.
-.param peak_out=0.62 beyond_out=0.72
+* Peak differential output of the first integrator: the dc bench's out1_peak_v on the extracted block
+* reads 0.675 to 0.707 V over tt, ss_cold and ff_hot (CI run on commit 7e319c3), so the gain is taken
+* at 0.71 V and 0.1 V beyond it.
+.param peak_out=0.71 beyond_out=0.81
 .include $ROOT/benches/integ1_held.inc
 .include $ROOT/benches/ota1_replica.inc
 vpeak_value peak_value 0 {peak_out}

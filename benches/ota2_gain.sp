@@ -2,8 +2,9 @@ second OTA dc gain in the second integrator
 .param ac_vdd=0 ac_vref=0 ac_sum=0 ac_sum2=1
 .param cmc_rest=0.9 cmc_sign=1
 
-* Peak differential output of the second integrator from the behavioural loop (0.48 V at +-0.5 FS);
-* the gain is also taken 0.1 V beyond it. Replace with the dc bench's measured peak when it prints one.
+* Peak differential output of the second integrator: the behavioural loop gives 0.48 V at +-0.5 FS, and
+* the dc bench's out2_peak_v on the extracted first integrator reads 0.440 to 0.477 V over tt, ss_cold
+* and ff_hot (CI run on commit 7e319c3), so 0.48 V holds; the gain is also taken 0.1 V beyond it.
 .param peak_out=0.48 beyond_out=0.58
 .include $ROOT/benches/integ1_held.inc
 .include $ROOT/benches/ota2_replica.inc

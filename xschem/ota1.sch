@@ -63,13 +63,13 @@ C {lab_pin.sym} 2080 200 0 0 {name=l30 lab=vbpc}
 C {lab_pin.sym} 2120 230 0 1 {name=l31 lab=outn}
 C {lab_pin.sym} 2120 200 0 1 {name=l32 lab=vdd}
 T {matched to MQP} 2200 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=MCP L=1 W=96 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=MCP L=1 W=144 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 370 0 1 {name=l33 lab=outp}
 C {lab_pin.sym} -20 400 0 0 {name=l34 lab=vbnc}
 C {lab_pin.sym} 20 430 0 1 {name=l35 lab=foldp}
 C {lab_pin.sym} 20 400 0 1 {name=l36 lab=vss}
-T {NMOS cascode, W 96 for the raised top current} 100 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 700 400 0 0 {name=MCN L=1 W=96 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {NMOS cascode, W 144: vdsat 0.09 V hot, so it and the sink fit under a 0.5 V output at ff_hot} 100 390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 700 400 0 0 {name=MCN L=1 W=144 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 370 0 1 {name=l37 lab=outn}
 C {lab_pin.sym} 680 400 0 0 {name=l38 lab=vbnc}
 C {lab_pin.sym} 720 430 0 1 {name=l39 lab=foldn}
@@ -129,12 +129,12 @@ C {lab_pin.sym} -20 1000 0 0 {name=l74 lab=ib}
 C {lab_pin.sym} 20 1030 0 1 {name=l75 lab=vbnc}
 C {lab_pin.sym} 20 1000 0 1 {name=l76 lab=vdd}
 T {4.5 uA for the NMOS cascode bias} 100 990 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 700 1000 0 0 {name=MNBC L=2 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 700 1000 0 0 {name=MNBC L=2 W=0.7 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 970 0 1 {name=l77 lab=vbnc}
 C {lab_pin.sym} 680 1000 0 0 {name=l78 lab=vbnc}
 C {lab_pin.sym} 720 1030 0 1 {name=l79 lab=vss}
 C {lab_pin.sym} 720 1000 0 1 {name=l80 lab=vss}
-T {vbnc diode, L 2 at 9 uA/um sits near its zero-tempco point, so sinks and cascodes share the swing hot and cold} 800 990 0 0 0.2 0.2 {}
+T {vbnc diode, L 2 at 6.4 uA/um sits near its zero-tempco point; W 0.7 leaves the sink and cascode each 0.1 V above vdsat at 0.5 V out} 800 990 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 1000 0 0 {name=MNPC L=2 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 970 0 1 {name=l81 lab=vbpc}
 C {lab_pin.sym} 1380 1000 0 0 {name=l82 lab=vbn}
