@@ -49,10 +49,19 @@ rscaffold2_n scaffold2_n sum2n 30G noisy=0
 iprobe outp outn dc 0 ac 0
 
 * gmin across each junction would pass picoamps through the 30 Gohm scaffold, so it is lowered
-.options gmin=1e-15
+.options gmin=1e-15 rshunt=1e14
+* rshunt puts 1e14 ohm from every node to ground, 3000 times the scaffold's 30 Gohm, so that nodes that
+* only capacitors join (the extracted wiring) leave the op solvable: without it one ss_cold mismatch
+* sample failed every stepping method and its transient op settled with the summing nodes at 0.96 V.
 
 * common-mode scaffold: a dc-only loop from each output common mode to its cmc
 ecommon common 0 value={cmc_rest + cmc_sign * 1000 * ((v(outp) + v(outn)) / 2 - vref)}
 rcommon common cmc 30G noisy=0
 ecommon2 common2 0 value={cmc_rest + cmc_sign * 1000 * ((v(out2p) + v(out2n)) / 2 - vref)}
 rcommon2 common2 cmc2 30G noisy=0
+
+* Starting guesses at the held operating point. Without them and rshunt the ss_cold op on the extracted
+* block failed every stepping method and fell back to a transient op that settled with the summing
+* nodes at 0.94 V, a state that the sum_cm_v and out_diff_mv rows catch.
+.nodeset v(sump)=0.45 v(sumn)=0.45 v(outp)=0.9 v(outn)=0.9 v(cmc)=0.9
+.nodeset v(sum2p)=0.45 v(sum2n)=0.45 v(out2p)=0.9 v(out2n)=0.9 v(cmc2)=0.9

@@ -185,8 +185,14 @@ proc track_order {a b} {
 }
 
 # Lay out one channel of tracks above base and wire every terminal to it
+# Every other channel takes the order reversed, so that what one channel adds to one side's nets
+# the next adds to the other's
+set channel_count 0
 proc channel {base} {
-    global terminals tracks track_pitch
+    global terminals tracks track_pitch track_priority channel_count
+    incr channel_count
+    set saved $track_priority
+    if {$channel_count % 2 == 1} {set track_priority [lreverse $track_priority]}
     set sd {}
     set gates {}
     foreach t $terminals {
@@ -203,9 +209,24 @@ proc channel {base} {
         set level(sd,$net) $y
         set y [expr {$y + $track_pitch}]
     }
+    # Gate tracks in name order, except that the summing nodes come last, each between vss shields,
+    # since the gates beside them (ib, vbp, vbpc) follow the supply
+    set inputs [expr {"sump" in $gates && "sumn" in $gates}]
+    set shields {}
     foreach net [lsort $gates] {
+        if {$inputs && $net in {sump sumn}} continue
         set level(gate,$net) $y
         set y [expr {$y + $track_pitch}]
+    }
+    if {$inputs} {
+        foreach net {shield sump shield sumn shield} {
+            if {$net eq "shield"} {
+                lappend shields $y
+            } else {
+                set level(gate,$net) $y
+            }
+            set y [expr {$y + $track_pitch}]
+        }
     }
     array set span {}
     foreach t $terminals {
@@ -234,12 +255,29 @@ proc channel {base} {
             set span($k,$net) [list $x $x]
         }
     }
+    # Each net's track runs as far as its twin's on the other side, so both cross the same wires
+    foreach k {sd gate} {
+        foreach {p n} {sump sumn topap topan topbp topbn botap botan botbp botbn outp outn dacp dacn} {
+            if {[info exists span($k,$p)] && [info exists span($k,$n)]} {
+                lassign $span($k,$p) lo_p hi_p
+                lassign $span($k,$n) lo_n hi_n
+                set both [list [expr {min($lo_p, $lo_n)}] [expr {max($hi_p, $hi_n)}]]
+                set span($k,$p) $both
+                set span($k,$n) $both
+            }
+        }
+    }
     foreach key [array names level] {
         lassign [split $key ,] k net
         lassign $span($key) lo hi
         lappend tracks [list $net $level($key) $lo $hi]
     }
+    foreach shield $shields {
+        lassign $span(gate,sump) lo hi
+        lappend tracks [list vss $shield $lo $hi]
+    }
     set terminals {}
+    set track_priority $saved
     return [expr {$y + 0.4}]
 }
 
@@ -427,14 +465,16 @@ ring [expr {$x0 - 1.1}] [expr {$base - 1.1}] [expr {max($right_n, $right_p, $rig
 set y [channel [expr {$top + 0.4}]]
 
 # Join the tracks of each net on a metal4 trunk at the left, the summing nodes between quiet nets,
-# since the input follows the source in p2 and would kick the summing nodes through a long trunk
+# since the input follows the source in p2 and would kick the summing nodes through a long trunk.
+# vdd and ib follow the supply, so they stay three trunks or more from either summing node: with ib
+# beside sumn, 15 fF more of it on sumn than on sump gave 33 dB of PSRR.
 array set levels {}
 foreach t $tracks {
     lappend levels([lindex $t 0]) [lindex $t 1]
 }
 set index 0
 array set trunk {}
-set track_priority {outp sump vss vdd vref ib sumn outn}
+set track_priority {outp sump vss vref sumn outn}
 foreach net [lsort -command track_order [array names levels]] {
     if {[llength $levels($net)] > 1} {
         set trunk($net) [expr {(1 + $index) * $trunk_pitch}]

@@ -6,7 +6,10 @@
 # gate, bulk, model, w and l and whose source and drain join the same two nets are one device with
 # m fingers. Each terminal keeps the mean of its fingers' drain or source area and perimeter,
 # counted on the net where it sits (fingers alternate source and drain), so the junction
-# capacitance on every net is unchanged. Capacitors and every other line pass through as they are.
+# capacitance on every net is unchanged. The merged device carries its count as m, which multiplies
+# its current and charge, and as mult, which the kit's mismatch terms divide by (sqrt(l*w*mult)), so
+# that a mismatch sample varies it as much as its fingers vary together. Capacitors and every other
+# line pass through as they are.
 #
 # usage: tclsh scripts/merge_parallel.tcl IN.spice OUT.spice
 
@@ -33,6 +36,9 @@ proc merge::lines {lines} {
                 if {![dict exists $params $key]} { error "merge_parallel: no $key in: $line" }
             }
             set fingers [expr {[dict exists $params m] ? [dict get $params m] : 1}]
+            if {[dict exists $params mult] && [dict get $params mult] != $fingers} {
+                error "merge_parallel: mult differs from m in: $line"
+            }
             # one net of the pair is called a, the other c, in a fixed order
             if {[string compare $d $s] <= 0} {
                 set a $d; set c $s
@@ -41,7 +47,7 @@ proc merge::lines {lines} {
                 set a $s; set c $d
                 set on_a {as ps}; set on_c {ad pd}
             }
-            set rest [dict remove $params ad pd as ps m]
+            set rest [dict remove $params ad pd as ps m mult]
             set key [list $a $c $g $b $model $rest]
             if {![info exists group($key)]} {
                 lappend order $key
@@ -72,7 +78,7 @@ proc merge::lines {lines} {
             [expr {$area_a / $count}] [expr {$perim_a / $count}] \
             [expr {$area_c / $count}] [expr {$perim_c / $count}]]
         dict for {key val} $rest { append text " $key=$val" }
-        if {$count != 1} { append text " m=$count" }
+        if {$count != 1} { append text " mult=$count m=$count" }
         lappend result $text
     }
     return $result

@@ -87,9 +87,9 @@ result "three fingers become one device" [expr {[llength [lsearch -all -inline $
 set finger [lindex [lsearch -all -inline $fets "* g *"] 0]
 # net top holds as of X0 and X2 and ad of X1, area (2 + 3 + 6) / 3 and perimeter (6 + 8 + 14) / 3;
 # net vdd holds area (1 + 4 + 5) / 3 and perimeter (4 + 10 + 12) / 3
-result "fingers counted" [string match "* m=3" $finger] $finger
-result "areas kept on their nets" [string match "X0 top g vdd vdd sky130_fd_pr__pfet_01v8 ad=3.66667 pd=9.33333 as=3.33333 ps=8.66667 w=15 l=1 m=3" $finger] $finger
-result "other gate kept apart" [expr {[llength [lsearch -all -inline $fets "* other *"]] == 1 && ![string match "* m=*" [lsearch -inline $fets "* other *"]]}] $fets
+result "fingers counted" [string match "* mult=3 m=3" $finger] $finger
+result "areas kept on their nets" [string match "X0 top g vdd vdd sky130_fd_pr__pfet_01v8 ad=3.66667 pd=9.33333 as=3.33333 ps=8.66667 w=15 l=1 mult=3 m=3" $finger] $finger
+result "other gate kept apart" [expr {[llength [lsearch -all -inline $fets "* other *"]] == 1 && ![string match "*m=*" [lsearch -inline $fets "* other *"]]}] $fets
 result "capacitors pass through" [expr {[lsearch $merged "X4 top out sky130_fd_pr__cap_mim_m3_1 l=11.03 w=11.03"] >= 0 && [lsearch $merged "C0 top vdd 1.5f"] >= 0}] $merged
 fails_with "finger merge on a garbled device" {merge::lines {"X0 a g b vdd sky130_fd_pr__nfet_01v8 ad=1 pd=2 as=1 w=1 l=0.15"}} "no ps"
 fails_with "finger merge on an unread word" {merge::lines {"X0 a g b vdd sky130_fd_pr__nfet_01v8 ad=1 pd=2 as=1 ps=2 w=1 l=0.15 junk"}} "cannot read"
