@@ -5,10 +5,11 @@ integrator small-step stability held in p1 and in p2
 .param period=488.28n hold={40.5*period}
 .param t_dm1=21.5u t_cm1=23.5u t_dm2=25.5u t_cm2=27.5u
 
-.subckt held_copy clk vdd vref dm_p dm_n cm_1 cm_2
+* The first integrator of each copy stands at the top level, beside its copy, so that the probe of its
+* tail (xinteg1_a.xota.tail) names the same node on the schematic and on the extracted netlist.
+.subckt held_copy clk vdd vref dm_p dm_n cm_1 cm_2 p1 p1b p1e p1eb p2 p2b p2e p2eb y yb ib1 out1p out1n sum1p sum1n cmc1 mid
 xclock vdd 0 clk p1 p1b p1e p1eb p2 p2b p2e p2eb clockgen
 xbias vdd 0 ib1 ib2 bias
-xinteg1 vdd 0 vref mid mid p1 p1b p1e p1eb p2 p2b p2e p2eb y yb 0 0 0 ib1 out1p out1n sum1p sum1n cmc1 integ1
 xinteg2 vdd 0 vref out1p out1n p1 p1b p1e p1eb p2 p2b p2e p2eb y yb ib2 out2p out2n sum2p sum2n cmc2 integ2
 xquant vdd 0 out2p out2n p1 y yb comparator
 
@@ -47,39 +48,41 @@ vdm_n dm_n 0 PWL(0 0 {t_dm1} 0 {t_dm1+1n} -0.25 {t_dm2} -0.25 {t_dm2+1n} -0.5)
 vcm_1 cm_1 0 PWL(0 0 {t_cm1} 0 {t_cm1+1n} 0.25)
 vcm_2 cm_2 0 PWL(0 0 {t_cm2} 0 {t_cm2+1n} 0.25)
 
-xa clk_a vdd vref dm_p dm_n cm_1 cm_2 held_copy
-xb clk_b vdd vref dm_p dm_n cm_1 cm_2 held_copy
-.ic v(xa.y)=0 v(xa.yb)={vdd} v(xb.y)=0 v(xb.yb)={vdd}
+xa clk_a vdd vref dm_p dm_n cm_1 cm_2 p1_a p1b_a p1e_a p1eb_a p2_a p2b_a p2e_a p2eb_a y_a yb_a ib1_a out1p_a out1n_a sum1p_a sum1n_a cmc1_a mid_a held_copy
+xinteg1_a vdd 0 vref mid_a mid_a p1_a p1b_a p1e_a p1eb_a p2_a p2b_a p2e_a p2eb_a y_a yb_a 0 0 0 ib1_a out1p_a out1n_a sum1p_a sum1n_a cmc1_a integ1
+xb clk_b vdd vref dm_p dm_n cm_1 cm_2 p1_b p1b_b p1e_b p1eb_b p2_b p2b_b p2e_b p2eb_b y_b yb_b ib1_b out1p_b out1n_b sum1p_b sum1n_b cmc1_b mid_b held_copy
+xinteg1_b vdd 0 vref mid_b mid_b p1_b p1b_b p1e_b p1eb_b p2_b p2b_b p2e_b p2eb_b y_b yb_b 0 0 0 ib1_b out1p_b out1n_b sum1p_b sum1n_b cmc1_b integ1
+.ic v(y_a)=0 v(yb_a)={vdd} v(y_b)=0 v(yb_b)={vdd}
 
 .options reltol=1e-5 abstol=1e-13 vntol=1e-8
 .tran 1n 29.5u 0 2n
-.save v(vdd) v(xa.xinteg1.xota.tail) v(xb.xinteg1.xota.tail) v(xa.sum1p) v(xa.sum1n) v(xb.sum1p) v(xb.sum1n)
+.save v(vdd) v(xinteg1_a.xota.tail) v(xinteg1_b.xota.tail) v(sum1p_a) v(sum1n_a) v(sum1p_b) v(sum1n_b)
 .save v(xa.sum2p) v(xa.sum2n) v(xb.sum2p) v(xb.sum2n)
-.save v(xa.out1p) v(xa.out1n) v(xa.out2p) v(xa.out2n) v(xb.out1p) v(xb.out1n) v(xb.out2p) v(xb.out2n)
+.save v(out1p_a) v(out1n_a) v(xa.out2p) v(xa.out2n) v(out1p_b) v(out1n_b) v(xb.out2p) v(xb.out2n)
 
 .control
 set num_threads=1
 run
 
 * differential and common-mode outputs of each copy
-let dm1_a = v(xa.out1p) - v(xa.out1n)
+let dm1_a = v(out1p_a) - v(out1n_a)
 let dm2_a = v(xa.out2p) - v(xa.out2n)
-let cm1_a = (v(xa.out1p) + v(xa.out1n)) / 2
+let cm1_a = (v(out1p_a) + v(out1n_a)) / 2
 let cm2_a = (v(xa.out2p) + v(xa.out2n)) / 2
-let dm1_b = v(xb.out1p) - v(xb.out1n)
+let dm1_b = v(out1p_b) - v(out1n_b)
 let dm2_b = v(xb.out2p) - v(xb.out2n)
-let cm1_b = (v(xb.out1p) + v(xb.out1n)) / 2
+let cm1_b = (v(out1p_b) + v(out1n_b)) / 2
 let cm2_b = (v(xb.out2p) + v(xb.out2n)) / 2
 
 * input-pair tail and common modes while held, before the steps
-let tail_a = v(vdd) - v(xa.xinteg1.xota.tail)
-let sum1_cm_a = (v(xa.sum1p) + v(xa.sum1n)) / 2
-let out1_cm_a = (v(xa.out1p) + v(xa.out1n)) / 2
+let tail_a = v(vdd) - v(xinteg1_a.xota.tail)
+let sum1_cm_a = (v(sum1p_a) + v(sum1n_a)) / 2
+let out1_cm_a = (v(out1p_a) + v(out1n_a)) / 2
 let sum2_cm_a = (v(xa.sum2p) + v(xa.sum2n)) / 2
 let out2_cm_a = (v(xa.out2p) + v(xa.out2n)) / 2
-let tail_b = v(vdd) - v(xb.xinteg1.xota.tail)
-let sum1_cm_b = (v(xb.sum1p) + v(xb.sum1n)) / 2
-let out1_cm_b = (v(xb.out1p) + v(xb.out1n)) / 2
+let tail_b = v(vdd) - v(xinteg1_b.xota.tail)
+let sum1_cm_b = (v(sum1p_b) + v(sum1n_b)) / 2
+let out1_cm_b = (v(out1p_b) + v(out1n_b)) / 2
 let sum2_cm_b = (v(xb.sum2p) + v(xb.sum2n)) / 2
 let out2_cm_b = (v(xb.out2p) + v(xb.out2n)) / 2
 foreach name tail_a tail_b sum1_cm_a sum1_cm_b out1_cm_a out1_cm_b sum2_cm_a sum2_cm_b out2_cm_a out2_cm_b

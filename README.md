@@ -65,7 +65,7 @@ The stability and selftest runs of the CI run were stopped before they ended, so
 
 ## Running it
 
-The main job converts the three DC levels (-0.5, 0 and +0.5 of full scale) on transistors at the typical corner and prints the decoded levels, the worst error, the peak swing of each integrator and the supply current. It takes about 7 to 10 minutes on one core on the schematic:
+The main job converts the three DC levels (-0.5, 0 and +0.5 of full scale) on transistors at the typical corner and prints the decoded levels, the worst error, the peak swing of each integrator and the supply current. It simulates the extracted first integrator and the other blocks' schematics, and took 1043 s on one core at tt (commit b742416, beside other runs), where it decoded the levels within 0.19% FS. Its model_agreement row has no figure until the model is built, so the target judges the run by its dc_error_typ and idd rows:
 
 ```
 make convert
@@ -77,7 +77,7 @@ The project's tests (the DC estimator against bitstreams of known density, and t
 make test
 ```
 
-`make all` netlists the xschem leaf cells into build/xschem, draws the first integrator into build/layout/integ1.gds and compiles the self-test logic for ngspice's d_cosim. `.ci/run` installs what it uses, builds everything, runs the tests, runs `signoff run` on every configuration in signoff/, and prints signoff/pending. Runs outside CI are make targets: `make crossings` (each block's short benches at the crossings of the ranges, written to doc/crossings.md), `make reference` (the relaxed simulator settings against reltol 1e-5 at a 1 ns step), `make selftest-ss-cold`, `make dc-slow-ramp`, `make selftest-inputs` and `make picture` (doc/integ1_layout.png, drawn by KLayout from the GDS).
+`make all` netlists the xschem leaf cells into build/xschem, draws the first integrator into build/layout/integ1.gds, extracts it into build/layout/integ1_merged.spice (signoff's extraction, matched against the schematic, with each set of parallel fingers merged into one device by scripts/merge_parallel.tcl), and compiles the self-test logic for ngspice's d_cosim. `.ci/run` installs what it uses, builds everything, runs the tests, runs `signoff run` on every configuration in signoff/, and prints signoff/pending. Runs outside CI are make targets: `make crossings` (each block's short benches at the crossings of the ranges, written to doc/crossings.md), `make reference` (the relaxed simulator settings against reltol 1e-5 at a 1 ns step), `make selftest-ss-cold`, `make dc-slow-ramp`, `make selftest-inputs` and `make picture` (doc/integ1_layout.png, drawn by KLayout from the GDS).
 
 ## Tools
 
@@ -89,7 +89,7 @@ The project needs these tools, all of them on the chip machine image:
 | ngspice 45 (with XSPICE d_cosim) | every simulation |
 | xschem | netlists of the leaf cells |
 | Icarus Verilog 13 | the self-test logic, alone and inside ngspice |
-| Magic with the sky130A technology | the first integrator's layout script |
+| Magic with the sky130A technology | the first integrator's layout script, and its extraction inside signoff |
 | KLayout (through its Python module) | the layout picture, and DRC inside signoff |
 | tclsh 8.6 with tcllib | the DC estimator, the dc bench, the crossing table and the tests |
 | the sky130A PDK under $PDK_ROOT | device models and sky130_fd_sc_hd cells |
@@ -105,7 +105,7 @@ The project needs these tools, all of them on the chip machine image:
 | layout | the first integrator's Magic script and its picture script |
 | rtl | the self-test logic |
 | benches | sign-off benches: dc, ota1_gain, ota2_gain, settling, psrr, stability, startup, selftest, switch, clockgen, comparator |
-| scripts | the DC estimator, the reference comparison and the bench time table |
+| scripts | the DC estimator, the merge of parallel fingers in the extracted netlist, the reference comparison and the bench time table |
 | tests | the test command, its cases, the logic smoke test and the planted faults |
 | crossings | the configuration of the crossings of the specification's ranges and its table script |
 | signoff | the sign-off configuration, the locked limits and the pending list |
