@@ -16,7 +16,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
      - With pfet_01v8 inputs and the summing nodes at 0.45 V, the input pair's source must sit above a 1.62 V supply at ss, -40 C, so the tail has no headroom. The test levels +1/2 and -1/2 raise the summing nodes to 0.675 V, which starves the pair even at typical.
      - high
      - pfet_01v8_lvt input pairs with their wells tied to their sources. Half A's top plates return to vss at the +1/2 and -1/2 levels, which puts the summing nodes near 0.225 V. The pair must work from 0.2 V to 0.55 V at ss_cold.
-     - The ota1_gain and stability benches print the tail's source-drain margin above saturation at every corner (tail_margin_v, 0.29 V at ss_cold in the schematic ota1_gain run on commit 7e319c3). The selftest deck at ss, -40 C, 1.62 V passed on the schematic with counts 64, 128 and 192 (`signoff sim signoff/shelteredsigma.toml selftest --corner ss_cold --schematic` on commit d083795).
+     - The ota1_gain and stability benches print the tail's source-drain margin above saturation at every corner (tail_margin_v, 0.31 V at ss_cold on the extracted block in the CI run on commit bc3e6a1). The selftest deck at ss, -40 C, 1.62 V passed on the schematic with counts 64, 128 and 192 (`signoff sim signoff/shelteredsigma.toml selftest --corner ss_cold --schematic` on commit d083795); it has not been run at ss_cold on the extracted block.
    * - DR2
      - A plain 1.8 V transmission gate is nearly off at 0.9 V at ss, -40 C, 1.62 V (about 450 kohm for W 2/4 um), so no switch can settle in a 230 ns phase.
      - high
@@ -26,7 +26,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
      - 1 Gohm scaffold resistors put poles inside the PSRR band, fix no differential DC level, and add noise 57 times the budget.
      - high
      - On each side 30 Gohm in series with 0.45 V from the output to its own summing node, a DC-only loop on cmc, and every scaffold resistor written noisy=0.
-     - The psrr and ota1_gain benches print the differential output at the operating point (out_diff_mv) and the summing-node level, and psrr prints the vref-to-output gain against a1 (a1_error_db). With the summing-node level held, the offset stays within 3.6 mV in every sample at every corner (project row psrr_out_offset). The gain lies up to 0.107 dB from a1 at ff_hot and stands in signoff/pending. The comparison of .noise with and without the scaffold waits for the model's noise run.
+     - The psrr and ota1_gain benches print the differential output at the operating point (out_diff_mv) and the summing-node level, and psrr prints the vref-to-output gain against a1 (a1_error_db). With the summing-node level held, the offset stays within -2.75 to 1.42 mV over 30 samples on the extracted block (project row psrr_out_offset, CI run on commit bc3e6a1). On the extracted block the gain lies 0.39 to 0.50 dB above a1, because the wiring across Cs1 and Ci1 differs, not because of the scaffold; this stands in signoff/pending. .noise with and without the scaffold has not been compared yet (signoff/pending).
    * - DR4
      - Settling was planned at exactly 180 ns at typical; at ss_cold the capacitors are 13% larger, the bias gives 0.64 times its current and slewing carries 1.1 pC per side, which gave 194 to 217 ns.
      - high
@@ -51,7 +51,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
      - The locked rows imply about 160 CPU minutes, near the CI limit on two cores.
      - medium
      - .ac and .noise decks run no clocked cycles, and the budget is 100 CPU minutes.
-     - Each bench's time from the clean-clone .ci/run on commit 7e319c3, or from the single runs named where that run was stopped first, is recorded in the README.
+     - Each bench's time from the clean-clone .ci/run on commit bc3e6a1 is recorded in the README. The sign-off took 222 CPU minutes there, over the budget, which stands in signoff/pending.
    * - DR9
      - The plan gave a quantizer gain of 4 where the coefficients need 8.
      - low
@@ -76,17 +76,17 @@ The first circuit, with every block as transistors on the schematic, was reviewe
      - At tt, 85 C, 1.62 V the first OTA's PMOS cascode has -0.135 V of margin at 0.62 V differential output, and the gain falls from 71.6 dB to 53.9 dB there (50.0 dB at 0.71 V). ota2 shares the design, and the gain row is taken at zero output only.
      - high
      - ota1's top sources (pfet_01v8 W 720 L 1) and PMOS cascodes (W 600 L 0.5) were widened for about 0.08 V of vdsat hot, and the PMOS cascode gate comes from a pfet_01v8_hvt diode whose drift with temperature follows the cascode's. ota2 was scaled to the same current densities and shares the bias scheme.
-     - ota1_gain and ota2_gain print the gain with the output held at the peak swing and 0.1 V beyond it, as project rows of at least 60 dB (ota1 on the schematic: 64.3 dB at the peak and 60.5 dB beyond it at ff_hot, the worst locked corner). The dc bench prints the peak swing of each integrator over its conversion. At the crossing ss, 85 C, 1.62 V the gain 0.1 V beyond the peak is 58.1 dB and the cascodes keep 0.098 V, listed in signoff/pending.
+     - ota1_gain and ota2_gain print the gain with the output held at the peak swing and 0.1 V beyond it, as project rows of at least 60 dB. The dc bench prints the peak swing of each integrator over its conversion (out1_peak_v up to 0.690 V, out2_peak_v up to 0.484 V in the CI run on commit bc3e6a1). The first OTA's rows hold 0.71 and 0.81 V: 64.50 and 62.13 dB at ff_hot, the worst locked corner, on the extracted block, after its NMOS cascodes were widened to W 144 um and their bias diode set to W 0.7 um. The second OTA's rows hold 0.48 and 0.58 V: 67.35 and 65.95 dB. Its peak row sits 3.6 mV under the largest measured peak (signoff/pending). At 1.62 V and 85 C the gain at 0.81 V is 55.45 dB at worst, listed in signoff/pending.
    * - CR2
      - ota1_gain and stability print the tail margin from device-name probes, which stop ngspice with 'no such device' once the block is simulated from its extracted layout.
      - high
      - Every margin is taken from node voltages. No bench uses a device-name probe.
-     - Every bench reads node voltages, and bench-only replica devices on copies of those voltages give vdsat. The dc, settling, psrr, gain and startup benches ran to the end on the extracted first integrator in the clean-clone .ci/run on commit 7e319c3, which was stopped before its stability and selftest runs ended.
+     - Every bench reads node voltages, and bench-only replica devices on copies of those voltages give vdsat. The stability bench first probed its tail as xa.xinteg1.xota.tail inside a copy subcircuit, a name that the extracted netlist does not hold (xota_tail), and failed in the clean-clone CI run on commit 2fd2f41. Each copy's first integrator now stands at the top level. Every bench ran to its end on the extracted first integrator in the clean-clone CI run on commit bc3e6a1.
    * - CR3
      - At ff_hot junction leakage through the 30 Gohm scaffold pulls the summing nodes to 0.258 V instead of 0.45 V, so gain, PSRR and the tail margin are taken off the operating point.
      - medium
      - Each held bench holds the summing-node common mode at 0.45 V with a dc-only loop through the scaffold, beside the loop on cmc.
-     - Project rows ota1_sum_cm, ota2_sum_cm and psrr_sum_cm (0.45 V within 20 mV, the last over 10 samples), and psrr_out_offset (within 10 mV over 10 samples). The psrr bench's a1 error is still 0.107 dB at ff_hot, listed in signoff/pending.
+     - Project rows ota1_sum_cm, ota2_sum_cm and psrr_sum_cm (0.45 V within 20 mV, the last over 10 samples at each corner), and psrr_out_offset (within 10 mV over 10 samples at each corner), on the extracted block in the CI run on commit bc3e6a1. The psrr bench's a1 error stands in signoff/pending.
    * - CR4
      - The settling bench measured at cycles 10 and 11, where at ss_cold the summing nodes still sat at 0.717 V, outside the input pair's range. Stability held at cycle 16.
      - medium
@@ -96,39 +96,39 @@ The first circuit, with every block as transistors on the schematic, was reviewe
      - ota1's fold sinks carried less than its tail (86.9 uA a side against 102.2 uA at tt), so in slewing the loaded side's NMOS cascode cut off.
      - medium
      - The top sources now carry 0.77 of the tail, so the fold sinks carry 1.24 to 1.28 tails at every corner and crossing.
-     - The settling rows at every corner: int1_settling (on the extracted block in the CI run on commit 7e319c3, 116.9 ns at worst, and on the schematic since) and int1_settling_drawn in the analog configuration.
+     - The settling rows at every corner on the extracted block in the CI run on commit bc3e6a1: int1_settling (118.7 ns at worst) and int1_settling_drawn in the analog configuration.
    * - CR6
      - In p1 the second integrator draws about 0.43 pC a side from the first one's outputs. At ss_cold the output common mode dips to 0.358 V, and the differential output needs 37.6 ns to return within 0.1%. No bench measured it.
      - medium
      - No change to the switching, since vss on Cs2's bottom plates sets the second summing node at 0.45 V. The excursion is measured.
-     - The settling bench prints p1_recovery_ns and p1_error_mv, on the extracted first integrator at every corner in the clean-clone .ci/run on commit 7e319c3.
+     - The settling bench prints p1_recovery_ns and p1_error_mv, on the extracted first integrator at every corner: 19.0 to 41.7 ns and -0.64 to -0.90 mV in the CI run on commit bc3e6a1.
    * - CR7
      - The clock generator's non-overlap and early-phase lead and the comparator's decision time were met but unguarded, and the model needs the comparator's offset.
      - medium
      - A clock-generator bench and a comparator bench, with project rows at every corner.
-     - Project rows clock_nonoverlap, clock_early_lead, clock_width, comparator_decision, comparator_kickback and comparator_offset (8 mismatch samples), and the crossing runs in the corner crossings record.
+     - Project rows clock_nonoverlap, clock_early_lead, clock_width, comparator_decision, comparator_kickback and comparator_offset (8 mismatch samples, -9.35 to 13.15 mV in the CI run on commit bc3e6a1, timed about each sample's own offset), and the crossing runs in the corner crossings record.
    * - CR8
      - The psrr bench held its switch gates from ground-referred sources, so supply ripple never reached them. The held figure refers the output to the input by a1 although the supply error is integrated once a cycle (noise gain 1.26).
      - low
      - The held benches drive the switch gates' high levels from the vdd node through 50 ohm. The psrr bench prints psrr_input_db, the row's figure less the measured noise gain (1.35 to 1.39) in dB, beside psrr_db.
-     - The psrr rows at every corner over 10 samples.
+     - The psrr rows at every corner over 10 samples, on the extracted block: 46.10 dB at worst in the CI run on commit bc3e6a1, after the layout kept the supply-following ib and vdd wires off the summing nodes (32 to 34 dB before, in the design notes). psrr_input_db reads 42.62 dB at worst.
    * - CR9
      - The startup and held benches loaded the bias with diode stand-ins, and only the summing nodes and outputs carried wire estimates.
      - low
      - The startup and held benches load the bias with both integrators held. integ2 carries wire estimates on its dac, top-plate, bottom-plate and cmc nets. integ1 is drawn and extracted, so it carries none.
-     - bias_startup at every corner and crossing. At ss, -40 C, 1.62 V with low passives the startup bench prints 999 us, listed in signoff/pending.
+     - bias_startup at every corner (2.87 us at worst in the CI run on commit bc3e6a1) and at every crossing. At ss, -40 C, 1.62 V with low passives the earlier crossing run printed 999 us; a rerun on commit b742416 gave 2.89 us, with 3.11 us on every block's schematic (corner crossings record).
    * - CR10
      - .ci/run copied the lock from the shared folder.
      - rule
      - The copies of the locked files are committed, and .ci/run names no folder outside the project. `signoff run` compares them with the lock.
-     - .ci/run on a clean clone: the clean-clone .ci/run on commit 7e319c3, which built, tested and ran signoff/integ1.toml to SIGNOFF OPEN before it was stopped in the models configuration.
+     - .ci/run on a clean clone of commit bc3e6a1, with an empty HOME, which compared the committed copies with the lock (check lock passed in both configurations).
    * - CR11
      - A whole sign-off took 222 CPU minutes and 80 minutes of wall time on 8 cores, with the selftest deck alone 67 minutes on one core.
      - cost
      - The clock generator was rebuilt around one RC delay a phase (92 to 48 MOSFETs), which cut a 40-cycle dc copy from 2.12 to 1.31 CPU s a cycle. The selftest deck sets xtrtol to 7, and the dc and selftest decks run at reltol 1e-4 with KLU and a 20 ns maximum step, which decode the same levels as reltol 1e-5 at a 1 ns step at tt and ss_cold (the simulator-settings record in the design notes).
-     - Each bench's time from the clean-clone .ci/run on commit 7e319c3, or from the single runs named in the README where that run was stopped first. The sign-off is not yet within its budget and stands in signoff/pending.
+     - Each bench's time from the clean-clone .ci/run on commit bc3e6a1, in the README. The extracted block's parallel fingers are merged for simulation (482 transistors into 181), which took a dc run from 35 to 40 CPU minutes to 17.5 to 19.4. The whole sign-off took 222 CPU minutes and 53 minutes of wall time on 8 cores, over its budget, and the selftest run about 35 minutes; this stands in signoff/pending.
    * - CR12
      - The selftest deck tied inp and inn to vref, so it did not show that the inputs play no part in test mode.
      - low
      - The selftest deck leaves both inputs open, with a 1 Gohm leak to each rail.
-     - The selftest row in CI with the inputs open. The runs with the inputs at vss and at vdd have not been made and are listed in signoff/pending.
+     - The selftest row in CI with the inputs open. With the inputs at vss and at vdd through 1 kohm (`make selftest-inputs`, on commit b742416) the self-test passed with counts 67, 127, 192 and 66, 128, 193 (corner crossings record).

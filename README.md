@@ -14,54 +14,60 @@ shelteredsigma is a second-order, 1-bit, fully differential switched-capacitor d
 
 ## Results
 
-The first integrator is drawn and extracted (capacitance only). Its layout has zero DRC errors in KLayout and Magic and an LVS match, with an area of 110,483 um2 and 6.8 pF of extracted wiring capacitance, and the planted swapped-unit fault is caught by LVS. These and the extracted settling figures come from `.ci/run` on a clean clone of commit 7e319c3 (2026-12-23), whose run of signoff/integ1.toml ended SIGNOFF OPEN. That configuration counts its settling row as met only on the schematic, because the clock generator, bias and second integrator in the same deck are not drawn.
-
-The models configuration, signoff/shelteredsigma.toml, now simulates every block from its schematic. On the extracted first integrator each dc run took 35 to 40 CPU minutes, so the selftest deck would not fit its limit. The extracted dc figures below come from that same CI run on commit 7e319c3, which was stopped once the selftest deck had started. No whole run of the models configuration on the schematic has been made yet, so the schematic figures below come from the single-bench runs named in the last column. Mismatch rows use fixed seeds. Rows of the model, the logic bench and the flow are not built yet and are listed in signoff/pending with every other open item.
+Both configurations simulate the first integrator from its drawn layout, extracted with capacitance only, and every other block from its schematic. The layout has zero DRC errors in KLayout and Magic and an LVS match. Its area is 111,360 um2, and the planted swapped-unit fault is caught by LVS. For simulation, the extracted netlist has each set of parallel fingers merged into one device (482 transistors into 181, all of Magic's 6.9 pF of wiring kept). Unless a row names another run, the figures come from `.ci/run` on a clean clone of commit bc3e6a1 (2026-12-23), which ended SIGNOFF OPEN on signoff/integ1.toml and SIGNOFF OPEN on signoff/shelteredsigma.toml. Mismatch rows use fixed seeds. The rows of the model, the logic bench and the flow are not built yet, and are listed in signoff/pending with every other open item.
 
 | Row | Limit | Source | tt | ss_cold | ff_hot | Run |
 |---|---|---|---|---|---|---|
-| DC level error at -0.5, 0, +0.5 FS (% FS) | at most 1.5 | extracted integ1 | 0.529 | 0.385 | 0.481 | CI on 7e319c3 |
-| DC level error, 3 mismatch samples at tt (% FS) | at most 1.5 | extracted integ1 | 0.721 (worst) | | | CI on 7e319c3 |
-| Supply current while converting (mA) | at most 0.55 | extracted integ1 | 0.395 | | | CI on 7e319c3 |
-| Peak differential swing, first and second integrator (V) | | extracted integ1 | 0.677, 0.440 | 0.707, 0.477 | 0.675, 0.464 | CI on 7e319c3 |
-| First integrator settling to 0.1% of a 0.45 V step (ns) | at most 180 | extracted integ1 | 111.1 | 116.9 | 114.3 | CI on 7e319c3 |
-| First integrator p1 recovery (ns) | | extracted integ1 | 24.1 | 41.3 | 16.2 | CI on 7e319c3 |
-| Bias settling after 1 us and 1 ms ramps (us) | at most 20 | schematic bias, extracted integ1 as load | 1.16 | 2.96 | 0.75 | CI on 7e319c3 |
-| Clock non-overlap (ns) | at least 3 | schematic | 5.71 | 8.68 | 4.26 | CI on 7e319c3 |
-| Worst switch on-resistance (kohm) | at most 40 | schematic | 2.14 | 7.62 | 1.47 | CI on 7e319c3 |
-| First OTA DC gain (dB) | at least 60 | schematic | 69.25 | 69.58 | 68.13 | `signoff sim ... ota1_gain --schematic` on 7e319c3 |
-| First OTA gain at 0.62 V and at 0.72 V output (dB) | at least 60 | schematic | 67.70, 66.67 | 68.37, 67.56 | 64.28, 60.48 | same run |
-| First OTA PSRR, worst of 10 samples (dB) | at least 45 (stretch 55) | schematic | met (63.4 to 83.7 over all corners) | 63.36 (worst) | met | `signoff sim ... comparator psrr` on 7e319c3 |
-| Scaffold offset and summing level, 10 samples | within 10 mV, 0.45 V within 20 mV | schematic | -3.55 to 1.68 mV, 0.4498 to 0.4500 V over all corners | | | same run |
-| Comparator decision on 1 mV (ns) | at most 20 | schematic | 2.87 to 4.11 over the corners | | | same run |
-| Comparator kickback (mV) | at most 10 | schematic | 1.54 to 3.29 over the corners | | | same run |
-| Comparator offset, 8 samples (mV) | at most 20 | schematic | no figure, listed in signoff/pending | | | same run |
-| Self-test pass, 256 cycles a level, 5% window | pass | schematic | pass (counts 64, 128, 192) | pass at ss_cold too | | `signoff sim ... selftest --schematic` on d083795 |
+| DC level error at -0.5, 0, +0.5 FS (% FS) | at most 1.5 | extracted integ1 | 0.192 | 0.144 | 0.192 | CI |
+| DC level error, 3 mismatch samples at tt (% FS) | at most 1.5 | extracted integ1 | 0.433 (worst) | | | CI |
+| Supply current while converting (mA) | at most 0.55 at tt | extracted integ1 | 0.395 | 0.274 | 0.550 (not judged) | CI |
+| Peak differential swing of the first and second integrator (V) | | extracted integ1 | 0.688, 0.467 | 0.667, 0.413 | 0.620, 0.380 | CI; 0.690 and 0.484 V in the tt samples |
+| First integrator settling to 0.1% (ns) | at most 180 | extracted integ1 | 111.2 | 118.7 | 114.4 | CI, models configuration |
+| First integrator p1 recovery (ns) and its error at the end of p1 (mV) | | extracted integ1 | 25.7, -0.82 | 41.7, -0.64 | 19.0, -0.90 | CI |
+| Bias settling after 1 us and 1 ms ramps (us) | at most 20 | schematic bias, extracted integ1 as load | 1.17 | 2.87 | 0.75 | CI |
+| First OTA DC gain (dB) | at least 60 | extracted integ1 | 68.53 | 69.06 | 67.36 | CI |
+| First OTA gain at 0.71 V and at 0.81 V output (dB) | at least 60 | extracted integ1 | 67.06, 66.19 | 67.60, 66.49 | 64.50, 62.13 | CI |
+| Second OTA gain at 0.48 V and at 0.58 V output (dB) | at least 60 | schematic integ2, extracted integ1 | 69.45, 68.94 | 70.10, 69.70 | 67.35, 65.95 | CI |
+| First OTA PSRR, worst of 10 samples (dB) | at least 45 (stretch 55, missed) | extracted integ1 | 46.94 | 46.68 | 46.10 | CI |
+| PSRR referred to the input, worst sample (dB) | | extracted integ1 | 43.72 | 43.69 | 42.62 | CI |
+| Held output offset, 30 samples (mV) | within 10 | extracted integ1 | -2.75 to 1.42 over all corners | | | CI |
+| Stability: overshoot of int1 dm, int1 cm, int2 dm, int2 cm steps, worse of p1 and p2 (%) | at most 5 each | extracted integ1 | 0.0016, 0.18, 0.0011, 0.70 | 0.0016, 0.44, 0.0004, 0.78 | 0.0017, 0.04, 0.0023, 0.71 | CI |
+| Clock non-overlap (ns) | at least 3 | schematic | 5.71 | 8.68 | 4.26 | CI |
+| Early phase lead (ns) | at least 2 | schematic | 5.43 | 8.64 | 4.15 | CI |
+| Worst switch on-resistance (kohm) | at most 40 | schematic | 2.14 | 7.62 | 1.47 | CI |
+| Comparator decision on 1 mV (ns) | at most 20 | schematic | 3.36 | 4.11 | 2.95 | CI |
+| Comparator kickback (mV) | at most 10 | schematic | 2.77 | 1.54 | 3.27 | CI |
+| Comparator offset, 8 samples at tt (mV) | at most 20 | schematic | -9.35 to 13.15 | | | CI |
+| Self-test pass, 256 cycles a level, 5% window | pass | extracted integ1 | pass (counts 67, 128, 192) | | | CI |
+| Self-test with inp and inn at vss, and at vdd | pass | extracted integ1 | pass, pass (counts 67, 127, 192 and 66, 128, 193) | | | `make selftest-inputs` halves on commit b742416 |
 | SNDR at -6 dBFS, supply spur, model agreement | | | | | | model not built |
 | Logic bench, reset test, flow slack and violations | | | | | | not built |
 
-The stability rows, the second OTA's gain rows and the first OTA's gain on the extracted block have no figure from a recorded run of this commit. Their schematic figures from the runs made while the amplifiers were repaired are in the design notes, and every crossing figure is in doc/crossings.md.
+The specification also asks for the first OTA's gain on the schematic. `signoff sim signoff/shelteredsigma.toml ota1_gain --corner tt,ss_cold,ff_hot --samples 0 --schematic` on commit bc3e6a1 gave 68.04, 68.43 and 67.10 dB at zero output, 66.43, 66.83 and 63.91 dB at 0.71 V, and 65.45, 65.63 and 61.15 dB at 0.81 V (tt, ss_cold, ff_hot). The crossing figures are in doc/crossings.md.
 
 ![The drawn first integrator: the ota1 rows and the CMFB at the top, the transmission gates below them, and the common-centroid capacitor array with its dummy ring](doc/integ1_layout.png)
 
 ## Simulation time
 
-These times are the wall times of one-thread runs, taken by `tclsh scripts/bench_times.tcl` from the run folders of the CI run on commit 7e319c3 and of the single runs named above, on an 8-core machine shared with other runs. The final CI run of this commit has not been made yet, so its times are not recorded here, and the sign-off is not yet within its 150 CPU minutes (listed in signoff/pending).
+These are the wall times of one-thread runs in the clean-clone `.ci/run` on commit bc3e6a1, on an 8-core machine, taken by `tclsh scripts/bench_times.tcl` from its run folders. That run took 53 minutes of wall time and 222 CPU minutes in all. That is over the budget of 150 CPU minutes for the benches and 200 for the whole of CI, which stands in signoff/pending.
 
-| Bench | Netlist | Runs | Longest run (s) | All runs (s) | Run |
+| Configuration | Bench | Netlist | Runs | Longest run (s) | All runs (s) |
 |---|---|---|---|---|---|
-| dc | extracted integ1 | 6 | 2411 | 13714 | CI on 7e319c3 |
-| startup | extracted integ1 as load | 3 | 577 | 1568 | CI on 7e319c3 |
-| settling | extracted integ1 | 3 | 520 | 1490 | CI on 7e319c3, models configuration |
-| settling | extracted integ1 | 3 | 365 | 1050 | CI on 7e319c3, analog configuration |
-| comparator | schematic | 11 | 72 | 654 | CI on 7e319c3 |
-| psrr | extracted integ1 | 30 | 33 | 317 | CI on 7e319c3 |
-| clockgen | schematic | 3 | 124 | 313 | CI on 7e319c3 |
-| ota1_gain, ota2_gain, switch | extracted integ1 (switch: one gate) | 9 | 18 | 75 | CI on 7e319c3 |
-| stability | schematic | 3 | 887 | 2464 | single runs while the amplifiers were repaired |
-| selftest | schematic | 1 | 1764 | 1764 | `signoff sim ... selftest --corner tt --schematic` on d083795 |
+| shelteredsigma | dc | extracted integ1 | 6 | 1096 | 6196 |
+| shelteredsigma | stability | extracted integ1 | 3 | 785 | 2199 |
+| shelteredsigma | selftest | extracted integ1 | 1 | 1681 | 1681 |
+| shelteredsigma | settling | extracted integ1 | 3 | 276 | 791 |
+| integ1 | settling | extracted integ1 | 3 | 254 | 750 |
+| shelteredsigma | startup | extracted integ1 as load | 3 | 180 | 502 |
+| shelteredsigma | startup, planted fault_startup_cut | extracted integ1 as load | 3 | 139 | 399 |
+| shelteredsigma | comparator | schematic | 11 | 38 | 392 |
+| shelteredsigma | clockgen | schematic | 3 | 70 | 197 |
+| shelteredsigma | psrr | extracted integ1 | 30 | 16 | 164 |
+| shelteredsigma | ota1_gain | extracted integ1 | 3 | 12 | 25 |
+| shelteredsigma | ota2_gain | extracted integ1 | 3 | 13 | 23 |
+| shelteredsigma | switch | schematic, one gate | 3 | under 1 | under 1 |
 
-The stability and selftest runs of the CI run were stopped before they ended, so their times come from the single runs named. On the schematic, a dc run at ss_cold with a 1 ms ramp (2569 cycles) took 2187 s, so a three-level run (521 cycles) takes about 7 to 10 minutes there.
+The benches took 13,319 s (222 minutes) in all.
 
 ## Running it
 

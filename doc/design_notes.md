@@ -101,6 +101,8 @@ Every level agrees within 0.00048, the lightest weight of the estimator. At ss_c
 A relaxed dc run of 203 cycles took 302 to 336 CPU s (1.5 to 1.65 s a cycle), against 2.12 s a cycle with the first clock generator. The three-level dc run (521 cycles) is therefore expected near 14 minutes, and the selftest deck (about 1014 cycles) near 26 minutes; neither was run whole with the new clock generator yet. The make targets selftest-inputs, selftest-ss-cold and dc-slow-ramp were not run, because the reference runs held the three simulation slots.
 
 
+- **A capacitance threshold was tried as a third way to cut the sign-off's CPU time, and not taken.** Dropping the extracted coupling capacitors under 0.5 fF removes 770 of 1235, which carry 1.8% of the 6.9 pF of wiring. In a settling run at tt the figure moved from 111.24 to 111.23 ns, and the run took 242 s against 295 s for the full netlist beside it (single runs on commit b742416, four runs sharing the machine). That 18% would not bring the sign-off within its 150 CPU minutes (239 in the CI run on commit 2fd2f41), and it trades the couplings that set the PSRR, so the full extraction stays.
+
 ## Layout
 
 - **Magic's full rules refused the first array** (capm.11, capm.2b_a). A MIM bottom plate needs 1.2 um to any other metal3 and the capacitor 1.34 um to unrelated metal3, which the 0.7 um gaps between units and the tracks below them broke. Units now sit on a 14.2 um pitch, with 1.3 um between a unit's bottom plate and the nearest track.
@@ -115,4 +117,5 @@ A relaxed dc run of 203 cycles took 302 to 336 CPU s (1.5 to 1.65 s a cycle), ag
 - **The first merge wrote only m, which made every mismatch sample of the drawn block too wide.** The kit's mismatch terms divide by sqrt(l*w*mult) and read mult, not m, so a 20-finger input half varied as one 5 um finger. The held offset reached -12.7 mV (12 of 30 samples outside 10 mV) and the worst PSRR sample 45.5 dB. The merged devices now carry mult as well as m, and the offsets are -2.75 to 1.42 mV over the 30 samples.
 - **PSRR on the extracted block was 32 to 34 dB against 63 dB or more on the schematic**, the supply-to-output gain flat from 10 Hz to 100 kHz. That flat gain comes from capacitive coupling: the ib trunk, which follows the supply, ran beside the sumn trunk, and in the ota1 channel the gate tracks were sorted by name, which put ib beside sumn too. Together they put 15 fF more of ib on sumn than on sump, against 4.2 pF of Ci1. The trunks now run outp, sump, vss, vref, sumn, outn, with vdd and ib three or more trunks away. In the ota1 channel the summing-node gate tracks come last, each between vss shield tracks. Each p-side track runs as far as its n-side twin, and every other channel takes its track order reversed. That leaves 3.4 fF of vdd and 0.15 fF of p2e unbalanced across the summing groups. PSRR now reads 46.2, 48.1 and 47.2 dB at tt, ss_cold and ff_hot, and 46.10 dB in the worst of 30 mismatch samples (runs on commit b742416). The specification's 45 dB is met, and its 55 dB stretch is missed.
 - **The held op at ss_cold failed every stepping method on the extracted block.** It fell back to a transient op that settled with the summing nodes at 0.94 V and the output 233 mV off, which read as 8.7 dB of PSRR. The held benches now give .nodeset guesses at the held levels and rshunt = 1e14 ohm, 3000 times the scaffold's 30 Gohm. With these, no run on that netlist falls back to a transient op (tt, ss_cold and ff_hot, and 30 samples). The nominal figures of psrr, ota1_gain and ota2_gain are unchanged to the digits printed.
+- **The stability bench gave no figure on the extracted block** in the clean-clone CI run on commit 2fd2f41 ("no such vector as tail_a"). It probed each copy's tail as xa.xinteg1.xota.tail, inside a copy subcircuit. signoff maps such a name onto the flat extracted net (xota_tail) only for a top-level instance of the drawn cell. Each copy's first integrator now stands at the top level beside its copy, as xinteg1_a and xinteg1_b, with the same nets. A 0.3 us run of that deck found the tail vectors on both the extracted netlist and the schematic.
 - **Why the extracted vref-to-output gain lies 0.39 to 0.50 dB above a1.** The extraction puts 42 to 46 fF between the top and bottom plate nets of each two-unit Cs1 half (+9%) and 264 fF from each summing node to its output across the 16 units of Ci1 (+6.8%). The ratio moves because the units' wiring differs between Cs1 and Ci1, not because of the scaffold. The input and the reference share Cs1, so the loop's a1 moves for both alike. This is not mended yet (listed in signoff/pending).
