@@ -2,10 +2,10 @@ second OTA dc gain in the second integrator
 .param ac_vdd=0 ac_vref=0 ac_sum=0 ac_sum2=1
 .param cmc_rest=0.9 cmc_sign=1
 
-* Peak differential output of the second integrator: the behavioural loop gives 0.48 V at +-0.5 FS, and
-* the dc bench's out2_peak_v on the extracted first integrator reads 0.440 to 0.477 V over tt, ss_cold
-* and ff_hot (CI run on commit 7e319c3), so 0.48 V holds; the gain is also taken 0.1 V beyond it.
-.param peak_out=0.48 beyond_out=0.58
+* Peak differential output of the second integrator: the dc bench's out2_peak_v on the extracted first
+* integrator reads 0.380 to 0.467 V over tt, ss_cold and ff_hot and up to 0.484 V in the tt mismatch
+* samples (CI run on commit bc3e6a1), so the gain is taken at 0.49 V and 0.1 V beyond it.
+.param peak_out=0.49 beyond_out=0.59
 .include $ROOT/benches/integ1_held.inc
 .include $ROOT/benches/ota2_replica.inc
 vpeak_value peak_value 0 {peak_out}
