@@ -76,7 +76,7 @@ The first circuit, with every block as transistors on the schematic, was reviewe
      - At tt, 85 C, 1.62 V the first OTA's PMOS cascode has -0.135 V of margin at 0.62 V differential output, and the gain falls from 71.6 dB to 53.9 dB there (50.0 dB at 0.71 V). ota2 shares the design, and the gain row is taken at zero output only.
      - high
      - ota1's top sources (pfet_01v8 W 720 L 1) and PMOS cascodes (W 600 L 0.5) were widened for about 0.08 V of vdsat hot, and the PMOS cascode gate comes from a pfet_01v8_hvt diode whose drift with temperature follows the cascode's. ota2 was scaled to the same current densities and shares the bias scheme.
-     - ota1_gain and ota2_gain print the gain with the output held at the peak swing and 0.1 V beyond it, as project rows of at least 60 dB. The dc bench prints the peak swing of each integrator over its conversion (out1_peak_v up to 0.690 V, out2_peak_v up to 0.484 V in the CI run on commit bc3e6a1). The first OTA's rows hold 0.71 and 0.81 V: 64.50 and 62.13 dB at ff_hot, the worst locked corner, on the extracted block, after its NMOS cascodes were widened to W 144 um and their bias diode set to W 0.7 um. The second OTA's rows were then set to 0.49 and 0.59 V, above its largest measured peak: 67.24 and 65.76 dB at ff_hot in a single run of that bench after the CI run. At 1.62 V and 85 C the gain at 0.81 V is 55.45 dB at worst, listed in signoff/pending.
+     - ota1_gain and ota2_gain print the gain with the output held at the peak swing and 0.1 V beyond it, as project rows of at least 60 dB. The dc bench prints the peak swing of each integrator over its conversion (out1_peak_v up to 0.690 V, out2_peak_v up to 0.484 V in the CI run on commit bc3e6a1). The first OTA's rows hold 0.71 and 0.81 V: 64.50 and 62.13 dB at ff_hot, the worst locked corner, on the extracted block, after its NMOS cascodes were widened to W 144 um and their bias diode set to W 0.7 um. The second OTA's rows were then set to 0.49 and 0.59 V, above its largest measured peak: 67.24 and 65.76 dB at ff_hot in a single run of that bench on commit bf10e89. At 1.62 V and 85 C the gain at 0.81 V is 55.45 dB at worst, listed in signoff/pending.
    * - CR2
      - ota1_gain and stability print the tail margin from device-name probes, which stop ngspice with 'no such device' once the block is simulated from its extracted layout.
      - high

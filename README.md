@@ -27,7 +27,7 @@ Both configurations simulate the first integrator from its drawn layout, extract
 | Bias settling after 1 us and 1 ms ramps (us) | at most 20 | schematic bias, extracted integ1 as load | 1.17 | 2.87 | 0.75 | CI |
 | First OTA DC gain (dB) | at least 60 | extracted integ1 | 68.53 | 69.06 | 67.36 | CI |
 | First OTA gain at 0.71 V and at 0.81 V output (dB) | at least 60 | extracted integ1 | 67.06, 66.19 | 67.60, 66.49 | 64.50, 62.13 | CI |
-| Second OTA gain at 0.49 V and at 0.59 V output (dB) | at least 60 | schematic integ2, extracted integ1 | 69.41, 68.87 | 70.06, 69.65 | 67.24, 65.76 | `signoff sim signoff/shelteredsigma.toml ota2_gain --corner tt,ss_cold,ff_hot --samples 0` after the CI run, once the rows were set above the measured 0.484 V peak (CI at 0.48 and 0.58 V: 67.35 and 65.95 dB at ff_hot) |
+| Second OTA gain at 0.49 V and at 0.59 V output (dB) | at least 60 | schematic integ2, extracted integ1 | 69.41, 68.87 | 70.06, 69.65 | 67.24, 65.76 | `signoff sim signoff/shelteredsigma.toml ota2_gain --corner tt,ss_cold,ff_hot --samples 0` on commit bf10e89, once the rows were set above the measured 0.484 V peak (CI at 0.48 and 0.58 V: 67.35 and 65.95 dB at ff_hot) |
 | First OTA PSRR, worst of 10 samples (dB) | at least 45 (stretch 55, missed) | extracted integ1 | 46.94 | 46.68 | 46.10 | CI |
 | PSRR referred to the input, worst sample (dB) | | extracted integ1 | 43.72 | 43.69 | 42.62 | CI |
 | Held output offset, 30 samples (mV) | within 10 | extracted integ1 | -2.75 to 1.42 over all corners | | | CI |
