@@ -71,7 +71,7 @@ The benches took 13,319 s (222 minutes) in all.
 
 ## Running it
 
-The main job converts the three DC levels (-0.5, 0 and +0.5 of full scale) on transistors at the typical corner and prints the decoded levels, the worst error, the peak swing of each integrator and the supply current. It simulates the extracted first integrator and the other blocks' schematics, and took 1043 s on one core at tt (commit b742416, beside other runs), where it decoded the levels within 0.19% FS. Its model_agreement row has no figure until the model is built, so the target judges the run by its dc_error_typ and idd rows:
+The main job converts the three DC levels (-0.5, 0 and +0.5 of full scale) on transistors at the typical corner and prints the decoded levels, the worst error, the peak swing of each integrator and the supply current. It simulates the extracted first integrator and the other blocks' schematics, and took 891 s on one core at tt (`make convert` on commit 83a65fc), where it decoded the levels within 0.19% FS. Its model_agreement row has no figure until the model is built, so the target judges the run by its dc_error_typ and idd rows:
 
 ```
 make convert
