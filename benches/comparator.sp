@@ -95,7 +95,7 @@ run
 let half = 0.5 * vecmax(v(clock))
 
 
-* time both signs, each decision flipping y (the first, at -1 mV, keeps y low)
+* time both signs, each decision flipping y (the first, at the offset less 1 mV, keeps y low)
 meas tran clock_up2 when v(clock)=$&half rise=2
 meas tran clock_up3 when v(clock)=$&half rise=3
 meas tran y_up when v(y)=$&half rise=1 from=0.6u

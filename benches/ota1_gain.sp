@@ -3,8 +3,9 @@ first OTA dc gain in the first integrator
 .param cmc_rest=0.9 cmc_sign=1
 
 * Peak differential output of the first integrator: the dc bench's out1_peak_v on the extracted block
-* reads 0.675 to 0.707 V over tt, ss_cold and ff_hot (CI run on commit 7e319c3), so the gain is taken
-* at 0.71 V and 0.1 V beyond it.
+* read 0.675 to 0.707 V over tt, ss_cold and ff_hot in the CI run on commit 7e319c3, and 0.620 to
+* 0.690 V over the corners and tt samples in the CI run on commit bc3e6a1, so the gain is taken at
+* 0.71 V and 0.1 V beyond it.
 .param peak_out=0.71 beyond_out=0.81
 .include $ROOT/benches/integ1_held.inc
 .include $ROOT/benches/ota1_replica.inc

@@ -126,7 +126,7 @@ The first circuit, with every block as transistors on the schematic, was reviewe
      - A whole sign-off took 222 CPU minutes and 80 minutes of wall time on 8 cores, with the selftest deck alone 67 minutes on one core.
      - cost
      - The clock generator was rebuilt around one RC delay a phase (92 to 48 MOSFETs), which cut a 40-cycle dc copy from 2.12 to 1.31 CPU s a cycle. The selftest deck sets xtrtol to 7, and the dc and selftest decks run at reltol 1e-4 with KLU and a 20 ns maximum step, which decode the same levels as reltol 1e-5 at a 1 ns step at tt and ss_cold (the simulator-settings record in the design notes).
-     - Each bench's time from the clean-clone .ci/run on commit bc3e6a1, in the README. The extracted block's parallel fingers are merged for simulation (482 transistors into 181), which took a dc run from 35 to 40 CPU minutes to 17.5 to 19.4. The whole sign-off took 222 CPU minutes and 53 minutes of wall time on 8 cores, over its budget, and the selftest run about 35 minutes; this stands in signoff/pending.
+     - Each bench's time from the clean-clone .ci/run on commit bc3e6a1, in the README. The extracted block's parallel fingers are merged for simulation (494 transistors into 181 as now drawn), which took a dc run from 35 to 40 CPU minutes to 17.5 to 19.4. The whole sign-off took 222 CPU minutes and 53 minutes of wall time on 8 cores, over its budget, and the selftest run about 35 minutes; this stands in signoff/pending.
    * - CR12
      - The selftest deck tied inp and inn to vref, so it did not show that the inputs play no part in test mode.
      - low

@@ -466,8 +466,8 @@ set y [channel [expr {$top + 0.4}]]
 
 # Join the tracks of each net on a metal4 trunk at the left, the summing nodes between quiet nets,
 # since the input follows the source in p2 and would kick the summing nodes through a long trunk.
-# vdd and ib follow the supply, so they stay three trunks or more from either summing node: with ib
-# beside sumn, 15 fF more of it on sumn than on sump gave 33 dB of PSRR.
+# vdd and ib follow the supply, so they stay three trunks or more from either summing node: ib beside
+# sumn here and in the ota1 gate tracks put 15 fF more of it on sumn than on sump, and PSRR read 32 to 34 dB.
 array set levels {}
 foreach t $tracks {
     lappend levels([lindex $t 0]) [lindex $t 1]

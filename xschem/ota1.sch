@@ -68,7 +68,7 @@ C {lab_pin.sym} 20 370 0 1 {name=l33 lab=outp}
 C {lab_pin.sym} -20 400 0 0 {name=l34 lab=vbnc}
 C {lab_pin.sym} 20 430 0 1 {name=l35 lab=foldp}
 C {lab_pin.sym} 20 400 0 1 {name=l36 lab=vss}
-T {NMOS cascode, W 144: vdsat 0.09 V hot, so it and the sink fit under a 0.5 V output at ff_hot} 100 390 0 0 0.2 0.2 {}
+T {NMOS cascode, W 144: about 0.09 V of vdsat hot, which leaves the sink room under the 0.55 V low output of the 0.71 V peak} 100 390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 700 400 0 0 {name=MCN L=1 W=144 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 370 0 1 {name=l37 lab=outn}
 C {lab_pin.sym} 680 400 0 0 {name=l38 lab=vbnc}
@@ -134,7 +134,7 @@ C {lab_pin.sym} 720 970 0 1 {name=l77 lab=vbnc}
 C {lab_pin.sym} 680 1000 0 0 {name=l78 lab=vbnc}
 C {lab_pin.sym} 720 1030 0 1 {name=l79 lab=vss}
 C {lab_pin.sym} 720 1000 0 1 {name=l80 lab=vss}
-T {vbnc diode, L 2 at 6.4 uA/um sits near its zero-tempco point; W 0.7 leaves the sink and cascode each 0.1 V above vdsat at 0.5 V out} 800 990 0 0 0.2 0.2 {}
+T {vbnc diode, L 2 at 6.4 uA/um; W 0.7 keeps the sinks 0.11 V and the cascodes 0.15 V above vdsat at the 0.71 V peak (extracted, tt to ff_hot)} 800 990 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 1000 0 0 {name=MNPC L=2 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 970 0 1 {name=l81 lab=vbpc}
 C {lab_pin.sym} 1380 1000 0 0 {name=l82 lab=vbn}

@@ -14,7 +14,7 @@ shelteredsigma is a second-order, 1-bit, fully differential switched-capacitor d
 
 ## Results
 
-Both configurations simulate the first integrator from its drawn layout, extracted with capacitance only, and every other block from its schematic. The layout has zero DRC errors in KLayout and Magic and an LVS match. Its area is 111,360 um2, and the planted swapped-unit fault is caught by LVS. For simulation, the extracted netlist has each set of parallel fingers merged into one device (482 transistors into 181, all of Magic's 6.9 pF of wiring kept). Unless a row names another run, the figures come from `.ci/run` on a clean clone of commit bc3e6a1 (2026-12-23), which ended SIGNOFF OPEN on signoff/integ1.toml and SIGNOFF OPEN on signoff/shelteredsigma.toml. Mismatch rows use fixed seeds. The rows of the model, the logic bench and the flow are not built yet, and are listed in signoff/pending with every other open item.
+Both configurations simulate the first integrator from its drawn layout, extracted with capacitance only, and every other block from its schematic. The layout has zero DRC errors in KLayout and Magic and an LVS match. Its area is 111,360 um2, and the planted swapped-unit fault is caught by LVS. For simulation, the extracted netlist has each set of parallel fingers merged into one device (494 transistors into 181, all of Magic's 6.9 pF of wiring kept). Unless a row names another run, the figures come from `.ci/run` on a clean clone of commit bc3e6a1 (2026-12-23), which ended SIGNOFF OPEN on signoff/integ1.toml and SIGNOFF OPEN on signoff/shelteredsigma.toml. Mismatch rows use fixed seeds. The rows of the model, the logic bench and the flow are not built yet, and are listed in signoff/pending with every other open item.
 
 | Row | Limit | Source | tt | ss_cold | ff_hot | Run |
 |---|---|---|---|---|---|---|

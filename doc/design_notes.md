@@ -20,7 +20,7 @@ Each entry is a failure met while the first circuit was built, with its cause an
 - **The fold sinks carried less than the tail.** With 36 uA top sources the sinks carried 0.85 tails, so the loaded side's NMOS cascode cut off in slewing. The top sources now carry 0.77 of the tail (8 uA into a W 94 diode, W 720 sources) and the sinks 1.24 to 1.28 tails at every corner and crossing, at a cost of about 95 uA of supply at tt.
 - **The PMOS cascode left saturation hot at 1.62 V.** A plain pfet_01v8 diode for vbpc gives a top-source drain voltage that rises by about 0.1 V from -40 C to 85 C, while the room above a 1.21 V output shrinks. Widening the top sources and cascodes (vdsat under 0.09 V) and moving the vbpc diode to pfet_01v8_hvt at L 4 um, whose drift with temperature follows the cascode, leaves 0.11 to 0.45 V above vdsat on every top source and cascode at the 0.62 V peak at tt, ss_cold and ff_hot. At ss, 85 C, 1.62 V the PMOS and NMOS cascodes keep only 0.098 V, which is still short of the 0.1 V aim. The NMOS cascode diode moved to L 2 um for the same reason.
 - **The gain 0.1 V beyond the peak is 58.1 dB at ss, 85 C, 1.62 V.** The NMOS cascode on the low output is near the edge there (0.16 V across it). The peak itself holds 63.7 dB. This is not mended yet.
-- **At the measured peak the NMOS cascode ran out at ff_hot.** The dc bench on the extracted block put the first integrator's peak at 0.675 to 0.707 V, above the 0.62 V of the behavioural loop. At 0.71 V and at 0.81 V the gain on the extracted block read 62.2 and 55.9 dB at ff_hot, with the NMOS cascode only 0.083 and 0.034 V above vdsat on the low output. Sweeping the vbnc diode on the schematic, from W 0.5 to 0.8 um (single runs of ota1_gain at 0.71 and 0.81 V), raised the ff_hot cascode margin at 0.81 V from 0.020 to 0.117 V but took the sinks under 0.1 V at W 0.7 and above. The cascodes were therefore widened from W 96 to 144 um (vdsat 0.09 V hot), which frees about 0.02 V for the sinks, and the vbnc diode set to W 0.7 um. On the schematic the sinks keep 0.109 V or more at tt, ss_cold and ff_hot. At 0.81 V the cascodes keep 0.086 V or more, and the gain there is 60.9 dB at ff_hot. On the extracted block the gain is 62.13 dB at 0.81 V and 64.50 dB at 0.71 V (ff_hot, the worst of the three corners). Extracted settling was unchanged: 111.1, 117.8 and 114.3 ns.
+- **At the measured peak the NMOS cascode ran out at ff_hot.** The dc bench on the extracted block put the first integrator's peak at 0.675 to 0.707 V, above the 0.62 V of the behavioural loop. At 0.71 V and at 0.81 V the gain on the extracted block read 62.2 and 55.9 dB at ff_hot, with the NMOS cascode only 0.083 and 0.034 V above vdsat on the low output. Sweeping the vbnc diode on the schematic, from W 0.5 to 0.8 um (single runs of ota1_gain at 0.71 and 0.81 V on copies of the ota1 netlist, commit 005ecc9), raised the ff_hot cascode margin at 0.81 V from 0.020 to 0.117 V but took the sinks under 0.1 V at W 0.7 and above. The cascodes were therefore widened from W 96 to 144 um (vdsat 0.09 V hot), which frees about 0.02 V for the sinks, and the vbnc diode set to W 0.7 um. On the schematic the sinks keep 0.109 V or more at tt, ss_cold and ff_hot. At 0.81 V the cascodes keep 0.086 V or more, and the gain there is 60.9 dB at ff_hot. On the extracted block the gain is 62.13 dB at 0.81 V and 64.50 dB at 0.71 V (ff_hot, the worst of the three corners), with the sinks 0.110 V or more above vdsat and the NMOS cascodes 0.147 V at the peak and 0.097 V at 0.81 V (CI run on commit bc3e6a1). The vbnc diode's current density fell from 9 to 6.4 uA/um, and whether it still sits near its zero-tempco point has not been checked. Extracted settling was unchanged: 111.1, 117.8 and 114.3 ns.
 - **At 1.62 V and 85 C the gain 0.1 V beyond the new 0.71 V peak reads 55.45 dB (ss), 55.82 dB (tt) and 55.84 dB (ff) on the extracted block.** The PMOS cascode there keeps under 0.02 V above vdsat. A 1.31 V output leaves 0.31 V below 1.62 V for two PMOS of 0.08 to 0.09 V vdsat each, while 0.1 V of margin on each would need 0.37 V. At the peak itself these crossings hold 62.40 to 63.15 dB. This is listed in signoff/pending.
 
 ## Clock generator and comparator
@@ -113,7 +113,7 @@ A relaxed dc run of 203 cycles took 302 to 336 CPU s (1.5 to 1.65 s a cycle), ag
 - **The extracted step settled in 128 to 140 ns at tt against 56 ns on the schematic.** The output reached its band by 60 ns, but the bench's input edge, 108 ns into p2, coupled into sumn through 13 fF between the sourcebp and sumn trunks, which the name order had put side by side, and moved the output by about 3 mV. The trunks now place outp, sump, vss, vdd, vref, ib, sumn and outn first, which leaves under 1 fF from any input-side net to a summing node or top plate.
 - **The drawn block still settles slower than its schematic** (111 ns at tt against 56 ns before the ota1 resize). The input kick is gone, but a slow tail of about 2 mV remains from 60 to 100 ns and follows the output common mode as it recovers from 0.93 V. With the resized ota1 drawn in, the extracted step settles in 110.05 ns at tt, 116.96 ns at ss_cold and 112.7 ns at ff_hot. It is not fixed yet.
 - **Output coupling into the bias nets does not cause that tail.** The extraction puts 268 fF from outp, outn, cmc and the fold and top nodes onto vbp, vbpc, vbn and vbnc. Moved to each bias net's own supply in a copy of the extracted netlist, it left the step at 110.05 ns at tt. Dropping the 927 fF of wiring on sump and sumn, or the 651 fF on outp and outn to other nets, gave 110.02 ns in each case. The tail therefore does not come from wiring capacitance on these nets, and the drawn devices themselves are the next suspects. The 264 fF from each summing node to its output sits across Ci1, and the step to the peak grew from 470 to 497 mV without it.
-- **The extracted block simulated 2.5 times slower than its schematic**, because Magic extracts every finger as its own transistor: 482 against about 40 devices with m on the schematic, and a dc run took 35 to 40 CPU minutes. `make extracted` now takes signoff's extraction (matched against the schematic) and merges each set of parallel fingers into one device with m (scripts/merge_parallel.tcl), keeping each net's junction area and perimeter, and the configurations simulate that netlist through their `extracted` key. 482 transistors become 181. In a settling run at tt the merged netlist printed the same figures as the unmerged one to the last digit shown (111.07 ns, p1 recovery 24.1 ns, p1 error -1.752 mV) in 210 CPU s against 526 (single runs on commit 843e651, layout as then drawn).
+- **The extracted block simulated 2.5 times slower than its schematic**, because Magic extracts every finger as its own transistor: 482 against about 40 devices with m on the schematic, and a dc run took 35 to 40 CPU minutes. `make extracted` now takes signoff's extraction (matched against the schematic) and merges each set of parallel fingers into one device with m (scripts/merge_parallel.tcl), keeping each net's junction area and perimeter, and the configurations simulate that netlist through their `extracted` key. 482 transistors become 181. In a settling run at tt the merged netlist printed the same figures as the unmerged one to the last digit shown (111.07 ns, p1 recovery 24.1 ns, p1 error -1.752 mV) in 210 CPU s against 526 (single runs on commit 641416d with the merge script not yet committed, layout as then drawn).
 - **The first merge wrote only m, which made every mismatch sample of the drawn block too wide.** The kit's mismatch terms divide by sqrt(l*w*mult) and read mult, not m, so a 20-finger input half varied as one 5 um finger. The held offset reached -12.7 mV (12 of 30 samples outside 10 mV) and the worst PSRR sample 45.5 dB. The merged devices now carry mult as well as m, and the offsets are -2.75 to 1.42 mV over the 30 samples.
 - **PSRR on the extracted block was 32 to 34 dB against 63 dB or more on the schematic**, the supply-to-output gain flat from 10 Hz to 100 kHz. That flat gain comes from capacitive coupling: the ib trunk, which follows the supply, ran beside the sumn trunk, and in the ota1 channel the gate tracks were sorted by name, which put ib beside sumn too. Together they put 15 fF more of ib on sumn than on sump, against 4.2 pF of Ci1. The trunks now run outp, sump, vss, vref, sumn, outn, with vdd and ib three or more trunks away. In the ota1 channel the summing-node gate tracks come last, each between vss shield tracks. Each p-side track runs as far as its n-side twin, and every other channel takes its track order reversed. That leaves 3.4 fF of vdd and 0.15 fF of p2e unbalanced across the summing groups. PSRR now reads 46.2, 48.1 and 47.2 dB at tt, ss_cold and ff_hot, and 46.10 dB in the worst of 30 mismatch samples (runs on commit b742416). The specification's 45 dB is met, and its 55 dB stretch is missed.
 - **The held op at ss_cold failed every stepping method on the extracted block.** It fell back to a transient op that settled with the summing nodes at 0.94 V and the output 233 mV off, which read as 8.7 dB of PSRR. The held benches now give .nodeset guesses at the held levels and rshunt = 1e14 ohm, 3000 times the scaffold's 30 Gohm. With these, no run on that netlist falls back to a transient op (tt, ss_cold and ff_hot, and 30 samples). The nominal figures of psrr, ota1_gain and ota2_gain are unchanged to the digits printed.
