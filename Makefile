@@ -30,13 +30,19 @@ build/rtl/selftest.vvp: $(wildcard rtl/*.sv)
 test: all
 	tclsh tests/run.tcl
 
-# The dc bench's model_agreement row has no figure until the model is built (signoff/pending), so
-# signoff sim exits 1 on it; the conversion is judged by its own rows, which must be met
+# The conversion is judged by its own rows, which must be met
 convert: all
 	@mkdir -p build
 	signoff sim signoff/shelteredsigma.toml dc --corner tt --samples 0 --out build/convert | tee build/convert.log
 	grep -q '^row dc_error_typ, met' build/convert.log
 	grep -q '^row idd, met' build/convert.log
+
+# Model spectrum at typical, its parameters from the tt block runs, in about two minutes
+.PHONY: spectrum
+spectrum: all
+	@mkdir -p build
+	signoff sim signoff/shelteredsigma.toml model --corner tt --samples 0 --out build/spectrum_run | tee build/spectrum.log
+	grep -q '^row sndr, met' build/spectrum.log
 
 # Transistor-bench build of the logic: COUNT 256 and a 12-count (5%) window
 rtl: build/rtl/selftest_bench.vvp

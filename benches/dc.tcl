@@ -2,6 +2,8 @@
 
 set root [pwd]
 source [file join $root scripts dcest.tcl]
+source [file join $root scripts blocks.tcl]
+source [file join $root scripts model.tcl]
 
 # Read the corner
 foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER} {
@@ -176,6 +178,40 @@ foreach level $levels {
 }
 lassign [dcest::worst_error $decoded $levels] error_pct worst_level
 puts [format "error_pct = %.4f" $error_pct]
+
+# Convert the same plan with the model at this corner, from its own block runs
+# Mismatch samples skip it, since the model takes no mismatch of its own at the levels.
+set handle [open $env(SIGNOFF_HEADER) r]
+set mismatch [regexp -line {^\.param MC_MM_SWITCH=1} [read $handle]]
+close $handle
+if {!$mismatch} {
+    if {[llength $levels] != 3} {
+        puts stderr "dc: the model converts three levels, [llength $levels] were asked for"
+        exit 1
+    }
+    if {[catch {
+        set figures [blocks::parameters $dir $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $env(SIGNOFF_TEMP)]
+        set parameters [dict merge [model::parameters $figures $env(SIGNOFF_VDD)] {SEED 1 START1 0.0 START2 0.0}]
+        set plan [list cycles=$cycles hold=$hold segment=$segment vdd=$env(SIGNOFF_VDD) \
+            level0=[lindex $levels 0] level1=[lindex $levels 1] level2=[lindex $levels 2]]
+        set model_bits [dcest::read_bits [model::record $dir dc_model $parameters $plan]]
+    } message]} {
+        puts stderr "dc: $message"
+        exit 1
+    }
+    set model_decoded {}
+    set agree_pct 0.0
+    set index 0
+    foreach level $levels transistor_level $decoded {
+        set start [expr {$hold + $segment * $index}]
+        incr index
+        set value [dcest::level [lrange $model_bits $start [expr {$start + $segment - 1}]] $settle $length]
+        lappend model_decoded $value
+        puts [format "model_level_%s = %.5f" [string map {- minus . p} $level] $value]
+        set agree_pct [expr {max($agree_pct, 100.0 * abs($value - $transistor_level))}]
+    }
+    puts [format "model_agree_pct = %.4f" $agree_pct]
+}
 puts [format "idd_ma = %.5f" $idd_ma]
 puts [format "out1_peak_v = %.4f" $out1_peak_v]
 puts [format "out2_peak_v = %.4f" $out2_peak_v]

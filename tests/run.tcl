@@ -96,6 +96,27 @@ fails_with "finger merge on an unread word" {merge::lines {"X0 a g b vdd sky130_
 set status [catch {exec tclsh [file join $root scripts merge_parallel.tcl] [file join $cases no_such_netlist.spice] [file join $root build merge_test.spice]} output]
 result "finger merge on a missing file" [expr {$status != 0}] $output
 
+# spectral measurement; a missing test fails
+set spectral [file join $root tests spectrum.tcl]
+if {![file exists $spectral]} {
+    result "spectrum test" 0 "no file $spectral"
+} else {
+    puts "spectral measurement"
+    set status [catch {exec tclsh $spectral 2>@1} output]
+    foreach line [split [string trimright $output] \n] {
+        puts "  $line"
+    }
+    if {[regexp -line {^(\d+) passed, (\d+) failed$} [lindex [split [string trim $output] \n] end] -> good bad]} {
+        incr passed $good
+        incr failed $bad
+        if {$status != 0 && $bad == 0} {
+            result "spectrum test exit status" 0 "exited $status"
+        }
+    } else {
+        result "spectrum test" 0 "no closing count line"
+    }
+}
+
 # logic smoke test in Icarus; a missing test fails
 set logic [file join $root tests logic run.tcl]
 if {![file exists $logic]} {

@@ -1,0 +1,106 @@
+# Logic bench
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+if {[info exists env(SIGNOFF_DIR)] && $env(SIGNOFF_DIR) ne ""} {
+    set dir $env(SIGNOFF_DIR)
+} else {
+    set dir [file join $root build logic]
+}
+file mkdir $dir
+
+proc fail {message} {
+    puts stderr "logic: $message"
+    exit 1
+}
+
+proc read_file {path} {
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+# Check the simulator
+foreach tool {iverilog vvp} {
+    if {[auto_execok $tool] eq ""} {
+        fail "$tool is not on PATH"
+    }
+}
+
+# Compile one testbench, with its messages in a log
+proc compile {top name sources} {
+    global root dir
+    set paths {}
+    foreach source $sources {
+        set path [file join $root $source]
+        if {![file exists $path]} {
+            fail "no file $source"
+        }
+        lappend paths $path
+    }
+    set image [file join $dir $top.vvp]
+    set log [file join $dir $top.compile.log]
+    file delete $image
+    puts "logic: compiling the $name"
+    if {[catch {exec iverilog -g2012 -s $top -o $image {*}$paths >& $log}] || ![file exists $image]} {
+        puts stderr [read_file $log]
+        fail "iverilog failed on the $name, see $log"
+    }
+}
+
+# Run one image and return what it printed
+# The closing count line is required, so a run that stops early is never read as clean.
+proc simulate {top name} {
+    global dir
+    set image [file join $dir $top.vvp]
+    set log [file join $dir $top.log]
+    puts "logic: simulating the $name"
+    if {[catch {exec vvp -n $image >& $log}]} {
+        puts stderr [read_file $log]
+        fail "vvp failed on the $name, see $log"
+    }
+    set text [read_file $log]
+    if {![regexp -line {^(\d+) passed, (\d+) failed$} $text -> passed failed]} {
+        fail "the $name printed no closing count line, see $log"
+    }
+    puts "logic: the $name passed $passed checks and failed $failed"
+    return $text
+}
+
+# Read one figure that a testbench printed
+proc figure {name text key} {
+    if {![regexp -line "^$key = (\\d+)\$" $text -> value]} {
+        fail "the $name printed no $key"
+    }
+    return $value
+}
+
+# Echo the lines worth seeing in the bench's own output
+# Only the two figures below may read as "name = number", so any = in an echoed line is dropped.
+proc echo {text pattern} {
+    foreach line [split $text \n] {
+        if {[regexp $pattern $line]} {
+            puts [string map {= ""} $line]
+        }
+    }
+}
+
+# Build both testbenches
+compile model_tb "model bench" \
+    {rtl/selftest.sv model/shelteredsigma.sv tests/logic/model_tb.sv}
+compile reset_tb "reset test" \
+    {rtl/selftest.sv tests/logic/selftest_tb.sv tests/logic/reset_tb.sv}
+
+# Run the self-tests against the model
+set model_text [simulate model_tb "model bench"]
+echo $model_text {FAIL}
+set model_failures [figure "model bench" $model_text failures]
+
+# Run the reset test and show what a tester sees with test_en high from time zero
+set reset_text [simulate reset_tb "reset test"]
+echo $reset_text {^test_en high from time zero$|^  (at time zero|after clock|\(the RTL|hold any)|FAIL}
+set reset_failures [figure "reset test" $reset_text failures]
+set reset_unknowns [figure "reset test" $reset_text reset_unknowns]
+
+puts "failures = [expr {$model_failures + $reset_failures}]"
+puts "reset_unknowns = $reset_unknowns"

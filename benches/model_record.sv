@@ -1,0 +1,80 @@
+// Model record bench
+
+`timescale 1ns / 1ps
+
+module model_record;
+
+    localparam real PERIOD_NS = 1.0e9 / 2.048e6;
+    localparam real PI = 3.14159265358979;
+
+    // record plan from plusargs
+    int cycles = 65536;
+    int signal_bin = 0;
+    real amplitude = 0.0;
+    real dc_level = 0.0;
+    real level0 = 0.0, level1 = 0.0, level2 = 0.0;
+    int hold = 0;
+    int segment = 0;
+    int supply_bin = 0;
+    real supply_peak = 0.0;
+    string out_name = "record.txt";
+
+    real vdd_nominal = 1.8;
+    real vref_level = 0.9;
+    real vdd_v, vss_v, vref_v, inp_v, inn_v;
+    logic clk = 1'b0, tm = 1'b0, apos = 1'b0, aneg = 1'b0;
+    logic dout;
+    integer out_file;
+    real x;
+
+    shelteredsigma dut (
+        .vdd(vdd_v), .vss(vss_v), .vref(vref_v), .inp(inp_v), .inn(inn_v),
+        .clk(clk), .tm(tm), .apos(apos), .aneg(aneg), .dout(dout)
+    );
+
+    // Read the plan, then clock the model and write one bit a cycle
+    // The input moves a quarter period before the rising edge, and dout is read on the falling
+    // edge, as the self-test logic reads it.
+    initial begin
+        void'($value$plusargs("cycles=%d", cycles));
+        void'($value$plusargs("signal_bin=%d", signal_bin));
+        void'($value$plusargs("amplitude=%f", amplitude));
+        void'($value$plusargs("dc=%f", dc_level));
+        void'($value$plusargs("level0=%f", level0));
+        void'($value$plusargs("level1=%f", level1));
+        void'($value$plusargs("level2=%f", level2));
+        void'($value$plusargs("hold=%d", hold));
+        void'($value$plusargs("segment=%d", segment));
+        void'($value$plusargs("supply_bin=%d", supply_bin));
+        void'($value$plusargs("supply_peak=%f", supply_peak));
+        void'($value$plusargs("vdd=%f", vdd_nominal));
+        void'($value$plusargs("vref=%f", vref_level));
+        void'($value$plusargs("out=%s", out_name));
+
+        out_file = $fopen(out_name, "w");
+        if (out_file == 0) begin
+            $display("model_record: cannot write %s", out_name);
+            $finish(1);
+        end
+        vss_v = 0.0;
+        vref_v = vref_level;
+
+        for (int n = 0; n < cycles; n++) begin
+            if (segment > 0) begin
+                dc_level = (n < hold + segment) ? level0 : (n < hold + 2 * segment) ? level1 : level2;
+            end
+            x = dc_level + amplitude * $sin(2.0 * PI * signal_bin * n / cycles);
+            inp_v = vref_level + 0.5 * vref_level * x;
+            inn_v = vref_level - 0.5 * vref_level * x;
+            vdd_v = vdd_nominal + supply_peak * $sin(2.0 * PI * supply_bin * n / cycles);
+            #(0.25 * PERIOD_NS) clk = 1'b1;
+            #(0.5 * PERIOD_NS) clk = 1'b0;
+            $fdisplay(out_file, "%0d", dout);
+            #(0.25 * PERIOD_NS);
+        end
+        $fclose(out_file);
+        $display("model_record: wrote %0d bits to %s", cycles, out_name);
+        $finish;
+    end
+
+endmodule

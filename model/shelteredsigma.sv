@@ -1,0 +1,128 @@
+// shelteredsigma real-number model
+
+`timescale 1ns / 1ps
+
+module shelteredsigma #(
+    // loop coefficients: a1 = Cs1/Ci1, a2 = Cs2/Ci2, b2 = Cd2/Ci2
+    parameter real A1 = 0.25,
+    parameter real A2 = 0.5,
+    parameter real B2 = 0.25,
+
+    // block figures at one corner, from the model bench's block runs
+    parameter real OTA1_GAIN_DB = 100.0,
+    parameter real OTA2_GAIN_DB = 100.0,
+    parameter real SETTLE1_ERROR = 0.0,
+    parameter real SETTLE2_ERROR = 0.0,
+    parameter real OFFSET1_V = 0.0,
+    parameter real COMPARATOR_OFFSET_V = 0.0,
+    parameter real PSRR_INPUT_DB = 200.0,
+    parameter real VDD_NOMINAL = 1.8,
+
+    // input-referred differential noise: rms of the white part each cycle (V), and the
+    // flicker density times frequency (V^2), both estimates from .noise
+    parameter real NOISE_WHITE_V = 0.0,
+    parameter real NOISE_FLICKER_V2 = 0.0,
+    parameter int SEED = 1,
+
+    // injected test levels of half A, each one's error in units of full scale
+    parameter real LEVEL_ERROR_NEG = 0.0,
+    parameter real LEVEL_ERROR_ZERO = 0.0,
+    parameter real LEVEL_ERROR_POS = 0.0,
+
+    // integrator states at time zero, in units of vref
+    parameter real START1 = 0.0,
+    parameter real START2 = 0.0,
+
+    // dout valid after clk rises
+    parameter real DOUT_DELAY_NS = 30.0
+) (
+    input  real  vdd,
+    input  real  vss,
+    input  real  vref,
+    input  real  inp,
+    input  real  inn,
+    input  logic clk,
+    input  logic tm,
+    input  logic apos,
+    input  logic aneg,
+    output logic dout
+);
+
+    localparam real FS_HZ = 2.048e6;
+    localparam real PI = 3.14159265358979;
+    localparam int FLICKER_POLES = 11;
+
+    // finite-gain integrator: v[n+1] = pole v[n] + gain (inputs), with A the OTA's dc gain and
+    // c the sum of the integrator's input capacitors over Ci
+    function automatic real leak_pole(real gain_db, real c);
+        real a = 10.0 ** (gain_db / 20.0);
+        return (1.0 + 1.0 / a) / (1.0 + (1.0 + c) / a);
+    endfunction
+
+    function automatic real transfer(real gain_db, real c);
+        real a = 10.0 ** (gain_db / 20.0);
+        return 1.0 / (1.0 + (1.0 + c) / a);
+    endfunction
+
+    localparam real POLE1 = leak_pole(OTA1_GAIN_DB, A1);
+    localparam real GAIN1 = transfer(OTA1_GAIN_DB, A1) * (1.0 - SETTLE1_ERROR);
+    localparam real POLE2 = leak_pole(OTA2_GAIN_DB, A2 + B2);
+    localparam real GAIN2 = transfer(OTA2_GAIN_DB, A2 + B2) * (1.0 - SETTLE2_ERROR);
+    localparam real SUPPLY_GAIN = 10.0 ** (-PSRR_INPUT_DB / 20.0);
+
+    real v1, v2, x, y, supply, noise;
+    real flicker_state [FLICKER_POLES];
+    real flicker_rho [FLICKER_POLES];
+    real flicker_drive [FLICKER_POLES];
+    integer seed;
+
+    // one standard normal draw from the seeded stream
+    function automatic real gaussian();
+        return $dist_normal(seed, 0, 1000000) / 1.0e6;
+    endfunction
+
+    // Set up the flicker generator as first-order lags two to a decade from 1 Hz to 100 kHz.
+    // Lags of variance s^2 spread d to a decade sum to a density of d s^2 / (ln 10 f), so each
+    // lag gets s^2 = K ln 10 / d for a density K / f.
+    initial begin
+        seed = SEED;
+        v1 = START1;
+        v2 = START2;
+        dout = 1'b0;
+        for (int k = 0; k < FLICKER_POLES; k++) begin
+            flicker_rho[k] = $exp(-2.0 * PI * (10.0 ** (k / 2.0)) / FS_HZ);
+            flicker_drive[k] = $sqrt(NOISE_FLICKER_V2 * $ln(10.0) / 2.0 * (1.0 - flicker_rho[k] ** 2));
+            flicker_state[k] = 0.0;
+        end
+    end
+
+    // Run one clock cycle: decide in p1, integrate in p2
+    always @(posedge clk) begin
+        y = (v2 * vref + COMPARATOR_OFFSET_V > 0.0) ? 1.0 : -1.0;
+
+        // input sampled by Cs1 in p1, or half A's test level with half B at zero
+        if (tm) begin
+            if (apos && !aneg) x = 0.5 + LEVEL_ERROR_POS;
+            else if (aneg && !apos) x = -0.5 + LEVEL_ERROR_NEG;
+            else x = LEVEL_ERROR_ZERO;
+        end else begin
+            x = (inp - inn) / vref;
+        end
+
+        // supply ripple and first-integrator noise, referred to the input
+        supply = SUPPLY_GAIN * (vdd - VDD_NOMINAL) / vref;
+        noise = NOISE_WHITE_V * gaussian();
+        for (int k = 0; k < FLICKER_POLES; k++) begin
+            flicker_state[k] = flicker_rho[k] * flicker_state[k] + flicker_drive[k] * gaussian();
+            noise += flicker_state[k];
+        end
+        x = x + supply + (noise + OFFSET1_V) / vref;
+
+        // delaying integrators
+        v2 = POLE2 * v2 + GAIN2 * (A2 * v1 - B2 * y);
+        v1 = POLE1 * v1 + GAIN1 * A1 * (x - y);
+
+        dout <= #(DOUT_DELAY_NS) (y > 0.0);
+    end
+
+endmodule
