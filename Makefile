@@ -44,6 +44,22 @@ spectrum: all
 	signoff sim signoff/shelteredsigma.toml model --corner tt --samples 0 --out build/spectrum_run | tee build/spectrum.log
 	grep -q '^row sndr, met' build/spectrum.log
 
+# Datasheet plots: the model at tt, its DC sweep, and the levels of the last make convert
+PLOTS := build/plots
+.PHONY: plots
+plots: all build/convert.log $(PLOTS)/env/done
+	signoff sim signoff/shelteredsigma.toml model --corner tt --samples 0 --out $(PLOTS)/model
+	tclsh scripts/sweep.tcl $(PLOTS)/model/spec/model/tt $(PLOTS)/dc_sweep.txt
+	$(PLOTS)/env/bin/python doc/plots.py $(PLOTS)/model/spec/model/tt $(PLOTS)/dc_sweep.txt build/convert/spec/dc/tt/command.log doc
+
+build/convert.log:
+	$(MAKE) convert
+
+$(PLOTS)/env/done:
+	python3 -m venv $(PLOTS)/env
+	$(PLOTS)/env/bin/pip install -q matplotlib numpy
+	touch $@
+
 # Transistor-bench build of the logic: COUNT 256 and a 12-count (5%) window
 rtl: build/rtl/selftest_bench.vvp
 build/rtl/selftest_bench.vvp: rtl/selftest.sv

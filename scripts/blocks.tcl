@@ -144,11 +144,17 @@ alter vreference acmag = 1
 ac lin 1 5k 5k
 let signal = mag(v(outp) - v(outn))
 echo \"signal_gain = \$&signal\"
+ac dec 10 10 100k
+let signal_sweep = mag(v(outp) - v(outn))
+wrdata $dir/signal_sweep.txt signal_sweep
 alter vreference acmag = 0
 alter vsupply acmag = 1
 ac lin 1 5k 5k
 let supply = mag(v(outp) - v(outn))
 echo \"supply_gain = \$&supply\"
+ac dec 10 10 100k
+let supply_sweep = mag(v(outp) - v(outn))
+wrdata $dir/supply_sweep.txt supply_sweep
 
 * feedback factor from a current into the outputs
 alter vsupply acmag = 0

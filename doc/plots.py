@@ -1,0 +1,116 @@
+# Datasheet plots
+
+import pathlib
+import re
+import sys
+
+import matplotlib
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy as np
+
+FS = 2.048e6
+BAND = 8000.0
+WINDOW = (0.35875, 0.48829, 0.14128, 0.01168)
+
+
+def bits(path):
+    values = [line.strip() for line in path.read_text().splitlines() if line.strip() and not line.startswith("#")]
+    return 2.0 * np.array([int(v) for v in values], dtype=float) - 1.0
+
+
+def spectrum_plot(record, signal_bin, sndr_db, out):
+    samples = bits(record)
+    n = len(samples)
+    k = np.arange(n)
+    window = sum(c * (-1) ** i * np.cos(2 * np.pi * i * k / n) for i, c in enumerate(WINDOW))
+
+    # Scale so that a full-scale sine's peak bin reads 0 dBFS
+    power = np.abs(np.fft.rfft(samples * window)) ** 2
+    full_scale = (n * WINDOW[0] / 2) ** 2
+    power_dbfs = 10 * np.log10(power / full_scale + 1e-30)
+    frequency = np.arange(len(power)) * FS / n
+
+    figure, axes = plt.subplots(figsize=(7, 3.6), dpi=100)
+    axes.semilogx(frequency[1:], power_dbfs[1:], linewidth=0.5, color="#1f4e79")
+    axes.axvspan(frequency[1], BAND, color="#f4cccc", alpha=0.4, label="8 kHz band")
+    axes.set_xlim(frequency[1], FS / 2)
+    axes.set_ylim(-160, 5)
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("power per bin (dBFS)")
+    axes.set_title(f"Model at tt, -6 dBFS at {signal_bin * FS / n:.0f} Hz, 2^16 samples, Blackman-Harris: SNDR {sndr_db:.1f} dB",
+                   fontsize=9)
+    axes.grid(True, which="both", linewidth=0.3)
+    axes.legend(loc="lower right", fontsize=8)
+    figure.tight_layout()
+    figure.savefig(out)
+    print(f"wrote {out}")
+
+
+def transfer_plot(sweep, transistor_levels, out):
+    data = np.loadtxt(sweep)
+    level, decoded = data[:, 0], data[:, 1]
+    slope, offset = np.polyfit(level, decoded, 1)
+    inl = 100 * (decoded - (slope * level + offset))
+
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=(7, 5), dpi=100, sharex=True)
+    upper.plot(level, decoded, ".-", markersize=3, linewidth=0.7, color="#1f4e79", label="model at tt, 8192 cycles a level")
+    if transistor_levels:
+        points = np.array(transistor_levels)
+        upper.plot(points[:, 0], points[:, 1], "o", color="#cc0000", markersize=6, fillstyle="none",
+                   label="transistors at tt, 128-cycle decoder")
+    upper.set_ylabel("decoded level (FS)")
+    upper.grid(True, linewidth=0.3)
+    upper.legend(fontsize=8)
+    lower.plot(level, inl, ".-", markersize=3, linewidth=0.7, color="#1f4e79")
+    lower.set_xlabel("differential input (FS)")
+    lower.set_ylabel("INL (% FS)")
+    lower.set_title(f"model INL about its best-fit line (gain {slope:.5f}, offset {100 * offset:+.4f}% FS): "
+                    f"{np.max(np.abs(inl)):.3f}% FS at most", fontsize=9)
+    lower.grid(True, linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(out)
+    print(f"wrote {out}")
+    return np.max(np.abs(inl))
+
+
+def psrr_plot(signal_file, supply_file, out):
+    signal = np.loadtxt(signal_file)
+    supply = np.loadtxt(supply_file)
+    psrr = 20 * np.log10(signal[:, 1] / supply[:, 1])
+
+    figure, axes = plt.subplots(figsize=(7, 3.2), dpi=100)
+    axes.semilogx(signal[:, 0], psrr, color="#1f4e79", label="held first integrator, extracted, tt")
+    axes.axhline(45, color="#cc0000", linewidth=0.8, linestyle="--", label="specification, 45 dB")
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("PSRR (dB)")
+    axes.set_ylim(40, 55)
+    axes.set_title("First OTA differential PSRR in integrating-phase feedback, nominal devices", fontsize=9)
+    axes.grid(True, which="both", linewidth=0.3)
+    axes.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(out)
+    print(f"wrote {out}")
+
+
+def main():
+    run, sweep, dc_log, doc = (pathlib.Path(a) for a in sys.argv[1:5])
+    log = (run / "command.log").read_text()
+    match = re.search(r"model: sndr_161_5 reads ([-0-9.]+) dB SNDR", log)
+    if not match:
+        sys.exit(f"plots: no SNDR of record sndr_161_5 in {run / 'command.log'}")
+    spectrum_plot(run / "sndr_161_5.txt", 161, float(match.group(1)), doc / "model_spectrum.png")
+
+    levels = []
+    text = dc_log.read_text()
+    for name, value in (("minus0p5", -0.5), ("0p0", 0.0), ("0p5", 0.5)):
+        found = re.search(rf"^level_{name} = ([-0-9.eE+]+)$", text, re.M)
+        if not found:
+            sys.exit(f"plots: no level_{name} in {dc_log}")
+        levels.append((value, float(found.group(1))))
+    transfer_plot(sweep, levels, doc / "dc_transfer.png")
+    psrr_plot(run / "signal_sweep.txt", run / "supply_sweep.txt", doc / "psrr.png")
+
+
+if __name__ == "__main__":
+    main()
