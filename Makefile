@@ -36,6 +36,7 @@ convert: all
 	signoff sim signoff/shelteredsigma.toml dc --corner tt --samples 0 --out build/convert | tee build/convert.log
 	grep -q '^row dc_error_typ, met' build/convert.log
 	grep -q '^row idd, met' build/convert.log
+	grep -q '^row model_agreement, met' build/convert.log
 
 # Model spectrum at typical, its parameters from the tt block runs, in about two minutes
 .PHONY: spectrum

@@ -26,7 +26,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
      - 1 Gohm scaffold resistors put poles inside the PSRR band, fix no differential DC level, and add noise 57 times the budget.
      - high
      - On each side 30 Gohm in series with 0.45 V from the output to its own summing node, a DC-only loop on cmc, and every scaffold resistor written noisy=0.
-     - The psrr and ota1_gain benches print the differential output at the operating point (out_diff_mv) and the summing-node level, and psrr prints the vref-to-output gain against a1 (a1_error_db). With the summing-node level held, the offset stays within -2.75 to 1.42 mV over 30 samples on the extracted block (project row psrr_out_offset, CI run on commit bc3e6a1). On the extracted block the gain lies 0.39 to 0.50 dB above a1, because the wiring across Cs1 and Ci1 differs, not because of the scaffold; this stands in signoff/pending. .noise with and without the scaffold has not been compared yet (signoff/pending).
+     - The psrr and ota1_gain benches print the differential output at the operating point (out_diff_mv) and the summing-node level, and psrr prints the vref-to-output gain against a1 (a1_error_db). With the summing-node level held, the offset stays within -2.75 to 1.42 mV over 30 samples on the extracted block (project row psrr_out_offset, CI run on commit bc3e6a1). On the extracted block the gain lies 0.39 to 0.50 dB above a1, because the wiring across Cs1 and Ci1 differs, not because of the scaffold; this stands in signoff/pending. The model bench's held run prints its differential output too (project row model_out_offset, 5 samples at each corner), and compares the in-band noise with the scaffold at 30 Gohm and at 300 Gohm, since no operating point exists without it (project row scaffold_noise, at most 1%: 0.021% at worst in the CI run on commit fe2915f).
    * - DR4
      - Settling was planned at exactly 180 ns at typical; at ss_cold the capacitors are 13% larger, the bias gives 0.64 times its current and slewing carries 1.1 pC per side, which gave 194 to 217 ns.
      - high
@@ -41,17 +41,17 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
      - The bias may take 20 us to start while the first level settles for only 15.6 us, and test_en high at power-up leaves the logic uncleared.
      - medium
      - The dc bench ramps the supply and holds 41 cycles. The first self-test level settles for 64 cycles, and test_en must stay low for two clocks after power-up and rise no sooner than 20 us after the supply.
-     - The dc bench (1 us ramp, 41 cycles of hold) at every corner, and the selftest bench, which starts with test_en low. The logic smoke test has a case with test_en high from time zero, which shows every output unknown until test_en has been low for two clocks. The dc bench at ss_cold with a 1 ms ramp decoded -0.5, 0.00048 and 0.5 with 0.048% FS of error (`signoff sim build/long/long.toml dc_slow_ramp --corner ss_cold --samples 0 --schematic`, the configuration that `make dc-slow-ramp` writes, on commit d083795).
+     - The dc bench (1 us ramp, 41 cycles of hold) at every corner, and the selftest bench, which starts with test_en low. The logic bench's reset test (row logic_reset, no unknown output after two clocks with test_en low) has a case with test_en high from time zero and prints what the tester sees until test_en has been low for two clocks: every output unknown in RTL while test_en is high, and 0 from the first clock low. The dc bench at ss_cold with a 1 ms ramp decoded -0.5, 0.00048 and 0.5 with 0.048% FS of error (`signoff sim build/long/long.toml dc_slow_ramp --corner ss_cold --samples 0 --schematic`, the configuration that `make dc-slow-ramp` writes, on commit d083795).
    * - DR7
      - An unwindowed coherent spectrum of this loop has a floor near 54 dB.
      - medium
      - Coherent records with a 4-term Blackman-Harris window, main-lobe bins summed, DC bins skipped.
-     - Not built yet. The spectral measurement comes with the model.
+     - The spectral measurement's tests in the test command: numpy-made second-order bitstreams with input noise at 8 values of M from random starting states, each read within 0.5 dB of numpy's own windowed reading (71.5 to 75.6 dB, where numpy reads 39 to 70 dB without the window), and copies with the window left out, a narrower lobe, shifted DC bins or a shifted band edge, each caught by at least one test. The model bench takes the worst of three coprime bins near 5 kHz and two starting states, fixed before any result.
    * - DR8
      - The locked rows imply about 160 CPU minutes, near the CI limit on two cores.
      - medium
      - .ac and .noise decks run no clocked cycles, and the budget is 100 CPU minutes.
-     - Each bench's time from the clean-clone .ci/run on commit bc3e6a1 is recorded in the README. The sign-off took 222 CPU minutes there, over the budget, which stands in signoff/pending.
+     - Each bench's time from the clean-clone .ci/run on commit fe2915f is recorded in the README. The whole run took 210 CPU minutes and 54 minutes of wall time on 8 cores there, over the budget, which stands in signoff/pending. The model agreement is computed in the dc runs without mismatch only, and the supply-spur samples run only the held small-signal block run (about 15 s each).
    * - DR9
      - The plan gave a quantizer gain of 4 where the coefficients need 8.
      - low
@@ -106,12 +106,12 @@ The first circuit, with every block as transistors on the schematic, was reviewe
      - The clock generator's non-overlap and early-phase lead and the comparator's decision time were met but unguarded, and the model needs the comparator's offset.
      - medium
      - A clock-generator bench and a comparator bench, with project rows at every corner.
-     - Project rows clock_nonoverlap, clock_early_lead, clock_width, comparator_decision, comparator_kickback and comparator_offset (8 mismatch samples, -9.35 to 13.15 mV in the CI run on commit bc3e6a1, timed about each sample's own offset), and the crossing runs in the corner crossings record.
+     - Project rows clock_nonoverlap, clock_early_lead, clock_width, comparator_decision, comparator_kickback and comparator_offset (8 mismatch samples, -9.35 to 13.15 mV in the CI run on commit bc3e6a1, timed about each sample's own offset), and the crossing runs in the corner crossings record. The model bench finds the comparator's offset at each corner with the comparator bench's own search, and the model's quantizer takes it.
    * - CR8
      - The psrr bench held its switch gates from ground-referred sources, so supply ripple never reached them. The held figure refers the output to the input by a1 although the supply error is integrated once a cycle (noise gain 1.26).
      - low
      - The held benches drive the switch gates' high levels from the vdd node through 50 ohm. The psrr bench prints psrr_input_db, the row's figure less the measured noise gain (1.35 to 1.39) in dB, beside psrr_db.
-     - The psrr rows at every corner over 10 samples, on the extracted block: 46.10 dB at worst in the CI run on commit bc3e6a1, after the layout kept the supply-following ib and vdd wires off the summing nodes (32 to 34 dB before, in the design notes). psrr_input_db reads 42.62 dB at worst.
+     - The psrr rows at every corner over 10 samples, on the extracted block: 46.10 dB at worst in the CI run on commit bc3e6a1, after the layout kept the supply-following ib and vdd wires off the summing nodes (32 to 34 dB before, in the design notes). psrr_input_db reads 42.62 dB at worst. The model bench takes the same input-referred figure at 5 kHz from its own held run and gives the supply_spur row, -75.80 dBFS at worst over 5 samples at each corner in the CI run on commit fe2915f. This referral is conservative. In the clocked integrator an error at the OTA's input is integrated as an input error of the same size, about 14 dB better than the row's figure, while charge that the switch gates couple from the supply is integrated like the row's figure, so the true input-referred figure lies between the row's and 14 dB above it.
    * - CR9
      - The startup and held benches loaded the bias with diode stand-ins, and only the summing nodes and outputs carried wire estimates.
      - low
@@ -126,7 +126,7 @@ The first circuit, with every block as transistors on the schematic, was reviewe
      - A whole sign-off took 222 CPU minutes and 80 minutes of wall time on 8 cores, with the selftest deck alone 67 minutes on one core.
      - cost
      - The clock generator was rebuilt around one RC delay a phase (92 to 48 MOSFETs), which cut a 40-cycle dc copy from 2.12 to 1.31 CPU s a cycle. The selftest deck sets xtrtol to 7, and the dc and selftest decks run at reltol 1e-4 with KLU and a 20 ns maximum step, which decode the same levels as reltol 1e-5 at a 1 ns step at tt and ss_cold (the simulator-settings record in the design notes).
-     - Each bench's time from the clean-clone .ci/run on commit bc3e6a1, in the README. The extracted block's parallel fingers are merged for simulation (494 transistors into 181 as now drawn), which took a dc run from 35 to 40 CPU minutes to 17.5 to 19.4. The whole sign-off took 222 CPU minutes and 53 minutes of wall time on 8 cores, over its budget, and the selftest run about 35 minutes; this stands in signoff/pending.
+     - Each bench's time from the clean-clone .ci/run on commit fe2915f, in the README. The extracted block's parallel fingers are merged for simulation (494 transistors into 181 as now drawn), which took a dc run from 35 to 40 CPU minutes to 17.5 to 19.4. The whole run, with the model, the logic, the flow and the planted faults, took 210 CPU minutes and 54 minutes of wall time on 8 cores, over its budget, and the selftest run 29 minutes; this stands in signoff/pending.
    * - CR12
      - The selftest deck tied inp and inn to vref, so it did not show that the inputs play no part in test mode.
      - low

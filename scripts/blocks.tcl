@@ -334,6 +334,8 @@ proc blocks::parameters {dir header netlist temp_c {clocked 1}} {
     # supply rejection referred to the input, as the psrr bench refers it
     set psrr_input [expr {20.0 * log10([dict get $held signal_gain] / [dict get $held supply_gain]) + 20.0 * log10($beta)}]
 
+    # The model's in-band noise spreads the white part to fs/2 and takes the 1/f part from the
+    # record's first bin.
     set poly_expected [expr {sqrt(4.0 * $boltzmann * $kelvin * [dict get $held poly_ohm])}]
     return [dict create \
         gain1_db [dict get $held gain1_db] \
@@ -349,7 +351,8 @@ proc blocks::parameters {dir header netlist temp_c {clocked 1}} {
         ktc_uv [expr {1e6 * sqrt($ktc)}] \
         flicker_v2 $flicker_v2 \
         flicker_corner_hz [expr {$flicker_v2 / $white}] \
-        in_band_noise_uv [expr {1e6 * sqrt($in_band)}] \
+        held_in_band_uv [expr {1e6 * sqrt($in_band)}] \
+        model_in_band_uv [expr {1e6 * sqrt(($ktc + $sampled) * 2.0 * $band / $fs + $flicker_v2 * log($band / $lowest))}] \
         scaffold_noise_pct $scaffold_pct \
         poly_noise_ratio [expr {[dict get $held poly_density] / $poly_expected}] \
         cs_pf [expr {1e12 * $cs}]]

@@ -119,3 +119,14 @@ A relaxed dc run of 203 cycles took 302 to 336 CPU s (1.5 to 1.65 s a cycle), ag
 - **The held op at ss_cold failed every stepping method on the extracted block.** It fell back to a transient op that settled with the summing nodes at 0.94 V and the output 233 mV off, which read as 8.7 dB of PSRR. The held benches now give .nodeset guesses at the held levels and rshunt = 1e14 ohm, 3000 times the scaffold's 30 Gohm. With these, no run on that netlist falls back to a transient op (tt, ss_cold and ff_hot, and 30 samples). The nominal figures of psrr, ota1_gain and ota2_gain are unchanged to the digits printed.
 - **The stability bench gave no figure on the extracted block** in the clean-clone CI run on commit 2fd2f41 ("no such vector as tail_a"). It probed each copy's tail as xa.xinteg1.xota.tail, inside a copy subcircuit. signoff maps such a name onto the flat extracted net (xota_tail) only for a top-level instance of the drawn cell. Each copy's first integrator now stands at the top level beside its copy, as xinteg1_a and xinteg1_b, with the same nets. A 0.3 us run of that deck found the tail vectors on both the extracted netlist and the schematic.
 - **Why the extracted vref-to-output gain lies 0.39 to 0.50 dB above a1.** The extraction puts 42 to 46 fF between the top and bottom plate nets of each two-unit Cs1 half (+9%) and 264 fF from each summing node to its output across the 16 units of Ci1 (+6.8%). The ratio moves because the units' wiring differs between Cs1 and Ci1, not because of the scaffold. The input and the reference share Cs1, so the loop's a1 moves for both alike. This is not mended yet (listed in signoff/pending).
+
+## Model, spectrum and logic
+
+- **The first model bench read no settling error.** The waveform scan paired the last eight p2 starts with the last eight early-phase edges, and the run stops inside a p2, so every start was paired with the edge of the phase before it and every step looked too small to count. Each start is now paired with the edge that follows it. The bound on the residue over the last 40 ns of p2 reads 1e-5 to 2e-3 of the step over the corners.
+- **The comparator's offset search was cut short.** The model bench reuses the comparator bench's deck up to its timing section, found by the section's comment. A glob match took the first comment that mentioned timed decisions, and ngspice ran an empty deck. The cut now needs the comment at the start of a line.
+- **ngspice names noise plots by count over all analyses**, so `setplot noise1` failed after the held run's op and ac analyses. The bench takes the spectrum plot as the one before the integrated-noise plot (`setplot previous`).
+- **Icarus refuses an array element as the target of $value$plusargs.** The record bench reads its three DC levels into three scalars.
+- **SIGNOFF_SEED is empty at the nominal corners.** The model bench takes seed 0 there and 1000 times the sample's seed in mismatch runs, so every record draws its own noise.
+- **The model's test levels moved by half of their error parameter.** Half A's level was written as 0.5 (±1 + error), so an error of 0.1 full scale moved the count by 5% of full scale. The level is now ±0.5 + error, and the logic bench checks each tally against the shift it asked for.
+- **The first OTA's flicker noise is in band.** .noise on the held first integrator shows a 1/f corner near 110 kHz (ff_hot) to 160 kHz (ss_cold), referred to the OTA's input. From the figures that the model bench prints, the model's in-band noise is 4.7 to 6.9e-10 V² over the corners (21.7 to 26.3 uV rms), of which 1/f noise is 2.8 to 3.5e-10 V², about twice the plan's flicker budget of 1.5e-10 V². With quantization the total is near the plan's 8.1e-10 V², and the model's SNDR is 80.07 dB at worst (ff_hot) against a quantization-only 84.4 to 86.4 dB. It meets 78 dB, so the input pair was not changed.
+- **The planted input-pair well fault is not caught by any model row.** With ota1's input-pair wells on vdd (patched in a copy, schematic and layout script alike, then extracted), the model bench read 81.09 dB SNDR at ss_cold and 80.50 dB at ff_hot, and the supply spur -74.99 dBFS at worst over 5 samples at each corner. The first OTA's gain moved from 69.06 to 69.43 dB at ss_cold. The tail sits only 0.36 V below vdd at ss_cold with the summing nodes at 0.45 V, so the wells see 0.36 V of reverse bias and the threshold rises by about 0.07 V, which the 0.24 V of tail margin absorbs. The design is not made weaker to catch it, and the miss stands in signoff/pending.

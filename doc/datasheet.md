@@ -1,0 +1,146 @@
+# shelteredsigma datasheet
+
+shelteredsigma is the modulator of a microcontroller's general-purpose ADC. It is a second-order, 1-bit, fully differential switched-capacitor delta-sigma modulator on SKY130 at 1.8 V. It samples at 2.048 MHz and shapes its quantization noise out of an 8 kHz band, an oversampling ratio of 128, so your decimation filter gets a 1-bit stream whose in-band content is the input. A production self-test checks three internal levels with only the clock and the reference applied.
+
+```
+ inp,inn ──► integ1 ──► integ2 ──► comparator ──► y ──► buffer ──► dout ──► your decimator
+              ▲  ▲        ▲            │  decides early in p1
+              │  └────────┴─── y, yb ──┘  reference feedback in p2
+ tm,apos,aneg ┘  test levels on half A of Cs1
+ clk ──► clockgen ──► p1, p1e, p2, p2e and complements
+ bias (beta multiplier, own start-up) ──► ib1, ib2
+ selftest logic ◄── dout ; ──► tm, apos, aneg, test_done, test_pass, test_sdo
+```
+
+Two delaying switched-capacitor integrators in the Boser-Wooley loop give Y = z^-2 X + (1 - z^-1)^2 E, with a1 = 1/4, a2 = 1/2 and a second-integrator feedback of 1/4. The first integrator samples the input and the reference on one capacitor, so the modulator's gain does not depend on capacitor matching. Full scale is ±0.9 V differential (±vref) about a 0.9 V common mode, and a decoded level of 2p - 1, where p is the density of ones, equals the differential input over vref.
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| vdd | supply | 1.62 to 1.98 V |
+| vss | supply | ground |
+| vref | input | 0.9 V reference, which sets full scale and the common mode of the feedback |
+| clk | input | 2.048 MHz clock, 50% duty cycle |
+| inp, inn | input | differential analog input, 0.9 V common mode |
+| dout | output | bitstream, 1 for +vref feedback, valid from 30 ns after clk rises until the next rising edge |
+| test_en | input | high runs the self-test, low clears its logic |
+| test_done | output | high once the three test levels have been counted |
+| test_pass | output | self-test verdict, valid while test_done is high |
+| test_sdo | output | self-test result frame, one bit a clock |
+
+Sample dout on the falling edge of clk. tm, apos and aneg join the self-test logic to the modulator inside the IP. The integrators' summing nodes and CMFB control nodes (sump, sumn, cmc) are labelled for test access and are left open.
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| Supply vdd | 1.62 | 1.8 | 1.98 | V |
+| Temperature | -40 | | 85 | C |
+| Clock frequency | | 2.048 | | MHz |
+| Reference vref, from a source of at most 10 ohm | | 0.9 | | V |
+| Input common mode | | 0.9 | | V |
+| Differential input, DC or in band | -0.9 | | 0.9 | V |
+| Source impedance of each input | | 1 | | kohm |
+| Delay from vdd settled to the first decoded sample | 20 | | | us |
+
+Keep sine inputs within 0.7 of full scale. At 0.9 of full scale the second integrator swings to about 1.04 V differential, beyond the 0.59 V at which its gain is checked. The bias can take up to 20 us to start, so discard the first 41 clocks (20 us) after power-up, as the DC bench does.
+
+## Electrical characteristics
+
+Every figure is untrimmed. The corners are tt (typical, 1.8 V, 27 C), ss_cold (slow, 1.62 V, -40 C, high resistors and capacitors) and ff_hot (fast, 1.98 V, 85 C, low resistors and capacitors). A figure comes from the real-number model, from the schematic, or from the first integrator's extracted layout with every other block as its schematic. Unless a row says otherwise, the figures come from the clean-clone CI run on commit fe2915f.
+
+| Parameter | Limit | tt | ss_cold | ff_hot | Source |
+|---|---|---|---|---|---|
+| SNDR at -6 dBFS in 8 kHz, worst of 3 bins near 5 kHz and 2 starting states (dB) | at least 78 | 80.53 | 80.55 | 80.07 | model, from each corner's block runs |
+| In-band spur from a 20 mV-peak, 5 kHz tone on vdd, worst of 5 mismatch samples (dBFS) | at most -70 | -76.93 | -78.39 | -75.80 | model |
+| DC level error at -0.5, 0 and +0.5 of full scale (% FS) | at most 1.5 | 0.192 | 0.144 | 0.192 | extracted |
+| DC level error, worst of 3 mismatch samples at tt (% FS) | at most 1.5 | 0.433 | | | extracted |
+| Model against transistors, decoded DC level, worst of three levels (% FS) | at most 0.5 | 0.240 | | | model and extracted |
+| Supply current while converting (mA) | at most 0.55 at tt | 0.395 | | | extracted |
+| First OTA DC gain (dB) | at least 60 | 68.53 | 69.06 | 67.36 | extracted |
+| First integrator settling to 0.1% of its largest step (ns) | at most 180 | 111.2 | 118.7 | 114.4 | extracted |
+| First OTA PSRR in integrating-phase feedback, 10 Hz to 100 kHz, worst of 10 samples (dB) | at least 45 | 46.94 | 46.68 | 46.10 | extracted |
+| Bias start-up after 1 us and 1 ms supply ramps (us) | at most 20 | 1.17 | 2.87 | 0.75 | schematic bias, extracted load |
+| Self-test at 256 cycles a level and a 5% window | pass | pass | | | extracted |
+| Self-test logic bench around the model, failed checks | 0 | 0 | | | RTL and model |
+| Unknown outputs of the logic after its reset | 0 | 0 | | | RTL |
+| Self-test logic, worst setup and hold slack at the slow and fast Liberty corners with a 5% derate (ns) | at least 0 | 194.94, 0.256 | | | OpenROAD, routed |
+| Routing and antenna violations of the self-test logic | 0 | 0 | | | OpenROAD, routed |
+
+The stretch rows are missed. SNDR reads 80.07 dB at worst against a stretch of 84 dB, and the loop's own quantization noise alone reads 84.4 to 86.4 dB in the same record, so 84 dB is practically out of reach for a 1-bit second-order loop at this oversampling ratio. PSRR reads 46.10 dB at worst against a stretch of 55 dB.
+
+The model's noise is an estimate. ngspice has no periodic noise analysis and its devices are silent in transient, so the first integrator's noise comes from .noise with the integrator held in its integrating phase. The model takes the output noise, refers it to the OTA's input through the measured feedback factor, adds the kT/C of the sampling capacitors at the corner's temperature, and draws seeded white and 1/f samples of the same power. The model's in-band noise is 21.7 to 26.3 uV rms over the corners, about half of it 1/f noise, whose corner lies near 110 to 160 kHz. The supply tone enters the model through the first OTA's supply rejection referred to the input (42.7 to 45.3 dB at 5 kHz without mismatch). The model takes the held figure divided by the feedback factor, which makes it conservative, because in the clocked integrator an error at the OTA's input is integrated as an input error of the same size.
+
+![Model output spectrum at tt with the 8 kHz band shaded](model_spectrum.png)
+
+The spectrum is the model's output at tt for a -6 dBFS input at 5031 Hz (bin 161 of 2^16), with a 4-term Blackman-Harris window, from `make plots` on commit 4267fc4. Beyond the band the quantization noise rises at 40 dB a decade.
+
+![Decoded DC level against the input, and the model's integral nonlinearity](dc_transfer.png)
+
+The three circles are the transistors' decoded levels at tt from `make convert`. The line is the model at tt, averaged over 8192 cycles a level from -0.9 to +0.9 of full scale. The model has no nonlinearity of its own beyond the loop's, so its INL of 0.036% FS at most is the granularity of the 8192-cycle average, not a property of the circuit. A full transistor-level linearity sweep is too long a record for CI.
+
+![First OTA PSRR against frequency](psrr.png)
+
+The PSRR curve is the held first integrator on the extracted layout at tt without mismatch, from the model bench's small-signal run in `make plots`. Mismatch lowers it, and the worst of 10 samples at each corner is the figure in the table.
+
+![The drawn first integrator](integ1_layout.png)
+
+The first integrator (ota1, its CMFB, the switches and a common-centroid array of 40 MIM units with a ring of dummies) is 111,360 um2, with zero DRC errors and an LVS match.
+
+## Self-test
+
+While you hold test_en high, the self-test logic applies three test levels to the modulator in place of its input, in the order -1/2, 0 and +1/2 of full scale. Half A of the first sampling capacitor samples the reference, and half B samples zero. At each level the logic waits for the loop to settle, counts the ones of dout over 1024 clocks and checks the count against a window. It then raises test_done, holds the verdict on test_pass and shifts the verdict and the three counts out on test_sdo.
+
+The logic has no reset. It is cleared while test_en is low, and it starts a new test every time test_en rises. While test_en is high, dout carries the test levels and not the input, so your decimation filter should ignore it until test_en is low again.
+
+### Running the test
+
+1. Power up vdd, vref and clk with test_en low, and keep test_en low for at least two clocks after vdd and clk are up.
+2. Raise test_en no sooner than 20 us after vdd has settled, because the bias can take up to 20 us to start.
+3. Keep test_en high. test_done rises on the 3203rd rising edge of clk after test_en rises, about 1564 us later. test_pass is valid from the same edge.
+4. Read test_pass, or read the frame on test_sdo on the 34 falling edges of clk that follow, starting with the falling edge just after test_done rises.
+5. Take test_en low to end the test. Every output is 0 after at most two rising edges of clk. Keep test_en low for at least two clocks before you start another test.
+
+Taking test_en low before test_done rises aborts the test in the same way.
+
+| Edge after test_en rises | Time (us) | Event |
+|---|---|---|
+| 3 | 1.5 | tm and aneg rise, and the -1/2 level settles for 64 clocks |
+| 67 | 32.7 | the ones of dout are counted over 1024 clocks |
+| 1091 | 532.7 | aneg falls, and the 0 level settles for 32 clocks |
+| 1123 | 548.3 | the 0 level is counted over 1024 clocks |
+| 2147 | 1048.3 | apos rises, and the +1/2 level settles for 32 clocks |
+| 2179 | 1064.0 | the +1/2 level is counted over 1024 clocks |
+| 3203 | 1564.0 | tm and apos fall, test_done rises, test_pass is valid and test_sdo carries the pass flag |
+| 3236 | 1580.1 | test_sdo carries the last bit of the frame |
+| 3237 | 1580.6 | test_sdo stays 0 from here while test_en is high |
+
+The times are the edge number times the clock period, so the actual delay from test_en can be up to one period shorter.
+
+### Result frame
+
+The frame is 34 bits long and is shifted out MSB first, one bit after each rising edge of clk from the edge that raises test_done. Sample each bit on the falling edge that follows. Each count is an unsigned 11-bit number of ones, from 0 to 1024.
+
+| Bits | Width | Field | On test_sdo after edge |
+|---|---|---|---|
+| 33 | 1 | pass flag, equal to test_pass | 3203 |
+| 32:22 | 11 | ones counted at the -1/2 level | 3204 to 3214 |
+| 21:11 | 11 | ones counted at the 0 level | 3215 to 3225 |
+| 10:0 | 11 | ones counted at the +1/2 level | 3226 to 3236 |
+
+### Window and counts
+
+At a level L, a count of ones over 1024 clocks decodes to 2 × ones / 1024 - 1, so the expected count is 512 × (1 + L). A level passes when |2 × ones - 1024 × (1 + L)| is at most 30, a decoded error of at most 2.93% of full scale, so each count must lie within 15 of its expected value. test_pass is high only if all three levels pass. The count length and the window are parameters of the logic (COUNT and WINDOW). The transistor-level bench runs 256 cycles a level with a 12-count (5%) window.
+
+| Level | tm, apos, aneg | Expected ones | Passing counts |
+|---|---|---|---|
+| -1/2 | 1, 0, 1 | 256 | 241 to 271 |
+| 0 | 1, 0, 0 | 512 | 497 to 527 |
+| +1/2 | 1, 1, 0 | 768 | 753 to 783 |
+
+A modulator without level error can still read one count away from the expected value, because the ones are counted over a rectangular window of the loop's output.
+
+### test_en high at power-up
+
+If test_en is already high when vdd and clk come up, the logic starts from an unknown state. In simulation every output stays unknown, and on silicon tm, apos and aneg may apply a test level while test_done and test_pass may read high with a meaningless result. This lasts until test_en has been low for two clocks, after which every output is 0. Hold test_en low at power-up as described above to avoid it.
