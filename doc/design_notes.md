@@ -119,6 +119,7 @@ A relaxed dc run of 203 cycles took 302 to 336 CPU s (1.5 to 1.65 s a cycle), ag
 - **The held op at ss_cold failed every stepping method on the extracted block.** It fell back to a transient op that settled with the summing nodes at 0.94 V and the output 233 mV off, which read as 8.7 dB of PSRR. The held benches now give .nodeset guesses at the held levels and rshunt = 1e14 ohm, 3000 times the scaffold's 30 Gohm. With these, no run on that netlist falls back to a transient op (tt, ss_cold and ff_hot, and 30 samples). The nominal figures of psrr, ota1_gain and ota2_gain are unchanged to the digits printed.
 - **The stability bench gave no figure on the extracted block** in the clean-clone CI run on commit 2fd2f41 ("no such vector as tail_a"). It probed each copy's tail as xa.xinteg1.xota.tail, inside a copy subcircuit. signoff maps such a name onto the flat extracted net (xota_tail) only for a top-level instance of the drawn cell. Each copy's first integrator now stands at the top level beside its copy, as xinteg1_a and xinteg1_b, with the same nets. A 0.3 us run of that deck found the tail vectors on both the extracted netlist and the schematic.
 - **Why the extracted vref-to-output gain lies 0.39 to 0.50 dB above a1.** The extraction puts 42 to 46 fF between the top and bottom plate nets of each two-unit Cs1 half (+9%) and 264 fF from each summing node to its output across the 16 units of Ci1 (+6.8%). The ratio moves because the units' wiring differs between Cs1 and Ci1, not because of the scaffold. The input and the reference share Cs1, so the loop's a1 moves for both alike. This is not mended yet (listed in signoff/pending).
+- **Moving the capacitor tracks fixed a1 and broke PSRR.** In each unit row's channel, each Cs1 half's top and bottom tracks lay side by side, and half A's bottom track lay beside the summing node. Ordering the tracks as tops beside the summing node, then bottoms, then vss (outp sump topap topbp botap botbp vss, mirrored on the n side) cut the top-to-bottom wiring from 116 to 73 fF a side and the bottom-to-summing-node coupling from 12.5 to 1.9 fF. The gain from vref then lay 0.05 to 0.07 dB above a1 (tt and ff_hot, 10 samples each), but the worst PSRR fell from 46.10 to 44.98 dB (ff_hot, the same sample), under the specification's 45 dB. Part of the fall is the signal gain itself (0.43 dB), and the rest follows the top-plate tracks of half B, whose coupling to vdd went from 4.40 and 4.10 fF to 4.75 and 3.78 fF (n and p side). Swapping the two bottom tracks gave the same 44.98 dB. Single runs of the psrr bench on copies of the layout script, commit 2d601f1; not taken, since the PSRR row binds and the a1 row does not.
 
 ## Model, spectrum and logic
 
