@@ -120,6 +120,7 @@ A relaxed dc run of 203 cycles took 302 to 336 CPU s (1.5 to 1.65 s a cycle), ag
 - **The stability bench gave no figure on the extracted block** in the clean-clone CI run on commit 2fd2f41 ("no such vector as tail_a"). It probed each copy's tail as xa.xinteg1.xota.tail, inside a copy subcircuit. signoff maps such a name onto the flat extracted net (xota_tail) only for a top-level instance of the drawn cell. Each copy's first integrator now stands at the top level beside its copy, as xinteg1_a and xinteg1_b, with the same nets. A 0.3 us run of that deck found the tail vectors on both the extracted netlist and the schematic.
 - **Why the extracted vref-to-output gain lies 0.39 to 0.50 dB above a1.** The extraction puts 42 to 46 fF between the top and bottom plate nets of each two-unit Cs1 half (+9%) and 264 fF from each summing node to its output across the 16 units of Ci1 (+6.8%). The ratio moves because the units' wiring differs between Cs1 and Ci1, not because of the scaffold. The input and the reference share Cs1, so the loop's a1 moves for both alike. This is not mended yet (listed in signoff/pending).
 - **Moving the capacitor tracks fixed a1 and broke PSRR.** In each unit row's channel, each Cs1 half's top and bottom tracks lay side by side, and half A's bottom track lay beside the summing node. Ordering the tracks as tops beside the summing node, then bottoms, then vss (outp sump topap topbp botap botbp vss, mirrored on the n side) cut the top-to-bottom wiring from 116 to 73 fF a side and the bottom-to-summing-node coupling from 12.5 to 1.9 fF. The gain from vref then lay 0.05 to 0.07 dB above a1 (tt and ff_hot, 10 samples each), but the worst PSRR fell from 46.10 to 44.98 dB (ff_hot, the same sample), under the specification's 45 dB. Part of the fall is the signal gain itself (0.43 dB), and the rest follows the top-plate tracks of half B, whose coupling to vdd went from 4.40 and 4.10 fF to 4.75 and 3.78 fF (n and p side). Swapping the two bottom tracks gave the same 44.98 dB. Single runs of the psrr bench on copies of the layout script, commit 2d601f1; not taken, since the PSRR row binds and the a1 row does not.
+- **Symmetric trunk neighbours brought PSRR back only to the limit.** With the same track order and the trunks ordered outp sump vss sumn outn vref, so that each summing node's trunk lies between its own output and vss, the worst PSRR read 45.08 dB and the gain from vref 0.07 to 0.09 dB above a1 (ff_hot and tt, 10 samples each; ss_cold not run). Each summing node side still couples 1 to 2 fF more to vdd on the n side than on the p side (sumn 6.25 against sump 4.27 fF, each top plate about 1 fF more), through the device channels, where the nets outside the priority list sit after the n side's tracks in every other channel. Placing those nets beside vss in the middle of each channel instead put 7.6 fF more of vdd on the n side and PSRR fell to 38.0 dB. Not taken: 0.08 dB of margin on a row that binds, over 10 fixed samples, is less than the 1.1 dB of the drawn layout, and a1 sets no row of the specification.
 
 ## Model, spectrum and logic
 
