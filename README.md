@@ -49,7 +49,7 @@ Both configurations simulate the first integrator from its drawn layout, extract
 | res_high_po noise over sqrt(4kTR) | 0.9 to 1.1 | schematic | 1.000 | 1.000 | 1.000 | CI |
 | Self-test logic bench around the model, failed checks; unknown outputs after reset | 0; 0 | RTL and model | 0; 0 | | | CI |
 | Self-test logic after the OpenROAD flow: worst setup and hold slack at the slow and fast Liberty corners with a 5% derate (ns), routing and antenna violations | at least 0, at least 0, 0 | routed layout | 194.94, 0.256, 0 | | | CI |
-| Planted faults caught: startup_cut (bias_startup), window_sign (logic_bench), swapped_unit (LVS of integ1); input_pair_well not caught | all | | 3 of 4 | | | CI |
+| Planted faults caught: startup_cut (bias_startup), window_sign (logic_bench), swapped_unit (LVS of integ1); input_pair_well (model rows) not caught | all | | 3 of 4 | | | CI, and the faults alone on commit 5e3f89b |
 
 The specification also asks for the first OTA's gain on the schematic. `signoff sim signoff/shelteredsigma.toml ota1_gain --corner tt,ss_cold,ff_hot --samples 0 --schematic` on commit bc3e6a1 gave 68.04, 68.43 and 67.10 dB at zero output, 66.43, 66.83 and 63.91 dB at 0.71 V, and 65.45, 65.63 and 61.15 dB at 0.81 V (tt, ss_cold, ff_hot). The crossing figures are in doc/crossings.md.
 
@@ -77,7 +77,7 @@ These are the wall times of one-thread runs in the clean-clone `.ci/run` on comm
 | shelteredsigma | logic | RTL and model | 1 | 4 | 4 |
 | shelteredsigma | switch | schematic, one gate | 3 | 1 | 1 |
 
-The benches took 11,706 s (195 minutes) in all. The planted faults rerun their rows in 293 s of wall time (startup at three corners, the logic bench, and the model at three corners after the patched block is drawn and extracted again).
+The benches took 11,706 s (195 minutes) in all. The planted faults reran their rows in 293 s of wall time there (startup at three corners, the logic bench, and the model's SNDR at three corners after the patched block is drawn and extracted again). The input-pair well fault now reruns the supply-spur row instead, whose 15 samples run only the held small-signal block run, and took 110 s of wall time in `signoff run signoff/shelteredsigma.toml --only faults` on commit 5e3f89b.
 
 ## Running it
 
