@@ -19,7 +19,8 @@ module shelteredsigma #(
     parameter real VDD_NOMINAL = 1.8,
 
     // input-referred differential noise: rms of the white part each cycle (V), and the
-    // flicker density times frequency (V^2), both estimates from .noise
+    // flicker density times frequency (V^2), both estimates from .noise on the held first
+    // integrator, since ngspice has no periodic noise analysis
     parameter real NOISE_WHITE_V = 0.0,
     parameter real NOISE_FLICKER_V2 = 0.0,
     parameter int SEED = 1,

@@ -56,7 +56,7 @@ Every figure is untrimmed. The corners are tt (typical, 1.8 V, 27 C), ss_cold (s
 | In-band spur from a 20 mV-peak, 5 kHz tone on vdd, worst of 5 mismatch samples (dBFS) | at most -70 | -76.93 | -78.39 | -75.80 | model |
 | DC level error at -0.5, 0 and +0.5 of full scale (% FS) | at most 1.5 | 0.192 | 0.144 | 0.192 | extracted |
 | DC level error, worst of 3 mismatch samples at tt (% FS) | at most 1.5 | 0.433 | | | extracted |
-| Model against transistors, decoded DC level, worst of three levels (% FS) | at most 0.5 | 0.240 | | | model and extracted |
+| Model against transistors, decoded DC level, worst of three levels (% FS) | at most 0.5 | 0.240 | 0.192 | 0.240 | model and extracted |
 | Supply current while converting (mA) | at most 0.55 at tt | 0.395 | | | extracted |
 | First OTA DC gain (dB) | at least 60 | 68.53 | 69.06 | 67.36 | extracted |
 | First integrator settling to 0.1% of its largest step (ns) | at most 180 | 111.2 | 118.7 | 114.4 | extracted |
