@@ -16,7 +16,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
      - With pfet_01v8 inputs and the summing nodes at 0.45 V, the input pair's source must sit above a 1.62 V supply at ss, -40 C, so the tail has no headroom. The test levels +1/2 and -1/2 raise the summing nodes to 0.675 V, which starves the pair even at typical.
      - high
      - pfet_01v8_lvt input pairs with their wells tied to their sources. Half A's top plates return to vss at the +1/2 and -1/2 levels, which puts the summing nodes near 0.225 V. The pair must work from 0.2 V to 0.55 V at ss_cold.
-     - The ota1_gain and stability benches print the tail's source-drain margin above saturation at every corner (tail_margin_v, 0.31 V at ss_cold on the extracted block in the CI run on commit bc3e6a1). The selftest deck at ss, -40 C, 1.62 V passed on the schematic with counts 64, 128 and 192 (`signoff sim signoff/shelteredsigma.toml selftest --corner ss_cold --schematic` on commit d083795); it has not been run at ss_cold on the extracted block.
+     - The ota1_gain and stability benches print the tail's source-drain margin above saturation at every corner (tail_margin_v, 0.31 V at ss_cold on the extracted block in the CI run on commit bc3e6a1). The selftest deck at ss, -40 C, 1.62 V passed on the schematic with counts 64, 128 and 192 (`signoff sim signoff/shelteredsigma.toml selftest --corner ss_cold --schematic` on commit d083795); on the extracted block it passed there too, with counts 67, 128 and 192 (`make selftest-ss-cold` on commit 5e3f89b).
    * - DR2
      - A plain 1.8 V transmission gate is nearly off at 0.9 V at ss, -40 C, 1.62 V (about 450 kohm for W 2/4 um), so no switch can settle in a 230 ns phase.
      - high
