@@ -41,7 +41,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
      - The bias may take 20 us to start while the first level settles for only 15.6 us, and test_en high at power-up leaves the logic uncleared.
      - medium
      - The dc bench ramps the supply and holds 41 cycles. The first self-test level settles for 64 cycles, and test_en must stay low for two clocks after power-up and rise no sooner than 20 us after the supply.
-     - The dc bench (1 us ramp, 41 cycles of hold) at every corner, and the selftest bench, which starts with test_en low. The logic bench's reset test (row logic_reset, no unknown output after two clocks with test_en low) has a case with test_en high from time zero and prints what the tester sees until test_en has been low for two clocks: every output unknown in RTL while test_en is high, and 0 from the first clock low. The dc bench at ss_cold with a 1 ms ramp decoded -0.5, 0.00048 and 0.5 with 0.048% FS of error (`signoff sim build/long/long.toml dc_slow_ramp --corner ss_cold --samples 0 --schematic`, the configuration that `make dc-slow-ramp` writes, on commit d083795).
+     - The dc bench (1 us ramp, 41 cycles of hold) at every corner, and the selftest bench, which starts with test_en low. The logic bench's reset test (row logic_reset, no unknown output after two clocks with test_en low) has a case with test_en high from time zero and prints what the tester sees until test_en has been low for two clocks: every output unknown in RTL while test_en is high, and 0 from the first clock low. The dc bench at ss_cold with a 1 ms ramp decoded -0.5, 0.00048 and 0.5 with 0.048% FS of error (`signoff sim build/long/long.toml dc_slow_ramp --corner ss_cold --samples 0 --schematic`, the configuration that `make dc-slow-ramp` writes, on commit d083795), and on the extracted first integrator -0.50144, -0.00144 and 0.49952 with 0.144% FS of error (`make dc-slow-ramp` on commit 5e3f89b).
    * - DR7
      - An unwindowed coherent spectrum of this loop has a floor near 54 dB.
      - medium

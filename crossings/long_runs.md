@@ -19,5 +19,6 @@ These runs simulate the first integrator from its extracted layout, with its par
 | selftest with inp and inn at vdd through 1 kohm, at tt | `signoff sim build/long/long.toml selftest_vdd --corner tt --samples 0` (the second half of `make selftest-inputs`) | pass, counts 66, 128 and 193, 0.397 mA, 2086 s |
 | startup at ss, -40 C, 1.62 V with low passives | `signoff sim crossings/crossings.toml startup --corner ss_cold_rc_low --samples 0` | 2.89 us, ib1 10.58 uA; on every block's schematic (`--schematic`) 3.11 us. The 999 us of the crossing table, on an earlier schematic, did not recur. In a copy of the bench that printed ib1 over time (commit 005ecc9), the fast-ramp copy's ib1 stepped by 0.1% as the slow ramp ended at 1001 us, although the two copies share no node. A step over 2% there would read as exactly 999 us, which is the likely mechanism, but it was not traced further |
 | selftest at ss, -40 C, 1.62 V | `make selftest-ss-cold` (`signoff sim signoff/shelteredsigma.toml selftest --corner ss_cold --samples 0`), on commit 5e3f89b | pass, counts 67, 128 and 192, 0.276 mA, about 40 minutes of wall time beside other runs |
+| dc at ss, -40 C, 1.62 V with a 1 ms supply ramp | `make dc-slow-ramp` (`signoff sim build/long/long.toml dc_slow_ramp --corner ss_cold --samples 0`), on commit 5e3f89b | levels -0.50144, -0.00144 and 0.49952, error 0.144% FS, the model within 0.192% FS of them, 0.274 mA, 2711 CPU s |
 | ota1_gain and ota2_gain at the nine crossings | `signoff sim crossings/crossings.toml ota1_gain ota2_gain --corner ss_cold_hv,ff_hot_lv,tt_hot_lv,ss_hot_lv,ff_cold_hv,tt_rc_high,tt_rc_low,ss_cold_rc_low,ff_hot_rc_high --samples 0` | ota1 at zero output 66.69 dB or more. At the 0.71 V peak 62.40 dB or more. At 0.81 V it is 55.45 dB at ss_hot_lv, 55.82 dB at tt_hot_lv and 55.84 dB at ff_hot_lv (under 60 dB, listed in signoff/pending), and 61.95 dB or more at the other six. ota2 at its 0.48 V peak 67.03 dB or more, and at 0.58 V 65.83 dB or more |
 
