@@ -100,6 +100,16 @@ proc blocks::integrate {points low high} {
     return $total
 }
 
+# Control lines for one source's transfer to the first integrator's output, at 5 kHz and over the band
+proc blocks::transfer {dir name} {
+    return "ac lin 1 5k 5k
+let $name = mag(v(outp) - v(outn))
+echo \"${name}_gain = \$&$name\"
+ac dec 10 10 100k
+let ${name}_sweep = mag(v(outp) - v(outn))
+wrdata $dir/${name}_sweep.txt ${name}_sweep"
+}
+
 # Small-signal runs of the held integrators: gains, supply rejection, noise, capacitor and resistor checks
 proc blocks::held {dir header netlist} {
     variable root
@@ -110,7 +120,7 @@ proc blocks::held {dir header netlist} {
 .param cmc_rest=0.9 cmc_sign=1
 .include $root/benches/integ1_held.inc
 
-* one Cs1 unit and one bias resistor, alone
+* one Cs1 unit, and one resistor of the bias's own res_high_po size, alone
 xunit unit_top 0 sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 vunit unit_top 0 dc 0 ac 0
 xpoly poly 0 0 sky130_fd_pr__res_high_po w=1.41 l=44.4
@@ -141,20 +151,10 @@ alter vscaffold_n acmag = 0
 alter vscaffold2_p acmag = 0
 alter vscaffold2_n acmag = 0
 alter vreference acmag = 1
-ac lin 1 5k 5k
-let signal = mag(v(outp) - v(outn))
-echo \"signal_gain = \$&signal\"
-ac dec 10 10 100k
-let signal_sweep = mag(v(outp) - v(outn))
-wrdata $dir/signal_sweep.txt signal_sweep
+[transfer $dir signal]
 alter vreference acmag = 0
 alter vsupply acmag = 1
-ac lin 1 5k 5k
-let supply = mag(v(outp) - v(outn))
-echo \"supply_gain = \$&supply\"
-ac dec 10 10 100k
-let supply_sweep = mag(v(outp) - v(outn))
-wrdata $dir/supply_sweep.txt supply_sweep
+[transfer $dir supply]
 
 * feedback factor from a current into the outputs
 alter vsupply acmag = 0
@@ -285,6 +285,16 @@ proc blocks::comparator {dir header netlist} {
     return [dict create comparator_offset_mv $offset_mv]
 }
 
+# Read an output noise spectrum as the input-referred density, frequency and V^2/Hz in turn
+proc blocks::input_density {file beta} {
+    set density {}
+    foreach row [read_columns $file] {
+        lassign $row frequency onoise
+        lappend density $frequency [expr {($onoise * $beta) ** 2}]
+    }
+    return $density
+}
+
 # All block runs, turned into the model's parameters
 # Without the clocked runs, settling and the comparator are taken as ideal.
 proc blocks::parameters {dir header netlist temp_c {clocked 1}} {
@@ -302,16 +312,8 @@ proc blocks::parameters {dir header netlist temp_c {clocked 1}} {
 
     # input-referred noise density: the output's, times the feedback factor
     set beta [dict get $held feedback]
-    set density {}
-    foreach row [read_columns [dict get $held noise_file]] {
-        lassign $row frequency onoise
-        lappend density $frequency [expr {($onoise * $beta) ** 2}]
-    }
-    set weak_density {}
-    foreach row [read_columns [dict get $held weak_noise_file]] {
-        lassign $row frequency onoise
-        lappend weak_density $frequency [expr {($onoise * $beta) ** 2}]
-    }
+    set density [input_density [dict get $held noise_file] $beta]
+    set weak_density [input_density [dict get $held weak_noise_file] $beta]
 
     # white floor, the lowest density up to 10 MHz, and the flicker part's in-band power
     set white {}

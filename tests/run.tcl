@@ -4,20 +4,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 set cases [file join $root tests cases]
 source [file join $root scripts dcest.tcl]
 
-set passed 0
-set failed 0
-
-# Record one result and report it
-proc result {name ok detail} {
-    global passed failed
-    if {$ok} {
-        incr passed
-        puts "pass  $name"
-    } else {
-        incr failed
-        puts "FAIL  $name: $detail"
-    }
-}
+source [file join $root tests harness.tcl]
 
 # Decode a case file and compare with a known level
 proc decodes_to {name file want tolerance} {
@@ -27,15 +14,6 @@ proc decodes_to {name file want tolerance} {
         return
     }
     result $name [expr {abs($got - $want) <= $tolerance}] "decoded $got, expected $want"
-}
-
-# Expect a call to fail with a message that contains a pattern
-proc fails_with {name script pattern} {
-    if {[catch {uplevel #0 $script} message]} {
-        result $name [string match *$pattern* $message] "failed with '$message'"
-    } else {
-        result $name 0 "returned '$message' where a failure was expected"
-    }
 }
 
 puts "dc estimator"
@@ -96,47 +74,9 @@ fails_with "finger merge on an unread word" {merge::lines {"X0 a g b vdd sky130_
 set status [catch {exec tclsh [file join $root scripts merge_parallel.tcl] [file join $cases no_such_netlist.spice] [file join $root build merge_test.spice]} output]
 result "finger merge on a missing file" [expr {$status != 0}] $output
 
-# spectral measurement; a missing test fails
-set spectral [file join $root tests spectrum.tcl]
-if {![file exists $spectral]} {
-    result "spectrum test" 0 "no file $spectral"
-} else {
-    puts "spectral measurement"
-    set status [catch {exec tclsh $spectral 2>@1} output]
-    foreach line [split [string trimright $output] \n] {
-        puts "  $line"
-    }
-    if {[regexp -line {^(\d+) passed, (\d+) failed$} [lindex [split [string trim $output] \n] end] -> good bad]} {
-        incr passed $good
-        incr failed $bad
-        if {$status != 0 && $bad == 0} {
-            result "spectrum test exit status" 0 "exited $status"
-        }
-    } else {
-        result "spectrum test" 0 "no closing count line"
-    }
-}
-
-# logic smoke test in Icarus; a missing test fails
-set logic [file join $root tests logic run.tcl]
-if {![file exists $logic]} {
-    result "logic test" 0 "no file $logic"
-} else {
-    puts "self-test logic"
-    set status [catch {exec tclsh $logic 2>@1} output]
-    foreach line [split [string trimright $output] \n] {
-        puts "  $line"
-    }
-    if {[regexp -line {^(\d+) passed, (\d+) failed$} [lindex [split [string trim $output] \n] end] -> good bad]} {
-        incr passed $good
-        incr failed $bad
-        if {$status != 0 && $bad == 0} {
-            result "logic test exit status" 0 "exited $status"
-        }
-    } else {
-        result "logic test" 0 "no closing count line"
-    }
-}
+# spectral measurement and the self-test logic, each in its own script
+run_suite "spectral measurement" [file join $root tests spectrum.tcl]
+run_suite "self-test logic" [file join $root tests logic run.tcl]
 
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]

@@ -5,20 +5,8 @@ set cases [file join $root tests cases]
 set script [file join $root scripts spectrum.tcl]
 source $script
 
-set passed 0
-set failed 0
-
-# Record one result and report it
-proc result {name ok detail} {
-    global passed failed
-    if {$ok} {
-        incr passed
-        puts "pass  $name"
-    } else {
-        incr failed
-        puts "FAIL  $name: $detail"
-    }
-}
+source [file join $root tests harness.tcl]
+set failure_prefix spectrum:
 
 # Return the key=value pairs of one comment line of a case file
 proc case_line {file label} {
@@ -75,16 +63,6 @@ proc reads {name file label checks} {
         lappend details [format "%s %.4f against %.4f" $key $value $target]
     }
     result $name $ok [join $details ", "]
-}
-
-# Expect a call to fail with a spectrum message that contains a pattern
-proc fails_with {name script pattern} {
-    if {[catch {uplevel #0 $script} message]} {
-        result $name [expr {[string match spectrum:* $message] && [string match *$pattern* $message]}] \
-            "failed with '$message'"
-    } else {
-        result $name 0 "returned '$message' where a failure was expected"
-    }
 }
 
 # Run the command line and return its exit status and output
