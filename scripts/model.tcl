@@ -22,7 +22,7 @@ proc model::parameters {figures vdd} {
 }
 
 # Compile the model with its parameters and run one record
-# The plan is a list of the record bench's plusargs; the bits come back as a list of 0 and 1.
+# The plan is a list of the record bench's plusargs. Returns the file of bits, one a line.
 proc model::record {dir name parameters plan} {
     variable root
     set defaults [file join $dir $name.parameters.sv]

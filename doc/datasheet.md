@@ -68,9 +68,9 @@ Every figure is untrimmed. The corners are tt (typical, 1.8 V, 27 C), ss_cold (s
 | Self-test logic, worst setup and hold slack at the slow and fast Liberty corners with a 5% derate (ns) | at least 0 | 194.94, 0.256 | | | OpenROAD, routed |
 | Routing and antenna violations of the self-test logic | 0 | 0 | | | OpenROAD, routed |
 
-The stretch rows are missed. SNDR reads 80.07 dB at worst against a stretch of 84 dB, and the loop's own quantization noise alone reads 84.4 to 86.4 dB in the same record, so 84 dB is practically out of reach for a 1-bit second-order loop at this oversampling ratio. PSRR reads 46.10 dB at worst against a stretch of 55 dB.
+The stretch rows are missed. SNDR reads 80.07 dB at worst against a stretch of 84 dB, and an ideal loop (the loop's equations in double precision, no noise, zero starting state) read through the same measurement gives 84.39 to 86.39 dB at bins 157, 161 and 163 of 2^16 (a run outside CI, while the measurement was written), so 84 dB is practically out of reach for a 1-bit second-order loop at this oversampling ratio. PSRR reads 46.10 dB at worst against a stretch of 55 dB.
 
-The model's noise is an estimate. ngspice has no periodic noise analysis and its devices are silent in transient, so the first integrator's noise comes from .noise with the integrator held in its integrating phase. The model takes the output noise, refers it to the OTA's input through the measured feedback factor, adds the kT/C of the sampling capacitors at the corner's temperature, and draws seeded white and 1/f samples of the same power. The model's in-band noise is 21.7 to 26.3 uV rms over the corners, about half of it 1/f noise, whose corner lies near 110 to 160 kHz. The supply tone enters the model through the first OTA's supply rejection referred to the input (42.7 to 45.3 dB at 5 kHz without mismatch). The model takes the held figure divided by the feedback factor, which makes it conservative, because in the clocked integrator an error at the OTA's input is integrated as an input error of the same size.
+The model's noise is an estimate. ngspice has no periodic noise analysis and its devices are silent in transient, so the first integrator's noise comes from .noise with the integrator held in its integrating phase. The model takes the output noise, refers it to the OTA's input through the measured feedback factor, adds the kT/C of the sampling capacitors at the corner's temperature, and draws seeded white and 1/f samples of the same power. The model's in-band noise, worked out from the white and 1/f figures that the model bench printed in the CI run, is 21.7 to 26.3 uV rms over the corners (the bench prints it as model_in_band_uv from commit 2d601f1 on), about half of it 1/f noise, whose corner lies near 110 to 160 kHz. The supply tone enters the model through the first OTA's supply rejection referred to the input (42.7 to 45.3 dB at 5 kHz without mismatch). The model takes the held figure divided by the feedback factor, which makes it conservative, because in the clocked integrator an error at the OTA's input is integrated as an input error of the same size.
 
 ![Model output spectrum at tt with the 8 kHz band shaded](model_spectrum.png)
 
@@ -78,11 +78,11 @@ The spectrum is the model's output at tt for a -6 dBFS input at 5031 Hz (bin 161
 
 ![Decoded DC level against the input, and the model's integral nonlinearity](dc_transfer.png)
 
-The three circles are the transistors' decoded levels at tt from `make convert`. The line is the model at tt, averaged over 8192 cycles a level from -0.9 to +0.9 of full scale. The model has no nonlinearity of its own beyond the loop's, so its INL of 0.036% FS at most is the granularity of the 8192-cycle average, not a property of the circuit. A full transistor-level linearity sweep is too long a record for CI.
+The three circles are the transistors' decoded levels at tt from `make convert` on commit 83a65fc (the same levels as the CI run). The line is the model at tt from the same `make plots` run, averaged over 8192 cycles a level from -0.9 to +0.9 of full scale. The model has no nonlinearity of its own beyond the loop's, so its INL of 0.036% FS at most is the granularity of the 8192-cycle average, not a property of the circuit. A full transistor-level linearity sweep is too long a record for CI.
 
 ![First OTA PSRR against frequency](psrr.png)
 
-The PSRR curve is the held first integrator on the extracted layout at tt without mismatch, from the model bench's small-signal run in `make plots`. Mismatch lowers it, and the worst of 10 samples at each corner is the figure in the table.
+The PSRR curve is the held first integrator on the extracted layout at tt without mismatch, from the model bench's small-signal run in `make plots` on commit 4267fc4. Mismatch lowers it, and the worst of 10 samples at each corner is the figure in the table.
 
 ![The drawn first integrator](integ1_layout.png)
 

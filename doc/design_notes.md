@@ -130,5 +130,9 @@ A relaxed dc run of 203 cycles took 302 to 336 CPU s (1.5 to 1.65 s a cycle), ag
 - **Icarus refuses an array element as the target of $value$plusargs.** The record bench reads its three DC levels into three scalars.
 - **SIGNOFF_SEED is empty at the nominal corners.** The model bench takes seed 0 there and 1000 times the sample's seed in mismatch runs, so every record draws its own noise.
 - **The model's test levels moved by half of their error parameter.** Half A's level was written as 0.5 (±1 + error), so an error of 0.1 full scale moved the count by 5% of full scale. The level is now ±0.5 + error, and the logic bench checks each tally against the shift it asked for.
-- **The first OTA's flicker noise is in band.** .noise on the held first integrator shows a 1/f corner near 110 kHz (ff_hot) to 160 kHz (ss_cold), referred to the OTA's input. From the figures that the model bench prints, the model's in-band noise is 4.7 to 6.9e-10 V² over the corners (21.7 to 26.3 uV rms), of which 1/f noise is 2.8 to 3.5e-10 V², about twice the plan's flicker budget of 1.5e-10 V². With quantization the total is near the plan's 8.1e-10 V², and the model's SNDR is 80.07 dB at worst (ff_hot) against a quantization-only 84.4 to 86.4 dB. It meets 78 dB, so the input pair was not changed.
+- **The first OTA's flicker noise is in band.** .noise on the held first integrator shows a 1/f corner near 110 kHz (ff_hot) to 160 kHz (ss_cold), referred to the OTA's input. From the figures that the model bench prints, the model's in-band noise is 4.7 to 6.9e-10 V² over the corners (21.7 to 26.3 uV rms), of which 1/f noise is 2.8 to 3.5e-10 V², about twice the plan's flicker budget of 1.5e-10 V². With quantization the total is near the plan's 8.1e-10 V², and the model's SNDR is 80.07 dB at worst (ff_hot) against 84.39 to 86.39 dB for the ideal loop through the same measurement (bins 157, 161 and 163 of 2^16, zero starting state, a run outside CI). It meets 78 dB, so the input pair was not changed.
 - **The planted input-pair well fault is not caught by any model row.** With ota1's input-pair wells on vdd (patched in a copy, schematic and layout script alike, then extracted), the model bench read 81.09 dB SNDR at ss_cold and 80.50 dB at ff_hot, and the supply spur -74.99 dBFS at worst over 5 samples at each corner. The first OTA's gain moved from 69.06 to 69.43 dB at ss_cold. The tail sits only 0.36 V below vdd at ss_cold with the summing nodes at 0.45 V, so the wells see 0.36 V of reverse bias and the threshold rises by about 0.07 V, which the 0.24 V of tail margin absorbs. The design is not made weaker to catch it, and the miss stands in signoff/pending.
+- **The record bench first clocked the model at 1.5 periods a cycle.** Its loop waited three quarters of a period before each rising edge and a quarter after the falling edge. The loop now waits a quarter period, rises, waits half a period, falls and reads dout, and waits the last quarter.
+- **The model bench's in-band noise figure named the wrong quantity.** in_band_noise_uv integrated the held integrator's input-referred density over the band, which leaves out the sampled white noise that the model spreads to fs/2 and draws each cycle. It is now held_in_band_uv, and model_in_band_uv gives the model's own in-band noise (24.1 uV rms at tt against 17.9 uV for the held figure).
+- **With HOME empty, the flow's KLayout and Yosys wrote their settings into /.** The flow script points HOME at a folder inside its own work folder, so nothing is written outside it.
+
