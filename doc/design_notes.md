@@ -60,8 +60,8 @@ Every crossing meets the project's rows (3 ns, 2 ns, 230 ns, 20 ns, 10 mV, 40 ko
 - **The summing nodes sat near 0.65 V, not 0.45 V, in the held small-signal benches.** ngspice's default gmin of 1e-12 S across every junction on a summing node passed about 7 pA through the 30 Gohm scaffold. The held benches set gmin to 1e-15 S, which puts the nodes at 0.45 V at tt. At ff_hot the junctions' own leakage of a few picoamps still pulls them toward 0.3 V, so every held bench prints the summing-node level.
 - **The dc bench ran past its 30 minute limit** at a 1 ns step limit with the default sparse solver, about 4.7 ms of CPU for each of 500 time points a cycle. KLU and a 5 ns step limit cut this by about 45% with the same decisions over 20 cycles, and the tt run took 19.5 minutes.
 - **The switch bench failed at ss_cold on a measure of where its worst point lies**, because an equality test on the maximum found no crossing there. The bench now prints the worst resistance alone.
-- **The stability bench's operating point converges only through ngspice's transient fallback**, since the comparator latch and the capacitor-only nodes have no DC solution. Its 16 clocked cycles before the hold bring every node to its operating state, and the latch starts from .ic.
-- **The whole sign-off run took 80 minutes of wall time on 8 cores**, because the 67-minute selftest deck starts only after the dc runs. Listing the selftest bench first in the configuration did not change that: in the next run it again waited behind the dc and stability runs. The bench list keeps its first order.
+- **The stability bench's operating point converged only through ngspice's transient fallback**, since the comparator latch and the capacitor-only nodes have no DC solution, and a clean-clone CI run on commit 4fe4695 printed that note for it. The bench now clocks one copy of the loop from a 1 us supply ramp, whose operating point at 0 V is trivial, so no latch starts metastable and no node starts charge-neutral. Both held copies then start from the prelude's node voltages (`wrnodev`, then `.tran ... uic`), so the held deck searches no operating point at all. Its runs at tt and ss_cold with the bench of commit 20c9f8b, and a trial at ff_hot with the relaxed prelude below, printed no stepping or fallback note.
+- **The whole sign-off run took 80 minutes of wall time on 8 cores**, because the 67-minute selftest deck starts only after the dc runs. Listing the selftest bench first in the configuration did not change that: in the next run it again waited behind the dc and stability runs. The bench list keeps its first order. A later check confirmed the cause. `signoff sim signoff/shelteredsigma.toml ota1_gain selftest --corner tt -j 1`, with the selftest bench listed first, started ota1_gain first (commit 20c9f8b), so the run order follows the rows of the locked limits, where selftest stands after dc, ota1_gain, settling, psrr, stability and startup. The bench list keeps its first order.
 - **ngspice's second .ac run hides the first run's vectors.** The psrr bench names the first plot explicitly when it takes the ratio.
 - **Held benches drifted off their summing-node level when hot.** The scaffold's 0.45 V sources now come from a follower of each output with a dc-only term that holds the summing-node common mode at 0.45 V, so junction leakage no longer pulls it to 0.26 V at ff_hot. The psrr bench's output offset at ff_hot fell from -11.06 mV to within 3.4 mV over 10 samples.
 - **Nothing loaded ib2 like the second integrator.** The held benches now hold integ2 in p2 beside integ1, on ib2 and on the first outputs, with its own scaffold.
@@ -70,7 +70,9 @@ Every crossing meets the project's rows (3 ns, 2 ns, 230 ns, 20 ns, 10 mV, 40 ko
 - **Device-name probes break on an extracted netlist.** The gain, stability and psrr benches now read node voltages only (the tail, the fold nodes and the top-source drains of the OTAs, named as in the schematic).
 - **The feedback factor in the held psrr bench is 0.74, not 0.79.** The OTA's input capacitance and the wire estimate add to Cs1 on the summing node, so the noise gain read from a current into the outputs is 1.35 at tt.
 - **With the integrators as its loads, the bias read 228 us of settling at ff_hot.** The held loads' 30 Gohm scaffold left their summing nodes near 1.6 V for milliseconds after the supply ramp, and ib1 crept across the 2% band. The startup bench holds its loads through 1 Mohm instead, which brings them to their operating point within microseconds (0.85 us of settling at ff_hot).
-- **The stability bench takes about 12 CPU minutes at tt.** Its 40 cycles of lead-in run two clocked copies of the loop, and the clock generator's edges set most time points. This is over the 5 minute aim and is not mended yet.
+- **The stability bench takes about 12 CPU minutes at tt.** Its 40 cycles of lead-in run two clocked copies of the loop, and the clock generator's edges set most time points. The bench now clocks one copy for 56 cycles from a supply ramp and starts both held copies from its node voltages, so only the 9.7 us of held steps run twice. At tt the run took 282 s of wall time against 438 s for the old deck beside it, on a loaded machine (commit 20c9f8b), with the held common modes within 6 mV of the old deck's and every overshoot under 0.8%. The overshoots differ from the old deck's in their small digits (int1 common mode 0.163 against 0.178%, int2 common mode 0.771 against 0.697%), because the loop reaches the hold in another state after 56 cycles from a ramp than after 40 from an operating point.
+- **In the stability command bench the first OTA's tail probe found no vector on the extracted block.** signoff maps a schematic probe such as `xinteg1_a.xota.tail` onto the extracted netlist only in plain decks, and the extracted netlist names the node `xota_tail`. The bench reads the netlist and probes whichever name it holds.
+- **A relaxed stability prelude was tried and not taken.** At reltol 1e-4 and a 20 ns step the 56-cycle prelude took half the time. At tt every node ended within 1.3 mV of the reltol 1e-5 reference and the held figures agreed within 0.1 points. At ss_cold the comparator's last decision differed, so the held copies started from another state of the loop, and the common-mode overshoots read 0.23 and 0.72% against 0.32 and 0.78% (the bench of commit 20c9f8b with its prelude settings changed). Since the relaxed run did not reproduce the reference's state, the prelude keeps reltol 1e-5 and a 2 ns step.
 - **The comparator bench's offset search lost its loop variables.** Each tran inside the control loop opens a new plot, which hides the vectors that let made in the plot before. The loop now keeps its vectors in the const plot and carries the decision across in a string variable.
 - **In every mismatch sample the comparator bench timed no decision.** Its timed decisions stepped the input between -1 and +1 mV about zero, so a sample whose offset lay outside 1 mV never flipped y, and the measures of the decision found nothing. Since the bench is one run, the offset of those samples was lost with it. The bench now bisects the offset first and times the decisions on 1 mV of overdrive about the offset it found. Run at tt with 3 samples (commit 005ecc9), it gave offsets of 2.71 to 9.35 mV, with the nominal decision at 3.36 ns and kickback at 2.77 mV.
 - **Load devices written with an m prefix failed** with "could not find a valid modelname", because the kit's MOSFETs are subcircuits. The CMFB switch loads in the clock generator bench use the X prefix.
