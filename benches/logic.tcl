@@ -85,11 +85,17 @@ proc echo {text pattern} {
     }
 }
 
-# Build both testbenches
+# Build the three testbenches
+compile selftest_tb "window bench" {rtl/selftest.sv tests/logic/selftest_tb.sv}
 compile model_tb "model bench" \
     {rtl/selftest.sv model/shelteredsigma.sv tests/logic/model_tb.sv}
 compile reset_tb "reset test" \
     {rtl/selftest.sv tests/logic/selftest_tb.sv tests/logic/reset_tb.sv}
+
+# Run each level one count beyond either edge of its window, on an exact density source
+set window_text [simulate selftest_tb "window bench"]
+echo $window_text {FAIL}
+set window_failures [figure "window bench" $window_text failures]
 
 # Run the self-tests against the model
 set model_text [simulate model_tb "model bench"]
@@ -98,9 +104,9 @@ set model_failures [figure "model bench" $model_text failures]
 
 # Run the reset test and show what a tester sees with test_en high from time zero
 set reset_text [simulate reset_tb "reset test"]
-echo $reset_text {^test_en high from time zero$|^  (at time zero|after clock|\(the RTL|hold any)|FAIL}
+echo $reset_text {^test_en high from time zero|^  (at time zero|after clock)|^unknown outputs counted|FAIL}
 set reset_failures [figure "reset test" $reset_text failures]
 set reset_unknowns [figure "reset test" $reset_text reset_unknowns]
 
-puts "failures = [expr {$model_failures + $reset_failures}]"
+puts "failures = [expr {$window_failures + $model_failures + $reset_failures}]"
 puts "reset_unknowns = $reset_unknowns"

@@ -19,6 +19,12 @@ set_output_delay $io_delay -clock clk [all_outputs]
 # clears every register, and one that misses the edge is cleared on the next.
 set_false_path -from [get_ports test_en]
 
+# Release por_n
+# por_n comes from the chip's power-on reset, with no relation to clk. It clears
+# every register at once, and when it rises every register but enable_meta
+# already holds its next state, so neither edge has a timed path.
+set_false_path -from [get_ports por_n]
+
 # Derate every delay by 5%
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05

@@ -9,6 +9,7 @@ module selftest #(
     parameter int SETTLE = 32
 ) (
     input  logic clk,
+    input  logic por_n,
     input  logic test_en,
     input  logic y,
     output logic tm,
@@ -47,8 +48,13 @@ module selftest #(
     // Synchronise the test request
     // Only enable_meta sees test_en rise asynchronously. Every other register
     // holds zero until enable_sync is set, so its next state cannot change then.
-    always_ff @(posedge clk) begin
-        if (!test_en) begin
+    // For the same reason por_n may rise at any time: only enable_meta can
+    // take a new value on that clock, and it is the synchroniser's first stage.
+    always_ff @(posedge clk or negedge por_n) begin
+        if (!por_n) begin
+            enable_meta <= 1'b0;
+            enable_sync <= 1'b0;
+        end else if (!test_en) begin
             enable_meta <= 1'b0;
             enable_sync <= 1'b0;
         end else begin
@@ -62,8 +68,9 @@ module selftest #(
     // Sample y on the falling edge
     // The modulator output is valid from 30 ns after clk rises until the next
     // rising edge, so the falling edge sits in the middle of that window.
-    always_ff @(negedge clk) begin
-        y_sample <= run & y;
+    always_ff @(negedge clk or negedge por_n) begin
+        if (!por_n) y_sample <= 1'b0;
+        else y_sample <= run & y;
     end
 
     // Check the finished level
@@ -77,8 +84,23 @@ module selftest #(
     end
 
     // Step through the levels
-    always_ff @(posedge clk) begin
-        if (!run) begin
+    // por_n clears at once, and a low run clears on the clock.
+    always_ff @(posedge clk or negedge por_n) begin
+        if (!por_n) begin
+            phase <= IDLE;
+            level <= 2'd0;
+            timer <= '0;
+            ones <= '0;
+            count_neg <= '0;
+            count_zero <= '0;
+            passed <= '0;
+            shifter <= '0;
+            tm <= 1'b0;
+            apos <= 1'b0;
+            aneg <= 1'b0;
+            test_done <= 1'b0;
+            test_pass <= 1'b0;
+        end else if (!run) begin
             phase <= IDLE;
             level <= 2'd0;
             timer <= '0;

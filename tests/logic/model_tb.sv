@@ -29,6 +29,7 @@ module model_case #(
 
     real vdd = 1.8, vss = 0.0, vref = 0.9, inp = 0.9, inn = 0.9;
     logic test_en = 1'b0;
+    logic por_n;
     logic dout, tm, apos, aneg, test_done, test_pass, test_sdo;
 
     int passes = 0, failures = 0;
@@ -70,6 +71,7 @@ module model_case #(
         .SETTLE(SETTLE)
     ) dut (
         .clk(clk),
+        .por_n(por_n),
         .test_en(test_en),
         .y(dout),
         .tm(tm),
@@ -150,11 +152,14 @@ module model_case #(
         level_names[1] = "0";
         level_names[2] = "+1/2";
 
-        // Power up with test_en low for two clocks
+        // Power up with por_n and test_en low for two clocks
+        por_n = 1'b0;
         repeat (2) @(posedge clk);
         #1;
         check({tm, apos, aneg, test_done, test_pass, test_sdo} === 6'b0,
-              "every output is a known 0 after two clocks with test_en low");
+              "every output is a known 0 after two clocks with por_n and test_en low");
+        #100;
+        por_n = 1'b1;
 
         // Raise test_en between clock edges, as a tester would
         @(negedge clk);

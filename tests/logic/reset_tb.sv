@@ -5,6 +5,7 @@
 module reset_tb;
     localparam real PERIOD = 488.28125;
     localparam int TEST_CYCLES = 3 + 64 + 2 * 32 + 3 * 1024;
+    localparam int POR_CLOCKS = 4;
 
     logic clk = 1'b0;
     int unknowns = 0, passes = 0, failures = 0;
@@ -12,8 +13,21 @@ module reset_tb;
     always #(PERIOD / 2) clk = ~clk;
 
     // Product builds from the smoke test, one with test_en high from time zero
-    selftest_harness #(.COUNT(1024), .WINDOW(30)) product (.clk(clk));
-    selftest_harness #(.COUNT(1024), .WINDOW(30), .EARLY_ENABLE(1'b1)) early (.clk(clk));
+    selftest_harness #(.COUNT(1024), .WINDOW(30), .POR_CLOCKS(POR_CLOCKS)) product (.clk(clk));
+    selftest_harness #(.COUNT(1024), .WINDOW(30), .EARLY_ENABLE(1'b1), .POR_CLOCKS(POR_CLOCKS)) early (.clk(clk));
+
+    // Count every unknown output of both builds, 1 ns after each clock edge and at time zero
+    int watched = 0;
+    initial begin
+        #1;
+        unknowns += product.outputs_unknown() + early.outputs_unknown();
+        watched++;
+    end
+    always @(clk) begin
+        #1;
+        unknowns += product.outputs_unknown() + early.outputs_unknown();
+        watched++;
+    end
 
     function automatic string level(input logic value);
         if (value === 1'b0) return "low";
@@ -43,7 +57,6 @@ module reset_tb;
             if ((INSTANCE.tm | INSTANCE.apos | INSTANCE.aneg | INSTANCE.test_done | INSTANCE.test_pass \
                  | INSTANCE.test_sdo) === 1'b1) raised++; \
         end \
-        unknowns += unknown; \
         INSTANCE.check(unknown == 0 && raised == 0, \
                        $sformatf("%s: outputs stay a known 0 for %0d more clocks (%0d unknown, %0d high)", \
                                  WHEN, CLOCKS, unknown, raised)); \
@@ -59,26 +72,18 @@ module reset_tb;
     end
 
     initial begin
-        // Record what a tester sees with test_en high from time zero
-        $display("test_en high from time zero");
+        // Record what a tester sees with test_en high from time zero and por_n low for a few clocks
+        $display("test_en high from time zero, por_n low for %0d clocks", POR_CLOCKS);
+        #0.5;
         $display("  at time zero: %s", `SEEN(early));
-        for (int clock = 1; clock <= 4; clock++) begin
+        for (int clock = 1; clock <= POR_CLOCKS + 2; clock++) begin
             @(posedge clk);
             #0.5;
-            $display("  after clock %0d with test_en high: %s", clock, `SEEN(early));
+            $display("  after clock %0d, por_n %s: %s", clock, level(early.por_n), `SEEN(early));
+            early.check(`SEEN(early) == seen(0, 0, 0, 0, 0, 0),
+                        $sformatf("test_en high from time zero: every output a known 0 after clock %0d", clock));
         end
-        fork
-            early.clear_check("test_en high from time zero, then low");
-            for (int clock = 1; clock <= 2; clock++) begin
-                @(posedge clk);
-                #0.5;
-                $display("  after clock %0d with test_en low: %s", clock, `SEEN(early));
-            end
-        join
-        $display("  (the RTL holds every output unknown while test_en stays high from time zero, and silicon can");
-        $display("  hold any state, so tm, apos and aneg may apply a test level until test_en is taken low)");
-        `HOLD_LOW(early, 8, "test_en high from time zero, then low")
-        early.run_case(0, 0, 0, 1'b1, "test_en high from time zero, then a full test");
+        early.await_result(1'b1, "test_en high from time zero, started when por_n rises");
 
         // Power up with test_en low
         $display("test_en low from time zero");
@@ -104,12 +109,30 @@ module reset_tb;
         product.clear_check("test_en dropped during the shift-out");
         `HOLD_LOW(product, 8, "test_en dropped during the shift-out")
 
+        // Pull por_n low while the 0 level is counted: the outputs clear at once
+        $display("por_n pulled low while the 0 level is counted");
+        `RAISE(product, 1500)
+        product.check(product.tm === 1'b1, "tm is high while the 0 level is counted");
+        #100;
+        product.por_n = 1'b0;
+        #1;
+        product.check(`SEEN(product) == seen(0, 0, 0, 0, 0, 0), "every output a known 0 1 ns after por_n falls");
+        repeat (2) @(posedge clk);
+        #100;
+        product.por_n = 1'b1;
+        repeat (2) @(posedge clk);
+        #1;
+        product.check(`SEEN(product) == seen(0, 0, 0, 0, 0, 0),
+                      "every output still 0 two clocks after por_n rises, while the request is synchronised");
+        product.clear_check("after por_n was pulled low");
+        `HOLD_LOW(product, 8, "after por_n was pulled low")
+
         // Clear a finished test that holds test_done and test_pass high
         product.run_case(0, 0, 0, 1'b1, "full test before a clear");
         product.clear_check("after a finished test");
         `HOLD_LOW(product, 8, "after a finished test")
 
-        unknowns += product.unknowns + early.unknowns;
+        $display("unknown outputs counted at %0d instants, two builds of six outputs each", watched);
         passes = product.passes + early.passes;
         failures = product.failures + early.failures;
         $display("reset_unknowns = %0d", unknowns);

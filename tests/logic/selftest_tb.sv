@@ -40,7 +40,8 @@ endmodule
 module selftest_harness #(
     parameter int COUNT = 256,
     parameter int WINDOW = 12,
-    parameter bit EARLY_ENABLE = 1'b0
+    parameter bit EARLY_ENABLE = 1'b0,
+    parameter int POR_CLOCKS = 3
 ) (
     input logic clk
 );
@@ -50,6 +51,7 @@ module selftest_harness #(
     localparam int SW = 1 + 3 * CW;
 
     logic test_en = EARLY_ENABLE;
+    logic por_n;
     logic y, tm, apos, aneg, test_done, test_pass, test_sdo;
     int offset_neg = 0, offset_zero = 0, offset_pos = 0;
     int passes = 0, failures = 0, unknowns = 0;
@@ -62,6 +64,7 @@ module selftest_harness #(
         .SETTLE(SETTLE)
     ) dut (
         .clk(clk),
+        .por_n(por_n),
         .test_en(test_en),
         .y(y),
         .tm(tm),
@@ -82,6 +85,14 @@ module selftest_harness #(
         .offset_pos(offset_pos),
         .y(y)
     );
+
+    // Hold the power-on reset low from time zero, and release it between clock edges
+    initial begin
+        por_n = 1'b0;
+        repeat (POR_CLOCKS) @(posedge clk);
+        #100;
+        por_n = 1'b1;
+    end
 
     // Tally the level controls once per cycle
     always @(negedge clk) begin
@@ -124,10 +135,6 @@ module selftest_harness #(
     // Run one self-test with the given count offsets and check what it reports
     task automatic run_case(input int neg, input int zero, input int pos, input bit expect_pass,
                             input string name);
-        int expected[3];
-        logic [SW-1:0] stream, expected_stream;
-        int cycles;
-
         $display("case %s (COUNT %0d, WINDOW %0d, offsets %0d %0d %0d)", name, COUNT, WINDOW, neg, zero, pos);
         offset_neg = neg;
         offset_zero = zero;
@@ -142,6 +149,14 @@ module selftest_harness #(
         pos_cycles = 0;
         bad_cycles = 0;
         test_en = 1'b1;
+        await_result(expect_pass, name);
+    endtask
+
+    // Wait for a running self-test to finish and check what it reports
+    task automatic await_result(input bit expect_pass, input string name);
+        int expected[3];
+        logic [SW-1:0] stream, expected_stream;
+        int cycles;
 
         cycles = 0;
         while (!test_done && cycles < 3 * COUNT + SETTLE_FIRST + 2 * SETTLE + 20) begin
@@ -157,9 +172,9 @@ module selftest_harness #(
         check(test_pass === expect_pass, $sformatf("%s: test_pass is %b", name, test_pass));
 
         // Read the stream on test_sdo, one bit per clock
-        expected[0] = COUNT / 4 + neg;
-        expected[1] = COUNT / 2 + zero;
-        expected[2] = 3 * COUNT / 4 + pos;
+        expected[0] = COUNT / 4 + offset_neg;
+        expected[1] = COUNT / 2 + offset_zero;
+        expected[2] = 3 * COUNT / 4 + offset_pos;
         expected_stream = {expect_pass, CW'(expected[0]), CW'(expected[1]), CW'(expected[2])};
         for (int i = SW - 1; i >= 0; i--) begin
             stream[i] = test_sdo;
@@ -191,23 +206,24 @@ module selftest_tb;
     selftest_harness #(.COUNT(256), .WINDOW(12), .EARLY_ENABLE(1'b1)) early (.clk(clk));
 
     initial begin
-        // Record the outputs with test_en high from power-up
-        repeat (4) @(posedge clk);
+        // Power up with test_en high: the outputs stay 0 while por_n is low, then the test runs by itself
         #1;
-        $display("test_en high from power-up, after 4 clocks: tm=%b apos=%b aneg=%b test_done=%b test_pass=%b test_sdo=%b",
-                 early.tm, early.apos, early.aneg, early.test_done, early.test_pass, early.test_sdo);
-        $display("  (unknown in RTL and a random state on silicon, until test_en is low for two clocks)");
-        early.clear_check("early, after test_en low");
-        early.run_case(0, 0, 0, 1'b1, "early, then nominal");
+        early.check(early.outputs_unknown() == 0 && {early.tm, early.apos, early.aneg, early.test_done,
+                                                     early.test_pass, early.test_sdo} === 6'b0,
+                    "early: every output is a known 0 at time zero with por_n low");
+        early.await_result(1'b1, "early, started by por_n");
 
         $display("reset check");
         bench.clear_check("bench at power-up");
         product.clear_check("product at power-up");
 
+        // Fail each level one count beyond either edge of its window
         bench.run_case(0, 0, 0, 1'b1, "nominal");
         bench.run_case(6, -6, 6, 1'b1, "window edge inside");
         bench.run_case(-6, 6, -6, 1'b1, "window edge inside, other side");
         bench.run_case(7, 0, 0, 1'b0, "-1/2 high by one over");
+        bench.run_case(-7, 0, 0, 1'b0, "-1/2 low by one over");
+        bench.run_case(0, 7, 0, 1'b0, "0 high by one over");
         bench.run_case(0, -7, 0, 1'b0, "0 low by one over");
         bench.run_case(0, 0, 7, 1'b0, "+1/2 high by one over");
         bench.run_case(0, 0, -7, 1'b0, "+1/2 low by one over");
@@ -216,9 +232,13 @@ module selftest_tb;
 
         product.run_case(0, 0, 0, 1'b1, "product nominal");
         product.run_case(-15, 15, -15, 1'b1, "product window edge");
+        product.run_case(15, -15, 15, 1'b1, "product window edge, other side");
         product.run_case(16, 0, 0, 1'b0, "product -1/2 over");
+        product.run_case(-16, 0, 0, 1'b0, "product -1/2 under");
+        product.run_case(0, 16, 0, 1'b0, "product 0 over");
+        product.run_case(0, -16, 0, 1'b0, "product 0 under");
+        product.run_case(0, 0, 16, 1'b0, "product +1/2 over");
         product.run_case(0, 0, -16, 1'b0, "product +1/2 under");
-
 
         passes = bench.passes + product.passes + early.passes;
         failures = bench.failures + product.failures + early.failures;
