@@ -1,8 +1,13 @@
 production self-test on the transistor modulator
 * modulator converting the internal levels, the self-test logic in Icarus
 
-.param period=488.28n count=256
-.param t_enable=25u t_stop=495u
+.param period=488.28n count=256 bits=9
+
+* por_n rises 4 us into the run, after the 1 us supply ramp and the bias's slowest start-up (2.9 us).
+* The datasheet asks 20 us for ramps up to 1 ms, and the first level's 64 settling cycles cover the
+* loop. The run stops once the frame's last bit has been read, 928 clocks after por_n rises at most.
+.param t_por=4u
+.param t_stop={t_por + (3*count + 64 + 2*32 + 3 + 1 + 3*bits + 1) * period}
 
 xmod vdd 0 vref clk inp inn tm apos aneg dout modulator
 .include $ROOT/spice/modulator.spice
@@ -23,15 +28,20 @@ rinp_low inp 0 1G
 rinn_high vdd inn 1G
 rinn_low inn 0 1G
 
-* test_en low for 51 cycles after the supply ramp
-venable enable 0 PWL(0 0 {t_enable} 0 {t_enable+1n} {vdd})
+* test_en high from power-up, por_n low until t_por
+venable enable 0 PWL(0 0 1u {vdd})
+vpor por 0 PWL(0 0 {t_por} 0 {t_por+1n} {vdd})
+
+* count and frame width, read back by the control block
+vcount count_value 0 {count}
+vbits bits_value 0 {bits}
 
 * logic in Icarus, COUNT 256 and a 12-count (5%) window
 .model selftest_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/selftest_bench.vvp"]
 .model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=100p fall_delay=100p
 .model from_logic dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
-abridge_in [clk enable dout] [clk_d enable_d y_d] to_logic
-aselftest [clk_d enable_d y_d] [tm_d apos_d aneg_d done_d pass_d sdo_d] selftest_logic
+abridge_in [clk por enable dout] [clk_d por_d enable_d y_d] to_logic
+aselftest [clk_d por_d enable_d y_d] [tm_d apos_d aneg_d done_d pass_d sdo_d] selftest_logic
 abridge_out [tm_d apos_d aneg_d done_d pass_d sdo_d] [tm_out apos_out aneg_out test_done test_pass test_sdo] from_logic
 
 * logic outputs through 200 ohm, as from a gate
@@ -44,6 +54,7 @@ raneg aneg_out aneg 200
 .ic v(xmod.y)=0 v(xmod.yb)={vdd}
 .tran 1n {t_stop} 0 20n
 .save v(clk) v(dout) v(tm) v(apos) v(aneg) v(test_done) v(test_pass) v(test_sdo) i(vsupply)
+.save v(count_value) v(bits_value)
 
 .control
 set num_threads=1
@@ -52,7 +63,8 @@ set num_threads=1
 set xtrtol=7
 run
 let half = 0.5 * vecmax(v(clk))
-let bits_per_count = 9
+let count = vecmax(v(count_value))
+let bits_per_count = vecmax(v(bits_value))
 
 * time the sequence
 meas tran tm_at when v(tm)=$&half rise=1
@@ -89,9 +101,9 @@ while bit_index < 1 + 3 * bits_per_count
 end
 
 * decoded levels from the counts
-let level_neg = 2 * count_neg / 256 - 1
-let level_zero = 2 * count_zero / 256 - 1
-let level_pos = 2 * count_pos / 256 - 1
+let level_neg = 2 * count_neg / count - 1
+let level_zero = 2 * count_zero / count - 1
+let level_pos = 2 * count_pos / count - 1
 meas tran pass_level find v(test_pass) at=$&at
 let pass = 0
 if pass_level > half
