@@ -18,9 +18,11 @@ set handle [open $env(SIGNOFF_HEADER) r]
 set mismatch [regexp -line {^\.param MC_MM_SWITCH=1} [read $handle]]
 close $handle
 
-# Records, fixed before any result is seen: the three odd bins nearest 5 kHz from two starting
-# states for SNDR, and the supply tone at 5 kHz beside a -6 dBFS input at bin 131
-set sndr_bins {157 159 161}
+# Records, fixed before any result is seen
+# SNDR takes the three odd bins nearest 5 kHz and nearest 1 kHz, where the second to eighth
+# harmonics fall in band, each from rest and from half a reference on each integrator with
+# opposite signs. The supply tone sits at 5 kHz beside a -6 dBFS input at bin 131.
+set tone_sets [list 5k [model::tone_bins 5000 3] 1k [model::tone_bins 1000 3]]
 set starts {{0.0 0.0} {0.5 -0.5}}
 set supply_bin 160
 set spur_signal_bin 131
@@ -61,21 +63,31 @@ set sample [expr {[string is integer -strict $env(SIGNOFF_SEED)] ? $env(SIGNOFF_
 set base_seed [expr {1000 * $sample}]
 set vdd $env(SIGNOFF_VDD)
 if {[catch {
-    # SNDR, the worst record
+    # SNDR, the worst record of each set and of both
     if {!$mismatch} {
-        set worst {}
         set index 0
-        foreach bin $sndr_bins {
-            foreach start $starts {
-                incr index
-                set plan [list cycles=$model::cycles signal_bin=$bin amplitude=$amplitude vdd=$vdd]
-                set result [measure sndr_${bin}_$index $plan $bin [expr {$base_seed + $index}] $start]
-                if {$worst eq "" || [dict get $result sndr_db] < $worst} {
-                    set worst [dict get $result sndr_db]
+        set every {}
+        foreach {set bins} $tone_sets {
+            set readings {}
+            set spurs {}
+            foreach bin $bins {
+                foreach start $starts {
+                    incr index
+                    set plan [list cycles=$model::cycles signal_bin=$bin amplitude=$amplitude vdd=$vdd]
+                    set name sndr_${bin}_$index
+                    set result [measure $name $plan $bin [expr {$base_seed + $index}] $start]
+                    lappend readings $name [dict get $result sndr_db]
+                    lappend spurs $name [expr {-[dict get $result spur_dbfs]}]
                 }
             }
+            lassign [model::worst $readings] lowest which
+            lassign [model::worst $spurs] highest spur_which
+            puts "model: the $set set reads worst in $which, its largest spur in $spur_which"
+            puts [format "sndr_%s_db = %.3f" $set $lowest]
+            puts [format "sndr_spur_%s_dbfs = %.3f" $set [expr {-$highest}]]
+            lappend every $set $lowest
         }
-        puts [format "sndr_db = %.3f" $worst]
+        puts [format "sndr_db = %.3f" [lindex [model::worst $every] 0]]
     }
 
     # Supply tone

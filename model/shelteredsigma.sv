@@ -10,6 +10,14 @@ module shelteredsigma #(
 
     // block figures at one corner, from the model bench's block runs
     parameter real OTA1_GAIN_DB = 100.0,
+
+    // first OTA gain with its differential output held at +-PEAK and +-BEYOND volts
+    parameter real OTA1_PEAK_V = 0.71,
+    parameter real OTA1_BEYOND_V = 0.81,
+    parameter real OTA1_GAIN_PEAK_POS_DB = OTA1_GAIN_DB,
+    parameter real OTA1_GAIN_PEAK_NEG_DB = OTA1_GAIN_DB,
+    parameter real OTA1_GAIN_BEYOND_POS_DB = OTA1_GAIN_DB,
+    parameter real OTA1_GAIN_BEYOND_NEG_DB = OTA1_GAIN_DB,
     parameter real OTA2_GAIN_DB = 100.0,
     parameter real SETTLE1_ERROR = 0.0,
     parameter real SETTLE2_ERROR = 0.0,
@@ -65,13 +73,35 @@ module shelteredsigma #(
         return 1.0 / (1.0 + (1.0 + c) / a);
     endfunction
 
-    localparam real POLE1 = leak_pole(OTA1_GAIN_DB, A1);
-    localparam real GAIN1 = transfer(OTA1_GAIN_DB, A1) * (1.0 - SETTLE1_ERROR);
+    // First OTA gain (linear) at a differential output in volts, piecewise linear in dB through
+    // the five held points and extended along the outer slopes. It is kept above 20 dB, where the
+    // integrator's fixed-point solution still converges, which only a far overloaded loop reaches.
+    function automatic real gain1_at(real out);
+        real level, low, high, low_db, high_db, db;
+        level = (out > 0.0) ? out : -out;
+        low = (level <= OTA1_PEAK_V) ? 0.0 : OTA1_PEAK_V;
+        high = (level <= OTA1_PEAK_V) ? OTA1_PEAK_V : OTA1_BEYOND_V;
+        if (out >= 0.0) begin
+            low_db = (level <= OTA1_PEAK_V) ? OTA1_GAIN_DB : OTA1_GAIN_PEAK_POS_DB;
+            high_db = (level <= OTA1_PEAK_V) ? OTA1_GAIN_PEAK_POS_DB : OTA1_GAIN_BEYOND_POS_DB;
+        end else begin
+            low_db = (level <= OTA1_PEAK_V) ? OTA1_GAIN_DB : OTA1_GAIN_PEAK_NEG_DB;
+            high_db = (level <= OTA1_PEAK_V) ? OTA1_GAIN_PEAK_NEG_DB : OTA1_GAIN_BEYOND_NEG_DB;
+        end
+        db = low_db + (high_db - low_db) * (level - low) / (high - low);
+        return 10.0 ** (((db > 20.0) ? db : 20.0) / 20.0);
+    endfunction
+
+    // Summing-node error of the first integrator, in units of vref: its output over the gain
+    function automatic real residue1(real v, real reference);
+        return v / gain1_at(v * reference);
+    endfunction
+
     localparam real POLE2 = leak_pole(OTA2_GAIN_DB, A2 + B2);
     localparam real GAIN2 = transfer(OTA2_GAIN_DB, A2 + B2) * (1.0 - SETTLE2_ERROR);
     localparam real SUPPLY_GAIN = 10.0 ** (-PSRR_INPUT_DB / 20.0);
 
-    real v1, v2, x, y, supply, noise;
+    real v1, v2, x, y, supply, noise, drive;
     real flicker_state [FLICKER_POLES];
     real flicker_rho [FLICKER_POLES];
     real flicker_drive [FLICKER_POLES];
@@ -99,7 +129,7 @@ module shelteredsigma #(
 
     // Run one clock cycle: decide in p1, integrate in p2
     always @(posedge clk) begin
-        y = (v2 * vref + COMPARATOR_OFFSET_V > 0.0) ? 1.0 : -1.0;
+        y = (v2 * vref > COMPARATOR_OFFSET_V) ? 1.0 : -1.0;
 
         // input sampled by Cs1 in p1, or half A's test level with half B at zero
         if (tm) begin
@@ -120,8 +150,13 @@ module shelteredsigma #(
         x = x + supply + (noise + OFFSET1_V) / vref;
 
         // delaying integrators
+        // Charge on Ci1 gives v + (1 + a1) r(v) = v_old + r(v_old) + a1 (x - y), with r the
+        // summing-node error at the swing-dependent gain. A few fixed-point steps solve it,
+        // since r is under a thousandth of v.
         v2 = POLE2 * v2 + GAIN2 * (A2 * v1 - B2 * y);
-        v1 = POLE1 * v1 + GAIN1 * A1 * (x - y);
+        drive = v1 + residue1(v1, vref) + (1.0 - SETTLE1_ERROR) * A1 * (x - y);
+        v1 = drive;
+        for (int step = 0; step < 4; step++) v1 = drive - (1.0 + A1) * residue1(v1, vref);
 
         dout <= #(DOUT_DELAY_NS) (y > 0.0);
     end

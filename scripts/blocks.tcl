@@ -63,6 +63,21 @@ proc blocks::deck_head {file stop} {
     error "blocks: no line starting '$stop' in benches/$file"
 }
 
+# Read the gain bench's peak and beyond levels of the first integrator's output (V)
+proc blocks::swing_levels {} {
+    variable root
+    set file [file join $root benches ota1_gain.sp]
+    set handle [open $file r]
+    set text [read $handle]
+    close $handle
+    if {![regexp -line {^\.param peak_out=(\S+) beyond_out=(\S+)$} $text -> peak beyond]
+            || ![string is double -strict $peak] || ![string is double -strict $beyond]
+            || !($peak > 0.0 && $beyond > $peak)} {
+        error "blocks: no '.param peak_out=P beyond_out=B' line with 0 < P < B in benches/ota1_gain.sp"
+    }
+    return [list $peak $beyond]
+}
+
 # Read two columns of a wrdata file
 proc blocks::read_columns {file} {
     set handle [open $file r]
@@ -113,6 +128,18 @@ wrdata $dir/${name}_sweep.txt ${name}_sweep"
 # Small-signal runs of the held integrators: gains, supply rejection, noise, capacitor and resistor checks
 proc blocks::held {dir header netlist} {
     variable root
+    lassign [swing_levels] peak beyond
+    set swing_lines {}
+    foreach {name level} [list peak_pos $peak peak_neg -$peak beyond_pos $beyond beyond_neg -$beyond] {
+        append swing_lines "alter vlevel dc = $level
+op
+let held_mv = 1000 * (v(outp) - v(outn))
+echo \"held_${name}_mv = \$&held_mv\"
+ac lin 1 1 1
+let gain1 = db((v(outp) - v(outn)) / (v(sump) - v(sumn)))
+echo \"gain1_${name}_db = \$&gain1\"
+"
+    }
     set text "model block runs: held first integrator
 .include $header
 .include $netlist
@@ -145,6 +172,10 @@ let gain2 = db((v(out2p) - v(out2n)) / (v(sum2p) - v(sum2n)))
 echo \"gain1_db = \$&gain1\"
 echo \"gain2_db = \$&gain2\"
 
+* first OTA gain with its output held at the gain bench's peak and beyond levels, both signs
+$swing_lines
+alter vlevel dc = 0
+
 * signal and supply transfers at 5 kHz
 alter vscaffold_p acmag = 0
 alter vscaffold_n acmag = 0
@@ -171,9 +202,10 @@ let unit_f = mag(i(vunit)) / (2 * pi * 1e6)
 echo \"unit_f = \$&unit_f\"
 alter vunit acmag = 0
 
-* output noise with the scaffold, then with a scaffold ten times weaker
-noise v(outp,outn) vreference dec 10 1 1g
+* output noise with the scaffold, each device's part written out, then with a scaffold ten times weaker
+noise v(outp,outn) vreference dec 10 1 1g 1
 echo \"onoise_total = \$&onoise_total\"
+print all > $dir/noise_devices.txt
 setplot previous
 wrdata $dir/noise_scaffold.txt onoise_spectrum
 alter rscaffold_p = 300e9
@@ -190,15 +222,18 @@ echo \"poly_density = \$&poly_density\"
 .endc
 .end"
     set values [simulate $dir held $text]
-    lassign [need $values held {out_diff_mv out2_diff_mv sum_cm_v poly_ohm gain1_db gain2_db signal_gain supply_gain feedback unit_f onoise_total poly_density}] \
-        out_diff_mv out2_diff_mv sum_cm_v poly_ohm gain1_db gain2_db signal_gain supply_gain feedback unit_f onoise_total poly_density
+    need $values held {out_diff_mv out2_diff_mv sum_cm_v poly_ohm gain1_db gain2_db signal_gain supply_gain
+        feedback unit_f onoise_total poly_density gain1_peak_pos_db gain1_peak_neg_db gain1_beyond_pos_db
+        gain1_beyond_neg_db held_peak_pos_mv held_peak_neg_mv held_beyond_pos_mv held_beyond_neg_mv}
+    dict set values swing_peak_v $peak
+    dict set values swing_beyond_v $beyond
     dict set values noise_file [file join $dir noise_scaffold.txt]
     dict set values weak_noise_file [file join $dir noise_weak_scaffold.txt]
+    dict set values device_noise_file [file join $dir noise_devices.txt]
     return $values
 }
 
 # Few clocked cycles of both integrators: the error left at the end of each p2
-# The error is bounded by the output's move over the last 40 ns of p2, against the step.
 proc blocks::settling {dir header netlist} {
     set text "model block runs: clocked integrators
 .include $header
@@ -218,14 +253,46 @@ wrdata $dir/settling_waves.txt out1 out2 v(p2) v(p2e)
 .endc
 .end"
     simulate $dir settling $text
+    return [settling_errors [read_columns [file join $dir settling_waves.txt]] [expr {0.5 * $::env(SIGNOFF_VDD)}]]
+}
 
-    # find each p2 and its early edge, then the steps and residues over the last 8 cycles
-    set rows [read_columns [file join $dir settling_waves.txt]]
-    set half [expr {0.5 * $::env(SIGNOFF_VDD)}]
+# Error left at the end of a phase, from three samples spaced by a time apart at its end
+# The tail is taken as one exponential: its ratio r over one spacing gives the rest as
+# d r / (1 - r), with d the last move. A ratio outside 0 to ratio_max (ringing, a tail too
+# slow to tell from a ramp, or the simulator's own noise) is taken as ratio_max, which bounds
+# every tail up to spacing / ln(1 / ratio_max), 780 ns for 40 ns.
+namespace eval blocks {
+    variable ratio_max 0.95
+}
+proc blocks::tail_error {first middle last} {
+    variable ratio_max
+    foreach value [list $first $middle $last] {
+        if {![string is double -strict $value]} {
+            error "blocks: tail sample '$value' is not a number"
+        }
+    }
+    set before [expr {$middle - $first}]
+    set after [expr {$last - $middle}]
+    if {$before != 0.0 && $after / $before > 0.0 && $after / $before < $ratio_max} {
+        set ratio [expr {$after / $before}]
+    } else {
+        set ratio $ratio_max
+    }
+    return [expr {abs($after) * $ratio / (1.0 - $ratio)}]
+}
+
+# Worst relative settling error of both integrators over the last 8 integrating phases
+# Each phase ends 1 ns before p2e falls. The tail is read at spacings of 20 and 40 ns, and the
+# larger error is kept, so that a fast part still dying out at the coarser spacing cannot hide
+# a slower one.
+proc blocks::settling_errors {rows half} {
     set starts {}
     set ends {}
     set previous {}
     foreach row $rows {
+        if {[llength $row] < 8} {
+            error "blocks: settling waveform row '$row' has [llength $row] columns, 8 expected"
+        }
         lassign $row time out1 - out2 - p2 - p2e
         if {$previous ne ""} {
             lassign $previous - - - - - p2_before - p2e_before
@@ -242,13 +309,13 @@ wrdata $dir/settling_waves.txt out1 out2 v(p2) v(p2e)
     foreach start [lrange $starts $count-8 $count-1] end [lrange $ends end-7 end] {
         set final [expr {$end - 1e-9}]
         foreach column {1 3} index {0 1} {
-            set begin_value [sample $rows $start $column]
-            set final_value [sample $rows $final $column]
-            set earlier_value [sample $rows [expr {$final - 40e-9}] $column]
-            set step [expr {abs($final_value - $begin_value)}]
+            set step [expr {abs([sample $rows $final $column] - [sample $rows $start $column])}]
             if {$step < 0.05} continue
-            set error [expr {abs($final_value - $earlier_value) / $step}]
-            lset errors $index [expr {max([lindex $errors $index], $error)}]
+            foreach spacing {20e-9 40e-9} {
+                set error [tail_error [sample $rows [expr {$final - 2 * $spacing}] $column] \
+                    [sample $rows [expr {$final - $spacing}] $column] [sample $rows $final $column]]
+                lset errors $index [expr {max([lindex $errors $index], $error / $step)}]
+            }
         }
     }
     return [dict create settle1_error [lindex $errors 0] settle2_error [lindex $errors 1]]
@@ -285,6 +352,176 @@ proc blocks::comparator {dir header netlist} {
     return [dict create comparator_offset_mv $offset_mv]
 }
 
+# Read the subcircuits of a netlist: name to ports and instance lines, in lower case
+proc blocks::read_cells {file} {
+    if {[catch {open $file r} handle]} {
+        error "blocks: cannot read netlist $file"
+    }
+    set text [string tolower [read $handle]]
+    close $handle
+    set lines {}
+    foreach line [split $text \n] {
+        if {[string index $line 0] eq "+" && [llength $lines] > 0} {
+            lset lines end "[lindex $lines end] [string range $line 1 end]"
+        } else {
+            lappend lines $line
+        }
+    }
+    set cells [dict create]
+    set name ""
+    foreach line $lines {
+        regsub -all {'[^']*'|\{[^\}]*\}} $line x line
+        regsub -all {\s*=\s*} $line = line
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] == 0} continue
+        set first [lindex $words 0]
+        if {$first eq ".subckt"} {
+            set name [lindex $words 1]
+            set ports [lsearch -all -inline -not [lrange $words 2 end] *=*]
+            dict set cells $name [dict create ports $ports body {}]
+        } elseif {$first eq ".ends"} {
+            set name ""
+        } elseif {$name ne "" && [string index $first 0] eq "x"} {
+            dict with cells $name {
+                lappend body [lsearch -all -inline -not $words *=*]
+            }
+        }
+    }
+    return $cells
+}
+
+# Flatten one cell into its MOSFETs: instance path to drain, gate, source and body nets
+# Nets of the cell's ports keep the port's name, and inner nets take the instance path.
+proc blocks::mosfets {cells cell path {nets {}}} {
+    if {![dict exists $cells $cell]} {
+        error "blocks: no subcircuit $cell in the netlist"
+    }
+    if {[dict size $nets] == 0} {
+        foreach port [dict get $cells $cell ports] {
+            dict set nets $port $port
+        }
+    }
+    set devices [dict create]
+    foreach words [dict get $cells $cell body] {
+        set instance [lindex $words 0]
+        set child [lindex $words end]
+        set terminals {}
+        foreach net [lrange $words 1 end-1] {
+            lappend terminals [expr {[dict exists $nets $net] ? [dict get $nets $net] : "$path.$net"}]
+        }
+        if {[dict exists $cells $child]} {
+            set ports [dict get $cells $child ports]
+            if {[llength $ports] != [llength $terminals]} {
+                error "blocks: $path.$instance joins [llength $terminals] nets to the [llength $ports] ports of $child"
+            }
+            set map [dict create]
+            foreach port $ports net $terminals {
+                dict set map $port $net
+            }
+            set devices [dict merge $devices [mosfets $cells $child $path.$instance $map]]
+        } elseif {[regexp {^sky130_fd_pr__[np]fet} $child]} {
+            if {[llength $terminals] != 4} {
+                error "blocks: MOSFET $path.$instance has [llength $terminals] terminals, 4 expected"
+            }
+            dict set devices $path.$instance $terminals
+        }
+    }
+    return $devices
+}
+
+# Sort the first integrator's MOSFETs into the amplifier and the switches of the Cs1 network
+# A net is a logic level when it is a control port (clock phases, y, yb, tm, apos, aneg) or when a
+# MOSFET gated from a logic level joins it to vdd or vss. A MOSFET gated from a logic level is a
+# switch, unless its channel touches outp, outn or cmc: those are the CMFB's, which act on the
+# output as the amplifier does. Every other MOSFET is the amplifier's (ota1 and the CMFB's bias).
+# The rule reads only nets, so it holds on the extracted block, whose devices are renumbered.
+proc blocks::classify {devices} {
+    set logic {p1 p1b p1e p1eb p2 p2b p2e p2eb y yb tm apos aneg}
+    set grown 1
+    while {$grown} {
+        set grown 0
+        dict for {path terminals} $devices {
+            lassign $terminals drain gate source
+            if {$gate ni $logic} continue
+            foreach {rail other} [list $drain $source $source $drain] {
+                if {$rail in {vdd vss} && $other ni $logic && $other ni {vdd vss}} {
+                    lappend logic $other
+                    set grown 1
+                }
+            }
+        }
+    }
+    set groups [dict create]
+    dict for {path terminals} $devices {
+        lassign $terminals drain gate source
+        if {$gate in $logic && $drain ni {outp outn cmc} && $source ni {outp outn cmc}} {
+            dict set groups $path switch
+        } else {
+            dict set groups $path amplifier
+        }
+    }
+    return $groups
+}
+
+# Split the held run's integrated output noise by device: amplifier, switch and other (V rms)
+# The first integrator is instance xdut. Devices elsewhere (bias, second integrator, bench
+# resistors) are other. The parts must add up to the total in power.
+proc blocks::noise_split {file netlist} {
+    set groups [classify [mosfets [read_cells $netlist] integ1 xdut]]
+    if {[catch {open $file r} handle]} {
+        error "blocks: cannot read device noise file $file"
+    }
+    set lines [split [read $handle] \n]
+    close $handle
+    set power [dict create amplifier 0.0 switch 0.0 other 0.0]
+    set total ""
+    set seen 0
+    foreach line $lines {
+        set line [string trim $line]
+        if {$line eq "" || ![string match onoise_total* $line]} continue
+        if {![regexp {^(\S+) = (\S+)$} $line -> name value] || ![string is double -strict $value]} {
+            error "blocks: unreadable line in $file: $line"
+        }
+        if {$name eq "onoise_total"} {
+            set total $value
+            continue
+        }
+
+        # Each device's total, not its generators (.id, .1overf, _thermal and the like)
+        if {[regexp {^onoise_total\.m\.(\S+)\.msky130_fd_pr__[a-z0-9_]+$} $name -> path]} {
+            if {[string match xdut.* $path]} {
+                if {![dict exists $groups $path]} {
+                    error "blocks: $file names MOSFET $path, which the netlist's integ1 does not hold"
+                }
+                set group [dict get $groups $path]
+                incr seen
+            } else {
+                set group other
+            }
+        } elseif {[regexp {^onoise_total_r\S+$} $name] && ![regexp {_(1overf|thermal)$} $name]} {
+            set group other
+        } else {
+            continue
+        }
+        dict set power $group [expr {[dict get $power $group] + $value ** 2}]
+    }
+    if {$total eq ""} {
+        error "blocks: $file holds no onoise_total"
+    }
+    if {$seen != [dict size $groups]} {
+        error "blocks: $file gives the noise of $seen of integ1's [dict size $groups] MOSFETs"
+    }
+    set sum [expr {[dict get $power amplifier] + [dict get $power switch] + [dict get $power other]}]
+    if {abs($sum - $total ** 2) > 0.01 * $total ** 2} {
+        error [format "blocks: the device parts of %s add up to %.4g V rms against a total of %.4g V" \
+            $file [expr {sqrt($sum)}] $total]
+    }
+    return [dict create ota_out_v [expr {sqrt([dict get $power amplifier])}] \
+        switch_out_v [expr {sqrt([dict get $power switch])}] \
+        other_out_v [expr {sqrt([dict get $power other])}] \
+        total_out_v $total]
+}
+
 # Read an output noise spectrum as the input-referred density, frequency and V^2/Hz in turn
 proc blocks::input_density {file beta} {
     set density {}
@@ -310,6 +547,16 @@ proc blocks::parameters {dir header netlist temp_c {clocked 1}} {
         set comparator [dict create comparator_offset_mv 0.0]
     }
 
+    # check that the scaffold held the output at each swing level
+    foreach {name level} [list peak_pos [dict get $held swing_peak_v] peak_neg [expr {-[dict get $held swing_peak_v]}] \
+            beyond_pos [dict get $held swing_beyond_v] beyond_neg [expr {-[dict get $held swing_beyond_v]}]] {
+        set held_mv [dict get $held held_${name}_mv]
+        if {abs($held_mv - 1000.0 * $level) > 5.0} {
+            error [format "blocks: the held run put the output at %.1f mV for the %s level of %.0f mV" \
+                $held_mv $name [expr {1000.0 * $level}]]
+        }
+    }
+
     # input-referred noise density: the output's, times the feedback factor
     set beta [dict get $held feedback]
     set density [input_density [dict get $held noise_file] $beta]
@@ -326,36 +573,68 @@ proc blocks::parameters {dir header netlist temp_c {clocked 1}} {
     set flicker_v2 [expr {$flicker_power / log($band / $lowest)}]
     set scaffold_pct [expr {100.0 * abs($in_band / [integrate $weak_density $lowest $band] - 1.0)}]
 
-    # per-cycle white noise: the sampled p2 noise plus kT/C of the p1 sample on both sides
+    # per-cycle white noise from the held run's device split, and kT/C of the p1 sample
+    set split [noise_split [dict get $held device_noise_file] $netlist]
     set cs [expr {4.0 * [dict get $held unit_f]}]
-    set kelvin [expr {$temp_c + 273.15}]
-    set ktc [expr {2.0 * $boltzmann * $kelvin / $cs}]
-    set sampled [expr {([dict get $held onoise_total] * $beta) ** 2}]
-    set white_v [expr {sqrt($ktc + $sampled)}]
+    set ktc [expr {2.0 * $boltzmann * ($temp_c + 273.15) / $cs}]
+    set white_parts [white_noise $split $beta [dict get $held signal_gain] $ktc]
 
     # supply rejection referred to the input, as the psrr bench refers it
-    set psrr_input [expr {20.0 * log10([dict get $held signal_gain] / [dict get $held supply_gain]) + 20.0 * log10($beta)}]
+    set psrr_input [expr {20.0 * log10([dict get $held signal_gain] / [dict get $held supply_gain])}]
 
     # The model's in-band noise spreads the white part to fs/2 and takes the 1/f part from the
     # record's first bin.
-    set poly_expected [expr {sqrt(4.0 * $boltzmann * $kelvin * [dict get $held poly_ohm])}]
+    set white_v [dict get $white_parts white_v]
+    set poly_expected [expr {sqrt(4.0 * $boltzmann * ($temp_c + 273.15) * [dict get $held poly_ohm])}]
     return [dict create \
         gain1_db [dict get $held gain1_db] \
+        gain1_peak_pos_db [dict get $held gain1_peak_pos_db] \
+        gain1_peak_neg_db [dict get $held gain1_peak_neg_db] \
+        gain1_beyond_pos_db [dict get $held gain1_beyond_pos_db] \
+        gain1_beyond_neg_db [dict get $held gain1_beyond_neg_db] \
+        swing_peak_v [dict get $held swing_peak_v] \
+        swing_beyond_v [dict get $held swing_beyond_v] \
         gain2_db [dict get $held gain2_db] \
         settle1_error [dict get $settling settle1_error] \
         settle2_error [dict get $settling settle2_error] \
+        vref_gain [dict get $held signal_gain] \
+        feedback [dict get $held feedback] \
         psrr_input_db $psrr_input \
         comparator_offset_mv [dict get $comparator comparator_offset_mv] \
         offset1_mv [dict get $held out_diff_mv] \
         out_diff_mv [dict get $held out_diff_mv] \
         out2_diff_mv [dict get $held out2_diff_mv] \
-        noise_white_uv [expr {1e6 * $white_v}] \
+        noise_ota_out_uv [expr {1e6 * [dict get $split ota_out_v]}] \
+        noise_switch_out_uv [expr {1e6 * [dict get $split switch_out_v]}] \
+        noise_other_out_uv [expr {1e6 * [dict get $split other_out_v]}] \
+        noise_ota_uv [expr {1e6 * [dict get $white_parts ota_v]}] \
+        noise_switch_uv [expr {1e6 * [dict get $white_parts switch_v]}] \
+        noise_other_uv [expr {1e6 * [dict get $white_parts other_v]}] \
         ktc_uv [expr {1e6 * sqrt($ktc)}] \
+        noise_white_uv [expr {1e6 * $white_v}] \
         flicker_v2 $flicker_v2 \
         flicker_corner_hz [expr {$flicker_v2 / $white}] \
         held_in_band_uv [expr {1e6 * sqrt($in_band)}] \
-        model_in_band_uv [expr {1e6 * sqrt(($ktc + $sampled) * 2.0 * $band / $fs + $flicker_v2 * log($band / $lowest))}] \
+        model_in_band_uv [expr {1e6 * sqrt($white_v ** 2 * 2.0 * $band / $fs + $flicker_v2 * log($band / $lowest))}] \
         scaffold_noise_pct $scaffold_pct \
         poly_noise_ratio [expr {[dict get $held poly_density] / $poly_expected}] \
         cs_pf [expr {1e12 * $cs}]]
+}
+
+# White noise of one cycle referred to the input (V rms), and its parts
+# The amplifier's devices act at the summing node, so their output noise is referred by the
+# feedback factor. The switches of the Cs1 network leave their noise as charge on Cs1, which
+# reaches the output as the input does, so it is referred by the vref gain (Cs1/Ci1). This part
+# is the integrating phase's kT/C on both sides; the p1 sample adds ktc (V^2).
+proc blocks::white_noise {split beta vref_gain ktc} {
+    foreach {name value} [list feedback $beta "vref gain" $vref_gain kT/C $ktc] {
+        if {![string is double -strict $value] || $value <= 0.0} {
+            error "blocks: the $name '$value' is not a positive number"
+        }
+    }
+    set ota [expr {[dict get $split ota_out_v] * $beta}]
+    set switch [expr {[dict get $split switch_out_v] / $vref_gain}]
+    set other [expr {[dict get $split other_out_v] * $beta}]
+    return [dict create ota_v $ota switch_v $switch other_v $other \
+        white_v [expr {sqrt($ktc + $ota ** 2 + $switch ** 2 + $other ** 2)}]]
 }

@@ -4,12 +4,59 @@ namespace eval model {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable cycles 65536
     variable band_bins 256
+    variable fs 2.048e6
+}
+
+# The odd bins nearest a frequency, count of them, ties to the lower bin
+# Odd bins share no factor with the power-of-2 record, so each record is coherent.
+proc model::tone_bins {frequency count} {
+    variable cycles
+    variable fs
+    if {![string is double -strict $frequency] || $frequency <= 0.0 || $frequency >= $fs / 2} {
+        error "model: tone frequency '$frequency' is not between 0 and fs/2"
+    }
+    if {![string is integer -strict $count] || $count < 1} {
+        error "model: tone count '$count' is not a positive whole number"
+    }
+    set centre [expr {$frequency * $cycles / $fs}]
+    set candidates {}
+    for {set bin [expr {2 * int(($centre - $count) / 2) + 1}]} {$bin <= $centre + $count + 1} {incr bin 2} {
+        if {$bin > 0} {
+            lappend candidates [list $bin [expr {abs($bin - $centre)}]]
+        }
+    }
+    set chosen [lrange [lsort -real -index 1 [lsort -integer -index 0 $candidates]] 0 $count-1]
+    return [lsort -integer [lmap pair $chosen {lindex $pair 0}]]
+}
+
+# The lowest value of a list of name value pairs, and its name
+proc model::worst {pairs} {
+    if {[llength $pairs] == 0 || [llength $pairs] % 2 != 0} {
+        error "model: no name and value pairs to take the worst of"
+    }
+    set lowest ""
+    foreach {name value} $pairs {
+        if {![string is double -strict $value]} {
+            error "model: $name reads '$value', not a number"
+        }
+        if {$lowest eq "" || $value < $lowest} {
+            set lowest $value
+            set which $name
+        }
+    }
+    return [list $lowest $which]
 }
 
 # Model parameters from the block figures of one corner
 proc model::parameters {figures vdd} {
     return [dict create \
         OTA1_GAIN_DB [dict get $figures gain1_db] \
+        OTA1_PEAK_V [dict get $figures swing_peak_v] \
+        OTA1_BEYOND_V [dict get $figures swing_beyond_v] \
+        OTA1_GAIN_PEAK_POS_DB [dict get $figures gain1_peak_pos_db] \
+        OTA1_GAIN_PEAK_NEG_DB [dict get $figures gain1_peak_neg_db] \
+        OTA1_GAIN_BEYOND_POS_DB [dict get $figures gain1_beyond_pos_db] \
+        OTA1_GAIN_BEYOND_NEG_DB [dict get $figures gain1_beyond_neg_db] \
         OTA2_GAIN_DB [dict get $figures gain2_db] \
         SETTLE1_ERROR [dict get $figures settle1_error] \
         SETTLE2_ERROR [dict get $figures settle2_error] \

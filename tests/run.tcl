@@ -77,6 +77,7 @@ result "finger merge on a missing file" [expr {$status != 0}] $output
 # spectral measurement and the self-test logic, each in its own script
 run_suite "spectral measurement" [file join $root tests spectrum.tcl]
 run_suite "self-test logic" [file join $root tests logic run.tcl]
+run_suite "model parameters" [file join $root tests model.tcl]
 
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]

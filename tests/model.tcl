@@ -1,0 +1,143 @@
+# Model parameter tests
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set cases [file join $root tests cases]
+source [file join $root scripts blocks.tcl]
+source [file join $root scripts model.tcl]
+
+source [file join $root tests harness.tcl]
+
+proc near {a b tolerance} {
+    expr {abs($a - $b) <= $tolerance}
+}
+
+# Write a scratch file for a failure case
+set scratch [file join $root build tests model]
+file mkdir $scratch
+proc scratch {name text} {
+    global scratch
+    set path [file join $scratch $name]
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+    return $path
+}
+
+puts "noise split"
+set netlist [file join $cases noise_cells.spice]
+set devices [file join $cases noise_devices.txt]
+
+# flattening through a subcircuit, and the rule on nets alone
+set mosfets [blocks::mosfets [blocks::read_cells $netlist] integ1 xdut]
+result "every MOSFET found" [expr {[dict size $mosfets] == 9}] [dict keys $mosfets]
+result "gate subcircuit's nets mapped" [expr {[dict get $mosfets xdut.xtop.xmn] eq "xdut.topp p2e sump vss"}] \
+    [dict get $mosfets xdut.xtop.xmn]
+set groups [blocks::classify $mosfets]
+set switches [lsort [dict keys [dict filter $groups value switch]]]
+result "switches by their logic gates" [expr {$switches eq [lsort {xdut.xinv xdut.xsource.xmn xdut.xsource.xmp xdut.xtop.xmn xdut.xtop.xmp}]}] $switches
+result "decoded gate is a logic level" [expr {[dict get $groups xdut.xsource.xmn] eq "switch"}] $groups
+result "switch on outp is the amplifier's" [expr {[dict get $groups xdut.x5] eq "amplifier"}] $groups
+result "input device is the amplifier's" [expr {[dict get $groups xdut.x0] eq "amplifier"}] $groups
+
+# parts in rms: amplifier 3.0, 2.4 and 1.2, switch 1.2 and 1.6, other 0.6 and 0.8 (1e-4 V)
+set split [blocks::noise_split $devices $netlist]
+result "amplifier part" [near [dict get $split ota_out_v] [expr {sqrt(3.0e-4 ** 2 + 2.4e-4 ** 2 + 1.2e-4 ** 2)}] 1e-9] $split
+result "switch part" [near [dict get $split switch_out_v] 2.0e-4 1e-9] $split
+result "other part" [near [dict get $split other_out_v] 1.0e-4 1e-9] $split
+
+fails_with "missing device file" [list blocks::noise_split [file join $cases no_such_file.txt] $netlist] "cannot read"
+fails_with "missing netlist" [list blocks::noise_split $devices [file join $cases no_such_netlist.spice]] "cannot read"
+set text [read [open $devices r]]
+fails_with "garbled line" [list blocks::noise_split [scratch garbled.txt [string map {"= 2.4e-04" "= 2.4e-O4"} $text]] $netlist] "unreadable"
+fails_with "device not in the netlist" [list blocks::noise_split [scratch stranger.txt "$text\nonoise_total.m.xdut.x99.msky130_fd_pr__nfet_01v8 = 1e-6\n"] $netlist] "does not hold"
+fails_with "device left out" [list blocks::noise_split [scratch short.txt [regsub -line {^onoise_total\.m\.xdut\.x6\..*$} $text ""]] $netlist] "8 of integ1's 9"
+fails_with "parts short of the total" [list blocks::noise_split [scratch total.txt [string map {"onoise_total = 4.604346e-04" "onoise_total = 4.8e-04"} $text]] $netlist] "add up"
+fails_with "no total" [list blocks::noise_split [scratch no_total.txt [regsub -line {^onoise_total = .*$} $text ""]] $netlist] "no onoise_total"
+fails_with "no integ1 in the netlist" [list blocks::mosfets [blocks::read_cells $netlist] integ9 xdut] "no subcircuit"
+
+# referral: amplifier by the feedback factor, switches by the vref gain, plus kT/C
+set parts [blocks::white_noise {ota_out_v 200e-6 switch_out_v 30e-6 other_out_v 10e-6} 0.7 0.25 8e-9]
+result "amplifier referred by the feedback factor" [near [dict get $parts ota_v] 140e-6 1e-12] $parts
+result "switches referred as charge" [near [dict get $parts switch_v] 120e-6 1e-12] $parts
+result "white noise a cycle" [near [dict get $parts white_v] [expr {sqrt(8e-9 + 140e-6 ** 2 + 120e-6 ** 2 + 7e-6 ** 2)}] 1e-12] $parts
+fails_with "zero feedback factor" {blocks::white_noise {ota_out_v 1 switch_out_v 1 other_out_v 1} 0 0.25 8e-9} "feedback"
+fails_with "garbled vref gain" {blocks::white_noise {ota_out_v 1 switch_out_v 1 other_out_v 1} 0.7 x 8e-9} "vref gain"
+
+puts "settling tail"
+
+# a tail halving every spacing leaves as much as its last move
+result "tail from below" [near [blocks::tail_error 0.99 0.995 0.9975] 0.0025 1e-12] [blocks::tail_error 0.99 0.995 0.9975]
+result "tail from above" [near [blocks::tail_error 1.04 1.01 1.0025] [expr {0.0075 * 0.25 / 0.75}] 1e-12] [blocks::tail_error 1.04 1.01 1.0025]
+result "ringing takes the slowest tail" [near [blocks::tail_error 1.0 1.001 1.0] [expr {0.001 * 19}] 1e-12] [blocks::tail_error 1.0 1.001 1.0]
+result "slow ramp takes the slowest tail" [near [blocks::tail_error 1.0 1.001 1.002] [expr {0.001 * 19}] 1e-12] [blocks::tail_error 1.0 1.001 1.002]
+fails_with "garbled tail sample" {blocks::tail_error 1.0 nan x} "not a number"
+
+# Waveform of 12 integrating phases, each a step of 0.4 that settles with its own time constant
+proc waves {constants} {
+    set rows {}
+    set period 488e-9
+    for {set cycle 0} {$cycle < 12} {incr cycle} {
+        set start [expr {$cycle * $period + 10e-9}]
+        set tau [lindex $constants [expr {$cycle % [llength $constants]}]]
+        for {set step 0} {$step < 488} {incr step 2} {
+            set time [expr {$cycle * $period + $step * 1e-9}]
+            set inside [expr {$time >= $start && $time < $start + 240e-9}]
+            set p2 [expr {$inside ? 1.8 : 0.0}]
+            set p2e [expr {$time >= $start && $time < $start + 238e-9 ? 1.8 : 0.0}]
+            set level [expr {($cycle % 2) ? 0.4 : 0.0}]
+            set previous [expr {($cycle % 2) ? 0.0 : 0.4}]
+            if {$time < $start} {
+                set out $previous
+            } else {
+                set out [expr {$level + ($previous - $level) * exp(-($time - $start) / $tau)}]
+            }
+            lappend rows [list $time $out 0 $out 0 $p2 0 $p2e]
+        }
+    }
+    return $rows
+}
+set fast [blocks::settling_errors [waves {20e-9}] 0.9]
+set expected [expr {exp(-237e-9 / 20e-9)}]
+result "one time constant read at the phase's end" [expr {abs([dict get $fast settle1_error] / $expected - 1) < 0.05}] \
+    "$fast against $expected"
+set first [blocks::settling_errors [waves {20e-9 30e-9}] 0.9]
+set second [blocks::settling_errors [waves {30e-9 20e-9}] 0.9]
+set slow [expr {exp(-237e-9 / 30e-9)}]
+result "worst phase, slow one second" [expr {abs([dict get $first settle1_error] / $slow - 1) < 0.05}] "$first against $slow"
+result "worst phase, slow one first" [expr {abs([dict get $second settle1_error] / $slow - 1) < 0.05}] "$second against $slow"
+fails_with "too few phases" [list blocks::settling_errors [lrange [waves {20e-9}] 0 1000] 0.9] "integrating phases"
+fails_with "short row" {blocks::settling_errors {{0 1 2}} 0.9} "8 expected"
+
+puts "gain bench levels"
+result "peak and beyond" [expr {[blocks::swing_levels] eq {0.71 0.81}}] [blocks::swing_levels]
+
+puts "tones and the worst record"
+result "bins near 5 kHz" [expr {[model::tone_bins 5000 3] eq {157 159 161}}] [model::tone_bins 5000 3]
+result "bins near 1 kHz, tie to the lower" [expr {[model::tone_bins 1000 3] eq {29 31 33}}] [model::tone_bins 1000 3]
+result "one bin" [expr {[model::tone_bins 1000 1] eq {31}}] [model::tone_bins 1000 1]
+fails_with "tone above fs/2" {model::tone_bins 2e6 3} "not between"
+fails_with "garbled count" {model::tone_bins 1000 three} "not a positive"
+result "worst, lower second" [expr {[model::worst {a 80.5 b 79.25}] eq {79.25 b}}] [model::worst {a 80.5 b 79.25}]
+result "worst, lower first" [expr {[model::worst {b 79.25 a 80.5}] eq {79.25 b}}] [model::worst {b 79.25 a 80.5}]
+fails_with "worst of nothing" {model::worst {}} "no name"
+fails_with "worst of a garbled reading" {model::worst {a 80 b x}} "not a number"
+
+# first OTA gain against the output swing, in the model
+puts "model gain"
+set image [file join $scratch gain_tb.vvp]
+if {[catch {exec iverilog -g2012 -s gain_tb -o $image [file join $root model shelteredsigma.sv] \
+        [file join $root tests gain_tb.sv] 2>@1} message]} {
+    result "gain bench builds" 0 $message
+} elseif {[catch {exec vvp -n $image 2>@1} output]} {
+    result "gain bench runs" 0 $output
+} else {
+    foreach line [split $output \n] {
+        if {[regexp {^(pass|FAIL) +(.*)$} $line -> verdict name]} {
+            result $name [expr {$verdict eq "pass"}] $line
+        }
+    }
+    result "gain bench closes" [regexp -line {^done$} $output] $output
+}
+
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0}]
