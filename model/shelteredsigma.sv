@@ -11,13 +11,18 @@ module shelteredsigma #(
     // block figures at one corner, from the model bench's block runs
     parameter real OTA1_GAIN_DB = 100.0,
 
-    // first OTA gain with its differential output held at +-PEAK and +-BEYOND volts
-    parameter real OTA1_PEAK_V = 0.71,
-    parameter real OTA1_BEYOND_V = 0.81,
-    parameter real OTA1_GAIN_PEAK_POS_DB = OTA1_GAIN_DB,
-    parameter real OTA1_GAIN_PEAK_NEG_DB = OTA1_GAIN_DB,
-    parameter real OTA1_GAIN_BEYOND_POS_DB = OTA1_GAIN_DB,
+    // first OTA gain at five held differential outputs (V), in increasing order: the gain bench's
+    // levels beyond and at the peak swing of either sign, and the output at rest, where the gain
+    // is OTA1_GAIN_DB
+    parameter real OTA1_OUT_BEYOND_NEG_V = -0.81,
+    parameter real OTA1_OUT_PEAK_NEG_V = -0.71,
+    parameter real OTA1_OUT_REST_V = 0.0,
+    parameter real OTA1_OUT_PEAK_POS_V = 0.71,
+    parameter real OTA1_OUT_BEYOND_POS_V = 0.81,
     parameter real OTA1_GAIN_BEYOND_NEG_DB = OTA1_GAIN_DB,
+    parameter real OTA1_GAIN_PEAK_NEG_DB = OTA1_GAIN_DB,
+    parameter real OTA1_GAIN_PEAK_POS_DB = OTA1_GAIN_DB,
+    parameter real OTA1_GAIN_BEYOND_POS_DB = OTA1_GAIN_DB,
     parameter real OTA2_GAIN_DB = 100.0,
     parameter real SETTLE1_ERROR = 0.0,
     parameter real SETTLE2_ERROR = 0.0,
@@ -77,20 +82,42 @@ module shelteredsigma #(
     // the five held points and extended along the outer slopes. It is kept above 20 dB, where the
     // integrator's fixed-point solution still converges, which only a far overloaded loop reaches.
     function automatic real gain1_at(real out);
-        real level, low, high, low_db, high_db, db;
-        level = (out > 0.0) ? out : -out;
-        low = (level <= OTA1_PEAK_V) ? 0.0 : OTA1_PEAK_V;
-        high = (level <= OTA1_PEAK_V) ? OTA1_PEAK_V : OTA1_BEYOND_V;
-        if (out >= 0.0) begin
-            low_db = (level <= OTA1_PEAK_V) ? OTA1_GAIN_DB : OTA1_GAIN_PEAK_POS_DB;
-            high_db = (level <= OTA1_PEAK_V) ? OTA1_GAIN_PEAK_POS_DB : OTA1_GAIN_BEYOND_POS_DB;
+        real low, high, low_db, high_db, db;
+        if (out < OTA1_OUT_PEAK_NEG_V) begin
+            low = OTA1_OUT_BEYOND_NEG_V;
+            high = OTA1_OUT_PEAK_NEG_V;
+            low_db = OTA1_GAIN_BEYOND_NEG_DB;
+            high_db = OTA1_GAIN_PEAK_NEG_DB;
+        end else if (out < OTA1_OUT_REST_V) begin
+            low = OTA1_OUT_PEAK_NEG_V;
+            high = OTA1_OUT_REST_V;
+            low_db = OTA1_GAIN_PEAK_NEG_DB;
+            high_db = OTA1_GAIN_DB;
+        end else if (out < OTA1_OUT_PEAK_POS_V) begin
+            low = OTA1_OUT_REST_V;
+            high = OTA1_OUT_PEAK_POS_V;
+            low_db = OTA1_GAIN_DB;
+            high_db = OTA1_GAIN_PEAK_POS_DB;
         end else begin
-            low_db = (level <= OTA1_PEAK_V) ? OTA1_GAIN_DB : OTA1_GAIN_PEAK_NEG_DB;
-            high_db = (level <= OTA1_PEAK_V) ? OTA1_GAIN_PEAK_NEG_DB : OTA1_GAIN_BEYOND_NEG_DB;
+            low = OTA1_OUT_PEAK_POS_V;
+            high = OTA1_OUT_BEYOND_POS_V;
+            low_db = OTA1_GAIN_PEAK_POS_DB;
+            high_db = OTA1_GAIN_BEYOND_POS_DB;
         end
-        db = low_db + (high_db - low_db) * (level - low) / (high - low);
+        db = low_db + (high_db - low_db) * (out - low) / (high - low);
         return 10.0 ** (((db > 20.0) ? db : 20.0) / 20.0);
     endfunction
+
+    // The held outputs must rise from one point to the next
+    initial begin
+        if (!(OTA1_OUT_BEYOND_NEG_V < OTA1_OUT_PEAK_NEG_V && OTA1_OUT_PEAK_NEG_V < OTA1_OUT_REST_V
+              && OTA1_OUT_REST_V < OTA1_OUT_PEAK_POS_V && OTA1_OUT_PEAK_POS_V < OTA1_OUT_BEYOND_POS_V)) begin
+            $display("shelteredsigma: the first OTA's held outputs %f %f %f %f %f V do not rise",
+                     OTA1_OUT_BEYOND_NEG_V, OTA1_OUT_PEAK_NEG_V, OTA1_OUT_REST_V, OTA1_OUT_PEAK_POS_V,
+                     OTA1_OUT_BEYOND_POS_V);
+            $fatal(1);
+        end
+    end
 
     // Summing-node error of the first integrator, in units of vref: its output over the gain
     function automatic real residue1(real v, real reference);

@@ -225,8 +225,6 @@ echo \"poly_density = \$&poly_density\"
     need $values held {out_diff_mv out2_diff_mv sum_cm_v poly_ohm gain1_db gain2_db signal_gain supply_gain
         feedback unit_f onoise_total poly_density gain1_peak_pos_db gain1_peak_neg_db gain1_beyond_pos_db
         gain1_beyond_neg_db held_peak_pos_mv held_peak_neg_mv held_beyond_pos_mv held_beyond_neg_mv}
-    dict set values swing_peak_v $peak
-    dict set values swing_beyond_v $beyond
     dict set values noise_file [file join $dir noise_scaffold.txt]
     dict set values weak_noise_file [file join $dir noise_weak_scaffold.txt]
     dict set values device_noise_file [file join $dir noise_devices.txt]
@@ -547,13 +545,14 @@ proc blocks::parameters {dir header netlist temp_c {clocked 1}} {
         set comparator [dict create comparator_offset_mv 0.0]
     }
 
-    # check that the scaffold held the output at each swing level
-    foreach {name level} [list peak_pos [dict get $held swing_peak_v] peak_neg [expr {-[dict get $held swing_peak_v]}] \
-            beyond_pos [dict get $held swing_beyond_v] beyond_neg [expr {-[dict get $held swing_beyond_v]}]] {
-        set held_mv [dict get $held held_${name}_mv]
-        if {abs($held_mv - 1000.0 * $level) > 5.0} {
-            error [format "blocks: the held run put the output at %.1f mV for the %s level of %.0f mV" \
-                $held_mv $name [expr {1000.0 * $level}]]
+    # The swing levels add to the output at rest, so the gain is taken at the held outputs. They
+    # must rise in order, or the scaffold lost the output.
+    set outputs [lmap name {beyond_neg peak_neg rest peak_pos beyond_pos} {
+        dict get $held [expr {$name eq "rest" ? "out_diff_mv" : "held_${name}_mv"}]
+    }]
+    foreach lower [lrange $outputs 0 end-1] upper [lrange $outputs 1 end] {
+        if {!($upper > $lower)} {
+            error "blocks: the held run's outputs at the swing levels, $outputs mV, do not rise"
         }
     }
 
@@ -592,8 +591,10 @@ proc blocks::parameters {dir header netlist temp_c {clocked 1}} {
         gain1_peak_neg_db [dict get $held gain1_peak_neg_db] \
         gain1_beyond_pos_db [dict get $held gain1_beyond_pos_db] \
         gain1_beyond_neg_db [dict get $held gain1_beyond_neg_db] \
-        swing_peak_v [dict get $held swing_peak_v] \
-        swing_beyond_v [dict get $held swing_beyond_v] \
+        out1_peak_pos_mv [dict get $held held_peak_pos_mv] \
+        out1_peak_neg_mv [dict get $held held_peak_neg_mv] \
+        out1_beyond_pos_mv [dict get $held held_beyond_pos_mv] \
+        out1_beyond_neg_mv [dict get $held held_beyond_neg_mv] \
         gain2_db [dict get $held gain2_db] \
         settle1_error [dict get $settling settle1_error] \
         settle2_error [dict get $settling settle2_error] \

@@ -51,12 +51,15 @@ proc model::worst {pairs} {
 proc model::parameters {figures vdd} {
     return [dict create \
         OTA1_GAIN_DB [dict get $figures gain1_db] \
-        OTA1_PEAK_V [dict get $figures swing_peak_v] \
-        OTA1_BEYOND_V [dict get $figures swing_beyond_v] \
-        OTA1_GAIN_PEAK_POS_DB [dict get $figures gain1_peak_pos_db] \
-        OTA1_GAIN_PEAK_NEG_DB [dict get $figures gain1_peak_neg_db] \
-        OTA1_GAIN_BEYOND_POS_DB [dict get $figures gain1_beyond_pos_db] \
+        OTA1_OUT_BEYOND_NEG_V [expr {1e-3 * [dict get $figures out1_beyond_neg_mv]}] \
+        OTA1_OUT_PEAK_NEG_V [expr {1e-3 * [dict get $figures out1_peak_neg_mv]}] \
+        OTA1_OUT_REST_V [expr {1e-3 * [dict get $figures out_diff_mv]}] \
+        OTA1_OUT_PEAK_POS_V [expr {1e-3 * [dict get $figures out1_peak_pos_mv]}] \
+        OTA1_OUT_BEYOND_POS_V [expr {1e-3 * [dict get $figures out1_beyond_pos_mv]}] \
         OTA1_GAIN_BEYOND_NEG_DB [dict get $figures gain1_beyond_neg_db] \
+        OTA1_GAIN_PEAK_NEG_DB [dict get $figures gain1_peak_neg_db] \
+        OTA1_GAIN_PEAK_POS_DB [dict get $figures gain1_peak_pos_db] \
+        OTA1_GAIN_BEYOND_POS_DB [dict get $figures gain1_beyond_pos_db] \
         OTA2_GAIN_DB [dict get $figures gain2_db] \
         SETTLE1_ERROR [dict get $figures settle1_error] \
         SETTLE2_ERROR [dict get $figures settle2_error] \

@@ -7,15 +7,18 @@ module gain_tb;
     logic clk = 1'b0, tm = 1'b0, apos = 1'b0, aneg = 1'b0;
     logic dout;
 
-    // Unequal gains on either side, so that a swapped sign or level shows
+    // Unequal gains on either side and an output offset at rest, so that a swapped sign or level shows
     shelteredsigma #(
         .OTA1_GAIN_DB(70.0),
-        .OTA1_PEAK_V(0.7),
-        .OTA1_BEYOND_V(0.8),
-        .OTA1_GAIN_PEAK_POS_DB(64.0),
+        .OTA1_OUT_BEYOND_NEG_V(-0.8),
+        .OTA1_OUT_PEAK_NEG_V(-0.7),
+        .OTA1_OUT_REST_V(0.05),
+        .OTA1_OUT_PEAK_POS_V(0.7),
+        .OTA1_OUT_BEYOND_POS_V(0.8),
+        .OTA1_GAIN_BEYOND_NEG_DB(58.0),
         .OTA1_GAIN_PEAK_NEG_DB(66.0),
-        .OTA1_GAIN_BEYOND_POS_DB(60.0),
-        .OTA1_GAIN_BEYOND_NEG_DB(58.0)
+        .OTA1_GAIN_PEAK_POS_DB(64.0),
+        .OTA1_GAIN_BEYOND_POS_DB(60.0)
     ) dut (
         .vdd(vdd), .vss(vss), .vref(vref), .inp(inp), .inn(inn),
         .clk(clk), .tm(tm), .apos(apos), .aneg(aneg), .dout(dout)
@@ -30,9 +33,9 @@ module gain_tb;
     endtask
 
     initial begin
-        expect_db(0.0, 70.0, "gain at zero output");
-        expect_db(0.35, 67.0, "gain halfway to the positive peak");
-        expect_db(-0.35, 68.0, "gain halfway to the negative peak");
+        expect_db(0.05, 70.0, "gain at the output at rest");
+        expect_db(0.375, 67.0, "gain halfway to the positive peak");
+        expect_db(-0.325, 68.0, "gain halfway to the negative peak");
         expect_db(0.7, 64.0, "gain at the positive peak");
         expect_db(0.75, 62.0, "gain between the positive peak and beyond");
         expect_db(-0.8, 58.0, "gain beyond the negative peak");

@@ -139,5 +139,22 @@ if {[catch {exec iverilog -g2012 -s gain_tb -o $image [file join $root model she
     result "gain bench closes" [regexp -line {^done$} $output] $output
 }
 
+# held outputs out of order must stop the model
+set top [scratch unordered_tb.sv "`timescale 1ns / 1ps
+module unordered_tb;
+    real vdd = 1.8, vss = 0.0, vref = 0.9, inp = 0.9, inn = 0.9;
+    logic clk = 1'b0, tm = 1'b0, apos = 1'b0, aneg = 1'b0, dout;
+    shelteredsigma #(.OTA1_OUT_PEAK_POS_V(-0.75)) dut (.vdd(vdd), .vss(vss), .vref(vref), .inp(inp), .inn(inn),
+        .clk(clk), .tm(tm), .apos(apos), .aneg(aneg), .dout(dout));
+    initial #10 \$display(\"ran\");
+endmodule
+"]
+set image [file join $scratch unordered_tb.vvp]
+set status [catch {
+    exec iverilog -g2012 -s unordered_tb -o $image [file join $root model shelteredsigma.sv] $top 2>@1
+    exec vvp -n $image 2>@1
+} output]
+result "unordered held outputs stop the model" [expr {$status != 0 && [string match "*do not rise*" $output]}] $output
+
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]
