@@ -100,7 +100,7 @@ picture: build/layout/integ1.gds
 	$(PYTHON_EXE) layout/picture.py build/layout/integ1.gds doc/integ1_layout.png
 
 # Long runs outside CI; their results go into the design notes
-.PHONY: reference selftest-inputs selftest-ss-cold dc-slow-ramp
+.PHONY: reference selftest-inputs selftest-ss-cold selftest-product dc-slow-ramp
 LONG := build/long
 
 # Compare the relaxed simulator settings with reltol 1e-5 at a 1 ns step
@@ -118,17 +118,37 @@ $(LONG)/selftest_vdd.sp: benches/selftest.sp
 	sed -e 's/^rinp_high vdd inp 1G/rinp_high vdd inp 1k/' -e 's/^rinn_high vdd inn 1G/rinn_high vdd inn 1k/' $< >$@
 	@grep -q '^rinp_high vdd inp 1k' $@ && grep -q '^rinn_high vdd inn 1k' $@
 
+# Self-test deck with the product build of the logic: COUNT 1024 and a 30-count (3%) window
+$(LONG)/selftest_product.sp: benches/selftest.sp
+	@mkdir -p $(LONG)
+	sed -e 's/^\.param period=488.28n count=256 bits=9$$/.param period=488.28n count=1024 bits=11/' \
+	  -e 's|build/rtl/selftest_bench.vvp|build/rtl/selftest_product.vvp|' \
+	  -e 's/^\* logic in Icarus, COUNT 256 and a 12-count (5%) window$$/* logic in Icarus, COUNT 1024 and a 30-count (3%) window/' $< >$@
+	@grep -q '^\.param period=488.28n count=1024 bits=11$$' $@ && grep -q 'build/rtl/selftest_product.vvp' $@
+
+build/rtl/selftest_product.vvp: rtl/selftest.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -P selftest.COUNT=1024 -P selftest.WINDOW=30 -o $@ $<
+
 $(LONG)/long.toml: Makefile
 	@mkdir -p $(LONG)
 	printf '%s\n' 'include = "signoff/shelteredsigma.toml"' '' \
 	  '[[bench]]' 'name = "selftest_vss"' 'deck = "$(LONG)/selftest_vss.sp"' 'minutes = 90' '' \
 	  '[[bench]]' 'name = "selftest_vdd"' 'deck = "$(LONG)/selftest_vdd.sp"' 'minutes = 90' '' \
+	  '[[bench]]' 'name = "selftest_product"' 'deck = "$(LONG)/selftest_product.sp"' 'minutes = 150' '' \
 	  '[[bench]]' 'name = "dc_slow_ramp"' 'command = "env DC_RAMP=1e-3 tclsh benches/dc.tcl"' \
 	  'cell = ["integ1", "integ2", "comparator", "clockgen", "bias"]' 'minutes = 150' >$@
 
 selftest-inputs: all $(LONG)/long.toml $(LONG)/selftest_vss.sp $(LONG)/selftest_vdd.sp
 	signoff sim $(LONG)/long.toml selftest_vss --corner tt --samples 0 --out $(LONG)/vss
 	signoff sim $(LONG)/long.toml selftest_vdd --corner tt --samples 0 --out $(LONG)/vdd
+
+# Product self-test (COUNT 1024, 3% window) on the extracted block at tt, about 1.5 hours; the counts
+# and the verdict go to $(LONG)/selftest_product.txt
+selftest-product: all build/rtl/selftest_product.vvp $(LONG)/long.toml $(LONG)/selftest_product.sp
+	signoff sim $(LONG)/long.toml selftest_product --corner tt --samples 0 --out $(LONG)/product | tee $(LONG)/selftest_product.log
+	grep -E '(count_neg|count_zero|count_pos|level_neg|level_zero|level_pos|shifted_flag|pass)' $(LONG)/selftest_product.log >$(LONG)/selftest_product.txt
+	cat $(LONG)/selftest_product.txt
 
 # Self-test at slow process, -40 C and 1.62 V
 selftest-ss-cold: all

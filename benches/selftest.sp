@@ -5,7 +5,8 @@ production self-test on the transistor modulator
 
 * por_n rises 4 us into the run, after the 1 us supply ramp and the bias's slowest start-up (2.9 us).
 * The datasheet asks 20 us for ramps up to 1 ms, and the first level's 64 settling cycles cover the
-* loop. The run stops once the frame's last bit has been read, 928 clocks after por_n rises at most.
+* loop. The run stops one clock after the frame's last bit is read, 928 clocks after por_n rises
+* at COUNT 256.
 .param t_por=4u
 .param t_stop={t_por + (3*count + 64 + 2*32 + 3 + 1 + 3*bits + 1) * period}
 
