@@ -578,8 +578,7 @@ proc blocks::parameters {dir header netlist temp_c {clocked 1}} {
     set ktc [expr {2.0 * $boltzmann * ($temp_c + 273.15) / $cs}]
     set white_parts [white_noise $split $beta [dict get $held signal_gain] $ktc]
 
-    # supply rejection referred to the input, as the psrr bench refers it
-    set psrr_input [expr {20.0 * log10([dict get $held signal_gain] / [dict get $held supply_gain])}]
+    set psrr_input [supply_rejection [dict get $held signal_gain] [dict get $held supply_gain]]
 
     # The model's in-band noise spreads the white part to fs/2 and takes the 1/f part from the
     # record's first bin.
@@ -638,4 +637,15 @@ proc blocks::white_noise {split beta vref_gain ktc} {
     set other [expr {[dict get $split other_out_v] * $beta}]
     return [dict create ota_v $ota switch_v $switch other_v $other \
         white_v [expr {sqrt($ktc + $ota ** 2 + $switch ** 2 + $other ** 2)}]]
+}
+
+# Supply rejection referred to the input (dB), as the psrr bench refers it: the held transfer
+# from vdd to the output over the vref gain, which already is the worst of the coupling paths
+proc blocks::supply_rejection {vref_gain supply_gain} {
+    foreach {name value} [list "vref gain" $vref_gain "supply gain" $supply_gain] {
+        if {![string is double -strict $value] || $value <= 0.0} {
+            error "blocks: the $name '$value' is not a positive number"
+        }
+    }
+    return [expr {20.0 * log10($vref_gain / $supply_gain)}]
 }

@@ -63,6 +63,12 @@ result "white noise a cycle" [near [dict get $parts white_v] [expr {sqrt(8e-9 + 
 fails_with "zero feedback factor" {blocks::white_noise {ota_out_v 1 switch_out_v 1 other_out_v 1} 0 0.25 8e-9} "feedback"
 fails_with "garbled vref gain" {blocks::white_noise {ota_out_v 1 switch_out_v 1 other_out_v 1} 0.7 x 8e-9} "vref gain"
 
+puts "supply rejection"
+result "vref gain over supply gain" [near [blocks::supply_rejection 0.25 0.0025] 40.0 1e-9] [blocks::supply_rejection 0.25 0.0025]
+result "larger supply gain reads lower" [near [blocks::supply_rejection 0.25 0.025] 20.0 1e-9] [blocks::supply_rejection 0.25 0.025]
+fails_with "zero supply gain" {blocks::supply_rejection 0.25 0} "supply gain"
+fails_with "garbled vref gain" {blocks::supply_rejection x 0.0025} "vref gain"
+
 puts "settling tail"
 
 # a tail halving every spacing leaves as much as its last move
@@ -122,21 +128,21 @@ result "worst, lower first" [expr {[model::worst {b 79.25 a 80.5}] eq {79.25 b}}
 fails_with "worst of nothing" {model::worst {}} "no name"
 fails_with "worst of a garbled reading" {model::worst {a 80 b x}} "not a number"
 
-# first OTA gain against the output swing, in the model
-puts "model gain"
-set image [file join $scratch gain_tb.vvp]
-if {[catch {exec iverilog -g2012 -s gain_tb -o $image [file join $root model shelteredsigma.sv] \
-        [file join $root tests gain_tb.sv] 2>@1} message]} {
-    result "gain bench builds" 0 $message
+# first OTA gain against the output swing, and the comparator's offset sign, in the model
+puts "model parts"
+set image [file join $scratch parts_tb.vvp]
+if {[catch {exec iverilog -g2012 -s parts_tb -o $image [file join $root model shelteredsigma.sv] \
+        [file join $root tests parts_tb.sv] 2>@1} message]} {
+    result "parts bench builds" 0 $message
 } elseif {[catch {exec vvp -n $image 2>@1} output]} {
-    result "gain bench runs" 0 $output
+    result "parts bench runs" 0 $output
 } else {
     foreach line [split $output \n] {
         if {[regexp {^(pass|FAIL) +(.*)$} $line -> verdict name]} {
             result $name [expr {$verdict eq "pass"}] $line
         }
     }
-    result "gain bench closes" [regexp -line {^done$} $output] $output
+    result "parts bench closes" [regexp -line {^done$} $output] $output
 }
 
 # held outputs out of order must stop the model

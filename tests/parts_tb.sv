@@ -1,8 +1,8 @@
-// First OTA gain against the output swing
+// Model parts: first OTA gain against the swing, comparator offset
 
 `timescale 1ns / 1ps
 
-module gain_tb;
+module parts_tb;
     real vdd = 1.8, vss = 0.0, vref = 0.9, inp = 0.9, inn = 0.9;
     logic clk = 1'b0, tm = 1'b0, apos = 1'b0, aneg = 1'b0;
     logic dout;
@@ -24,6 +24,17 @@ module gain_tb;
         .clk(clk), .tm(tm), .apos(apos), .aneg(aneg), .dout(dout)
     );
 
+    // Two quiet models whose second integrator starts 5 mV below and above a 10 mV comparator offset
+    logic below_out, above_out;
+    shelteredsigma #(.COMPARATOR_OFFSET_V(0.01), .START2(0.005 / 0.9)) below (
+        .vdd(vdd), .vss(vss), .vref(vref), .inp(inp), .inn(inn),
+        .clk(clk), .tm(tm), .apos(apos), .aneg(aneg), .dout(below_out)
+    );
+    shelteredsigma #(.COMPARATOR_OFFSET_V(0.01), .START2(0.015 / 0.9)) above (
+        .vdd(vdd), .vss(vss), .vref(vref), .inp(inp), .inn(inn),
+        .clk(clk), .tm(tm), .apos(apos), .aneg(aneg), .dout(above_out)
+    );
+
     // Compare the gain at one output level with a value in dB
     task automatic expect_db(input real out, input real db, input string name);
         real got;
@@ -41,6 +52,14 @@ module gain_tb;
         expect_db(-0.8, 58.0, "gain beyond the negative peak");
         expect_db(0.9, 56.0, "gain extended past the positive beyond level");
         expect_db(-3.0, 20.0, "gain held at 20 dB far past the swing");
+
+        // y turns 1 only above the offset, as the comparator bench defines it
+        #100 clk = 1'b1;
+        #100;
+        if (below_out === 1'b0) $display("pass  5 mV under a 10 mV offset decides 0");
+        else $display("FAIL  5 mV under a 10 mV offset decides %b", below_out);
+        if (above_out === 1'b1) $display("pass  15 mV over a 10 mV offset decides 1");
+        else $display("FAIL  15 mV over a 10 mV offset decides %b", above_out);
         $display("done");
         $finish;
     end
