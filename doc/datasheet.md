@@ -24,7 +24,8 @@ Two delaying switched-capacitor integrators in the Boser-Wooley loop give Y = z^
 | clk | input | 2.048 MHz clock, 50% duty cycle |
 | inp, inn | input | differential analog input, 0.9 V common mode |
 | dout | output | bitstream, 1 for +vref feedback, valid from 30 ns after clk rises until the next rising edge |
-| test_en | input | high runs the self-test, low clears its logic |
+| por_n | input | power-on reset from the chip, active low, clears the self-test logic at once; hold it low for at least 20 us after vdd settles |
+| test_en | input | high runs the self-test once por_n is high, low clears its logic |
 | test_done | output | high once the three test levels have been counted |
 | test_pass | output | self-test verdict, valid while test_done is high |
 | test_sdo | output | self-test result frame, one bit a clock |
@@ -43,6 +44,7 @@ Sample dout on the falling edge of clk. tm, apos and aneg join the self-test log
 | Differential input, DC or in band | -0.9 | | 0.9 | V |
 | Source impedance of each input | | 1 | | kohm |
 | Delay from vdd settled to the first decoded sample | 20 | | | us |
+| por_n low after vdd settled | 20 | | | us |
 
 Keep sine inputs within 0.7 of full scale. At 0.9 of full scale the second integrator swings to about 1.04 V differential, beyond the 0.59 V at which its gain is checked. The bias can take up to 20 us to start, so discard the first 41 clocks (20 us) after power-up, as the DC bench does.
 
@@ -52,8 +54,8 @@ Every figure is untrimmed. The corners are tt (typical, 1.8 V, 27 C), ss_cold (s
 
 | Parameter | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| SNDR at -6 dBFS in 8 kHz, worst of 3 bins near 5 kHz and 2 starting states (dB) | at least 78 | 80.53 | 80.55 | 80.07 | model, from each corner's block runs |
-| In-band spur from a 20 mV-peak, 5 kHz tone on vdd, worst of 5 mismatch samples (dBFS) | at most -70 | -76.93 | -78.39 | -75.80 | model |
+| SNDR at -6 dBFS in 8 kHz, worst of the 3 odd bins nearest 5 kHz and the 3 nearest 1 kHz, 2 starting states each (dB) | at least 78 | 79.30 | 80.20 | 78.94 | model, from each corner's block runs, commit d65a9ad |
+| In-band spur from a 20 mV-peak, 5 kHz tone on vdd, worst of 5 mismatch samples (dBFS) | at most -70 | -80.11 | -81.42 | -79.33 | model, commit d65a9ad |
 | DC level error at -0.5, 0 and +0.5 of full scale (% FS) | at most 1.5 | 0.192 | 0.144 | 0.192 | extracted |
 | DC level error, worst of 3 mismatch samples at tt (% FS) | at most 1.5 | 0.433 | | | extracted |
 | Model against transistors, decoded DC level, worst of three levels (% FS) | at most 0.5 | 0.240 | 0.192 | 0.240 | model and extracted |
@@ -62,15 +64,28 @@ Every figure is untrimmed. The corners are tt (typical, 1.8 V, 27 C), ss_cold (s
 | First integrator settling to 0.1% of its largest step (ns) | at most 180 | 111.2 | 118.7 | 114.4 | extracted |
 | First OTA PSRR in integrating-phase feedback, 10 Hz to 100 kHz, worst of 10 samples (dB) | at least 45 | 46.94 | 46.68 | 46.10 | extracted |
 | Bias start-up after 1 us and 1 ms supply ramps (us) | at most 20 | 1.17 | 2.87 | 0.75 | schematic bias, extracted load |
-| Self-test at 256 cycles a level and a 5% window | pass | pass | | | extracted |
-| Self-test logic bench around the model, failed checks | 0 | 0 | | | RTL and model |
-| Unknown outputs of the logic after its reset | 0 | 0 | | | RTL |
-| Self-test logic, worst setup and hold slack at the slow and fast Liberty corners with a 5% derate (ns) | at least 0 | 194.94, 0.256 | | | OpenROAD, routed |
+| Self-test at 256 cycles a level and a 5% window, released by por_n | pass | pass | | | extracted, commit 9a0bb1b |
+| Self-test logic bench around the model, failed checks | 0 | 0 | | | RTL and model, commit 6c0ba01 |
+| Unknown outputs of the logic after its reset, test_en high from time zero | 0 | 0 | | | RTL, commit 6c0ba01 |
+| Self-test logic, worst setup and hold slack at the slow and fast Liberty corners with a 5% derate (ns) | at least 0 | 194.76, 0.271 | | | OpenROAD, routed, commit c83ad84 |
 | Routing and antenna violations of the self-test logic | 0 | 0 | | | OpenROAD, routed |
 
-The stretch rows are missed. SNDR reads 80.07 dB at worst against a stretch of 84 dB, and an ideal loop (the loop's equations in double precision, no noise, zero starting state) read through the same measurement gives 84.39 to 86.39 dB at bins 157, 161 and 163 of 2^16 (a run outside CI, while the measurement was written), so 84 dB is practically out of reach for a 1-bit second-order loop at this oversampling ratio. PSRR reads 46.10 dB at worst against a stretch of 55 dB.
+The stretch rows are missed. SNDR reads 78.94 dB at worst against a stretch of 84 dB, and an ideal loop (the loop's equations in double precision, no noise, zero starting state) read through the same measurement gives 84.39 to 86.39 dB at bins 157, 161 and 163 of 2^16 (a run outside CI, while the measurement was written), so 84 dB is practically out of reach for a 1-bit second-order loop at this oversampling ratio. PSRR reads 46.10 dB at worst against a stretch of 55 dB.
 
-The model's noise is an estimate. ngspice has no periodic noise analysis and its devices are silent in transient, so the first integrator's noise comes from .noise with the integrator held in its integrating phase. The model takes the output noise, refers it to the OTA's input through the measured feedback factor, adds the kT/C of the sampling capacitors at the corner's temperature, and draws seeded white and 1/f samples of the same power. The model's in-band noise, worked out from the white and 1/f figures that the model bench printed in the CI run, is 21.7 to 26.3 uV rms over the corners (the bench prints it as model_in_band_uv from commit 2d601f1 on), about half of it 1/f noise, whose corner lies near 110 to 160 kHz. The supply tone enters the model through the first OTA's supply rejection referred to the input (42.7 to 45.3 dB at 5 kHz without mismatch). The model takes the held figure divided by the feedback factor, which makes it conservative, because in the clocked integrator an error at the OTA's input is integrated as an input error of the same size.
+The model's noise is an estimate. ngspice has no periodic noise analysis and its devices are silent in transient, so the first integrator's noise comes from .noise with the integrator held in its integrating phase, split by device. The amplifier's devices (ota1 and the CMFB) act at the summing node, so their part of the output noise is referred to the input through the measured feedback factor. The switches of Cs1 leave their noise as charge on Cs1, which reaches the output as the input does, so their part is referred through the measured vref gain (Cs1/Ci1). This is the integrating phase's kT/C on both sides, and the sampling phase adds 2kT/Cs1 at the corner's temperature. The split tells a switch from its gate: a MOSFET gated from a clock phase, y, yb or the test decode is a switch, except the CMFB's on the outputs. The rule reads only nets, so it holds on the extracted block, whose devices are renumbered. The model then draws seeded white and 1/f samples of the same power, the 1/f part being the held spectrum's in-band excess over its white floor.
+
+| Noise referred to the input, uV rms a cycle | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| ota1 and CMFB, through the feedback factor | 157.5 | 135.6 | 178.9 |
+| Cs1 switches in the integrating phase, as charge | 130.3 | 114.2 | 131.9 |
+| Sampling phase, 2kT/Cs1 | 91.0 | 75.3 | 106.3 |
+| Bias, second integrator and bench sources, through the feedback factor | 2.9 | 11.5 | 1.9 |
+| White noise a cycle | 223.8 | 193.0 | 246.4 |
+| The model's in-band noise, white and 1/f (uV rms) | 26.6 | 23.8 | 28.7 |
+
+The figures come from `signoff sim signoff/shelteredsigma.toml model --corner X --samples 5` on commit d65a9ad, without mismatch. The estimate leaves out the noise of the second integrator and the comparator, which the loop shapes, the reference's noise beyond its 10 ohm source, clock jitter, and any correlation of the held noise from one cycle to the next, since each cycle draws its own sample. The held noise is integrated to 1 GHz and taken as sampled once a cycle.
+
+The first OTA's gain enters the model as a function of its differential output, piecewise linear in dB through the held run's gains at rest and at the gain bench's 0.71 V and 0.81 V of either sign (68.5, 67.1 and 66.2 dB at tt, 67.4, 64.5 and 62.1 dB at ff_hot), so the first integrator's leakage follows its swing. The SNDR records at 1 kHz put the second to eighth harmonics in band. The supply tone enters the model through the first OTA's supply rejection referred to the input as the psrr row refers it, the held transfer from vdd to the output over the vref gain (47.3, 48.3 and 46.2 dB at 5 kHz without mismatch at tt, ss_cold and ff_hot).
 
 ![Model output spectrum at tt with the 8 kHz band shaded](model_spectrum.png)
 
@@ -78,7 +93,7 @@ The spectrum is the model's output at tt for a -6 dBFS input at 5031 Hz (bin 161
 
 ![Decoded DC level against the input, and the model's integral nonlinearity](dc_transfer.png)
 
-The three circles are the transistors' decoded levels at tt from `make convert` on commit 83a65fc (the same levels as the CI run). The line is the model at tt from the same `make plots` run, averaged over 8192 cycles a level from -0.9 to +0.9 of full scale. The model has no nonlinearity of its own beyond the loop's, so its INL of 0.036% FS at most is the granularity of the 8192-cycle average, not a property of the circuit. A full transistor-level linearity sweep is too long a record for CI.
+The three circles are the transistors' decoded levels at tt from `make convert` on commit 83a65fc (the same levels as the CI run). The line is the model at tt from the same `make plots` run, averaged over 8192 cycles a level from -0.9 to +0.9 of full scale. The model of that run had no nonlinearity of its own beyond the loop's (the first OTA's gain against its swing came later), so its INL of 0.036% FS at most is the granularity of the 8192-cycle average, not a property of the circuit. A full transistor-level linearity sweep is too long a record for CI.
 
 ![First OTA PSRR against frequency](psrr.png)
 
@@ -92,19 +107,19 @@ The first integrator (ota1, its CMFB, the switches and a common-centroid array o
 
 While you hold test_en high, the self-test logic applies three test levels to the modulator in place of its input, in the order -1/2, 0 and +1/2 of full scale. Half A of the first sampling capacitor samples the reference, and half B samples zero. At each level the logic waits for the loop to settle, counts the ones of dout over 1024 clocks and checks the count against a window. It then raises test_done, holds the verdict on test_pass and shifts the verdict and the three counts out on test_sdo.
 
-The logic has no reset. It is cleared while test_en is low, and it starts a new test every time test_en rises. While test_en is high, dout carries the test levels and not the input, so your decimation filter should ignore it until test_en is low again.
+por_n clears the logic at once while it is low, whatever test_en does, so no output is unknown or a stale pass after power-up. The logic is also cleared while test_en is low, and it starts a new test every time test_en rises with por_n high. While a test runs, dout carries the test levels and not the input, so your decimation filter should ignore it until test_en is low again.
 
 ### Running the test
 
-1. Power up vdd, vref and clk with test_en low, and keep test_en low for at least two clocks after vdd and clk are up.
-2. Raise test_en no sooner than 20 us after vdd has settled, because the bias can take up to 20 us to start.
+1. Power up vdd, vref and clk. The chip's power-on reset holds por_n low for at least 20 us after vdd has settled, because the bias can take up to 20 us to start and the loop needs 32 more clocks.
+2. Raise test_en, before or after por_n rises. The test starts from the later of the two.
 3. Keep test_en high. test_done rises on the 3203rd rising edge of clk after test_en rises, about 1564 us later. test_pass is valid from the same edge.
 4. Read test_pass, or read the frame on test_sdo on the 34 falling edges of clk that follow, starting with the falling edge just after test_done rises.
 5. Take test_en low to end the test. Every output is 0 after at most two rising edges of clk. Keep test_en low for at least two clocks before you start another test.
 
 Taking test_en low before test_done rises aborts the test in the same way.
 
-| Edge after test_en rises | Time (us) | Event |
+| Edge after test_en rises (or por_n, if test_en is already high) | Time (us) | Event |
 |---|---|---|
 | 3 | 1.5 | tm and aneg rise, and the -1/2 level settles for 64 clocks |
 | 67 | 32.7 | the ones of dout are counted over 1024 clocks |
@@ -116,7 +131,7 @@ Taking test_en low before test_done rises aborts the test in the same way.
 | 3236 | 1580.1 | test_sdo carries the last bit of the frame |
 | 3237 | 1580.6 | test_sdo stays 0 from here while test_en is high |
 
-The times are the edge number times the clock period, so the actual delay from test_en can be up to one period shorter.
+The times are the edge number times the clock period, so the actual delay from test_en or por_n can be up to one period shorter.
 
 ### Result frame
 
@@ -143,4 +158,4 @@ A modulator without level error can still read one count away from the expected 
 
 ### test_en high at power-up
 
-If test_en is already high when vdd and clk come up, the logic starts from an unknown state. In simulation every output stays unknown, and on silicon tm, apos and aneg may apply a test level while test_done and test_pass may read high with a meaningless result. This lasts until test_en has been low for two clocks, after which every output is 0. Hold test_en low at power-up as described above to avoid it.
+If test_en is already high when vdd and clk come up, every output stays 0 while por_n is low, and the test starts by itself when por_n rises, on the timing of the table above. The reset test holds test_en high from time zero with por_n low for four clocks and finds no unknown output (the table's reset row).
