@@ -7,6 +7,11 @@ namespace eval blocks {
     variable band 8000.0
 }
 
+# The settling bench's circuit and sources
+if {[info commands settling::circuit] eq ""} {
+    source [file join $blocks::root benches settling.tcl]
+}
+
 # Run one ngspice deck and return its "name = value" lines as a dict
 proc blocks::simulate {dir name text} {
     set deck [file join $dir $name.sp]
@@ -236,10 +241,10 @@ proc blocks::settling {dir header netlist} {
     set text "model block runs: clocked integrators
 .include $header
 .include $netlist
-[deck_head settling.sp .options]
+[settling::circuit 0 [expr {14.5 * $settling::period}]]
 
 .options reltol=1e-4
-.tran 1n {14.5*period} 0 2n
+.tran 1n [format %.9e [expr {14.5 * $settling::period}]] 0 2n
 .save v(out1p) v(out1n) v(out2p) v(out2n) v(p2) v(p2e)
 
 .control
