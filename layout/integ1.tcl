@@ -77,6 +77,18 @@ set ports {vdd vss vref inp inn p1 p1b p1e p1eb p2 p2b p2e p2eb y yb tm apos ane
 set probes {xota_tail xota_foldp xota_foldn xota_topp xota_topn xota_vbpc xota_vbnc
     xota_vbp xota_vbn xcmfb_vbias}
 
+# Trunks from the left. The nets that follow the supply or carry the input stand left of the plate
+# nets, so that each of their tracks crosses every plate trunk once. The plate, summing-node and
+# output trunks are mirrored about cmc, each between vss shields.
+set trunk_order {
+    vdd ib xota_vbp xota_vbpc xota_vbn xota_vbnc xota_tail xota_foldp xota_foldn
+    p1 p1b p1e p1eb p2 p2b p2e p2eb y yb tm tmb apos aposb aneg anegb anyhalf anyhalfb
+    xcmfb_vbias xcmfb_refreshtop xcmfb_refreshp xcmfb_refreshn
+    inp inn levelap levelan sourceap sourcean sourcebp sourcebn dacp dacn toprefa vref
+    vss outp vss sump vss topap vss botap vss topbp vss botbp vss cmc
+    vss botbn vss topbn vss botan vss topan vss sumn vss outn vss
+}
+
 # Geometry in um
 set trunk_pitch 1.0
 set track_pitch 0.9
@@ -172,67 +184,89 @@ proc unit {name side top bottom x y} {
     return [expr {$y2 / 200.0}]
 }
 
-# Order tracks so that each summing node and top plate lies beside its own side only
-set track_priority {outp sump botap topap botbp topbp vss topbn botbn topan botan sumn outn}
-proc track_order {a b} {
-    global track_priority
-    set i [lsearch $track_priority $a]
-    set j [lsearch $track_priority $b]
-    if {$i < 0 && $j < 0} {return [string compare $a $b]}
-    if {$i < 0} {return 1}
-    if {$j < 0} {return -1}
-    return [expr {$i - $j}]
+# Track orders from the bottom of each channel up. Every net of a channel has its place, and vss
+# may stand more than once, as a shield. Each plate, summing-node and output track lies between vss
+# shields, beside its twin of the other side, and the next channel of the same kind swaps the twins.
+array set order {
+    cmfb_caps {vss outp vss xcmfb_refreshp vss cmc vss xcmfb_refreshtop vss xcmfb_refreshn vss outn vss}
+    dummy_row {vss}
+    ci_row_a  {vss outp vss outn vss sump vss sumn vss}
+    ci_row_b  {vss outn vss outp vss sumn vss sump vss}
+    cs_row    {vss botap vss botan vss botbp vss botbn vss topbp vss topbn vss topap vss topan vss}
+    nrow      {vss sump vss sumn vss topap vss topan vss topbp vss topbn vss botap vss botan vss
+               botbp vss botbn vss dacp dacn sourceap sourcean sourcebp sourcebn levelap levelan
+               inp inn toprefa vref}
+    prow      {vdd vss sumn vss sump vss topan vss topap vss topbn vss topbp vss botan vss botap vss
+               botbn vss botbp vss dacn dacp sourcean sourceap sourcebn sourcebp levelan levelap
+               inn inp toprefa vref}
+    switch_gates {p2e p2eb p1e p1eb p1 p1b p2 p2b y yb tm tmb apos aposb aneg anegb anyhalf anyhalfb}
+    logic     {vdd tmb aposb anegb norstack anyhalfb anyhalf vref xcmfb_vbias xcmfb_refreshtop
+               xcmfb_refreshp xcmfb_refreshn vss outp vss cmc vss outn vss}
+    logic_gates {tm apos aneg anyhalfb ib xcmfb_vbias p1 p1b p2 p2b}
+    ota_n     {vss xota_vbn xota_vbnc xota_vbp xota_vbpc xota_foldp xota_foldn vss outp vss outn vss}
+    ota_n_gates {xota_vbn xota_vbnc cmc}
+    ota_p     {vdd ib xota_vbp xota_vbpc xota_vbn xota_vbnc xota_tail xota_foldp xota_foldn}
+    ota_p_gates {ib xota_vbp xota_vbpc xota_tail vss sump vss sumn vss}
+    ota_top   {vdd xota_topp xota_topn vss outp vss outn vss}
+    ota_top_gates {xota_vbp xota_vbpc}
 }
 
-# Lay out one channel of tracks above base and wire every terminal to it
-# Every other channel takes the order reversed, so that what one channel adds to one side's nets
-# the next adds to the other's
-set channel_count 0
-proc channel {base} {
-    global terminals tracks track_pitch track_priority channel_count
-    incr channel_count
-    set saved $track_priority
-    if {$channel_count % 2 == 1} {set track_priority [lreverse $track_priority]}
-    set sd {}
-    set gates {}
+# Twins run equally far, so that both cross the same wires
+set twins {sump sumn topap topan topbp topbn botap botan botbp botbn outp outn dacp dacn
+    sourceap sourcean sourcebp sourcebn levelap levelan inp inn xota_foldp xota_foldn
+    xota_topp xota_topn xcmfb_refreshp xcmfb_refreshn}
+
+# Lay out one channel of tracks above base in the given orders and wire every terminal to it
+proc channel {base sd_order {gate_order {}}} {
+    global terminals tracks track_pitch twins
+
+    # Check that the orders hold exactly the channel's nets
+    set nets(sd) {}
+    set nets(gate) {}
     foreach t $terminals {
         lassign $t net x y kind
-        if {$kind eq "gate"} {
-            if {$net ni $gates} {lappend gates $net}
-        } elseif {$net ni $sd} {
-            lappend sd $net
+        set k [expr {$kind eq "gate" ? "gate" : "sd"}]
+        if {$net ni $nets($k)} {lappend nets($k) $net}
+    }
+    foreach k {sd gate} wanted [list $sd_order $gate_order] {
+        foreach net $nets($k) {
+            if {$net ni $wanted && !($net eq "vss" && "vss" in [concat $sd_order $gate_order])} {
+                error "channel at $base has no $k track for $net"
+            }
+        }
+        foreach net $wanted {
+            if {$net ne "vss" && $net ni $nets($k)} {error "channel at $base: $net has no $k terminal"}
+            if {$net ne "vss" && [llength [lsearch -all $wanted $net]] > 1} {
+                error "channel at $base: $net stands twice"
+            }
         }
     }
+
+    # Give each slot its level
+    set slots {}
     set y [expr {$base + 0.8}]
-    array set level {}
-    foreach net [lsort -command track_order $sd] {
-        set level(sd,$net) $y
-        set y [expr {$y + $track_pitch}]
-    }
-    # Gate tracks in name order, except that the summing nodes come last, each between vss shields,
-    # since the gates beside them (ib, vbp, vbpc) follow the supply
-    set inputs [expr {"sump" in $gates && "sumn" in $gates}]
-    set shields {}
-    foreach net [lsort $gates] {
-        if {$inputs && $net in {sump sumn}} continue
-        set level(gate,$net) $y
-        set y [expr {$y + $track_pitch}]
-    }
-    if {$inputs} {
-        foreach net {shield sump shield sumn shield} {
-            if {$net eq "shield"} {
-                lappend shields $y
-            } else {
-                set level(gate,$net) $y
-            }
+    foreach k {sd gate} wanted [list $sd_order $gate_order] {
+        foreach net $wanted {
+            lappend slots [list $k $net $y]
             set y [expr {$y + $track_pitch}]
         }
     }
+
+    # Wire each terminal to its own slot, vss to the nearest vss slot
     array set span {}
     foreach t $terminals {
         lassign $t net x ty kind
         set k [expr {$kind eq "gate" ? "gate" : "sd"}]
-        set ly $level($k,$net)
+        set best -1
+        set index 0
+        foreach slot $slots {
+            lassign $slot sk sn sy
+            if {$sn eq $net && ($sk eq $k || $net eq "vss")} {
+                if {$best < 0 || abs($sy - $ty) < abs([lindex $slots $best 2] - $ty)} {set best $index}
+            }
+            incr index
+        }
+        set ly [lindex $slots $best 2]
         switch $kind {
             sd {
                 rect m2 [expr {$x - 0.1}] $ty [expr {$x + 0.1}] $ly
@@ -248,36 +282,60 @@ proc channel {base} {
                 via3 $x $ly
             }
         }
-        if {[info exists span($k,$net)]} {
-            lassign $span($k,$net) lo hi
-            set span($k,$net) [list [expr {min($lo, $x)}] [expr {max($hi, $x)}]]
+        if {[info exists span($best)]} {
+            lassign $span($best) lo hi
+            set span($best) [list [expr {min($lo, $x)}] [expr {max($hi, $x)}]]
         } else {
-            set span($k,$net) [list $x $x]
+            set span($best) [list $x $x]
         }
     }
-    # Each net's track runs as far as its twin's on the other side, so both cross the same wires
-    foreach k {sd gate} {
-        foreach {p n} {sump sumn topap topan topbp topbn botap botan botbp botbn outp outn dacp dacn} {
-            if {[info exists span($k,$p)] && [info exists span($k,$n)]} {
-                lassign $span($k,$p) lo_p hi_p
-                lassign $span($k,$n) lo_n hi_n
-                set both [list [expr {min($lo_p, $lo_n)}] [expr {max($hi_p, $hi_n)}]]
-                set span($k,$p) $both
-                set span($k,$n) $both
+
+    # Extend each twin to the other's span
+    array set place {}
+    set index 0
+    foreach slot $slots {
+        lassign $slot k net
+        if {$net ne "vss"} {set place($k,$net) $index}
+        incr index
+    }
+    foreach {p n} $twins {
+        foreach k {sd gate} {
+            if {![info exists place($k,$p)] || ![info exists place($k,$n)]} continue
+            set i $place($k,$p)
+            set j $place($k,$n)
+            lassign $span($i) lo_p hi_p
+            lassign $span($j) lo_n hi_n
+            set span($i) [list [expr {min($lo_p, $lo_n)}] [expr {max($hi_p, $hi_n)}]]
+            set span($j) $span($i)
+        }
+    }
+
+    # Run each shield as far as the tracks beside it
+    set count [llength $slots]
+    for {set i 0} {$i < $count} {incr i} {
+        if {[lindex $slots $i 1] ne "vss"} continue
+        foreach j [list $i [expr {$i - 1}] [expr {$i + 1}]] {
+            if {$j < 0 || $j >= $count || ![info exists span($j)]} continue
+            if {$j != $i && [lindex $slots $j 1] eq "vss"} continue
+            lassign $span($j) lo hi
+            if {[info exists shield]} {
+                lassign $shield s_lo s_hi
+                set shield [list [expr {min($s_lo, $lo)}] [expr {max($s_hi, $hi)}]]
+            } else {
+                set shield [list $lo $hi]
             }
         }
+        if {![info exists shield]} {error "channel at $base: shield [expr {$i + 1}] has nothing beside it"}
+        set span($i) $shield
+        unset shield
     }
-    foreach key [array names level] {
-        lassign [split $key ,] k net
-        lassign $span($key) lo hi
-        lappend tracks [list $net $level($key) $lo $hi]
-    }
-    foreach shield $shields {
-        lassign $span(gate,sump) lo hi
-        lappend tracks [list vss $shield $lo $hi]
+
+    for {set i 0} {$i < $count} {incr i} {
+        lassign [lindex $slots $i] k net level
+        lassign $span($i) lo hi
+        lappend tracks [list $net $level $lo $hi]
     }
     set terminals {}
-    set track_priority $saved
     return [expr {$y + 0.4}]
 }
 
@@ -314,16 +372,10 @@ proc ring {x1 y1 x2 y2} {
     terminal vss $x1 $y sd
 }
 
-# Count the tracks that a row of units needs below it
-proc unit_row {units x0 y} {
+# Place a row of units above its channel of tracks
+proc unit_row {units x0 y sd_order} {
     global unit_pitch track_pitch
-    set nets {}
-    foreach u $units {
-        foreach net [lrange $u 2 3] {
-            if {$net ni $nets} {lappend nets $net}
-        }
-    }
-    set y_units [expr {$y + 0.8 + ([llength $nets] - 1) * $track_pitch + 1.5}]
+    set y_units [expr {$y + 0.8 + ([llength $sd_order] - 1) * $track_pitch + 1.5}]
     set column 0
     set high $y_units
     foreach u $units {
@@ -332,7 +384,7 @@ proc unit_row {units x0 y} {
             [expr {$x0 + $column * $unit_pitch}] $y_units])}]
         incr column
     }
-    channel $y
+    channel $y $sd_order
     return [expr {$high + 0.8}]
 }
 
@@ -341,24 +393,31 @@ load integ1 -quiet
 snap internal
 set terminals {}
 set tracks {}
-set x0 [expr {60 * $trunk_pitch}]
+set x0 [expr {([llength $trunk_order] + 3) * $trunk_pitch}]
 
 # Place the CMFB capacitors below the array
 set y [unit_row [list \
     [list xcmfb_csp $size(unit) cmc outp] [list xcmfb_csn $size(unit) cmc outn] \
     [list xcmfb_crp $size(refresh) xcmfb_refreshtop xcmfb_refreshp] \
-    [list xcmfb_crn $size(refresh) xcmfb_refreshtop xcmfb_refreshn]] $x0 0.0]
+    [list xcmfb_crn $size(refresh) xcmfb_refreshtop xcmfb_refreshn]] $x0 0.0 $order(cmfb_caps)]
 
-# Place the array bottom row first
+# Place the array bottom row first, the Ci rows taking their two orders in turn
 set count 0
+set ci_rows 0
 foreach row [lreverse $array_map] {
     set units {}
-    set column 0
     foreach code $row {
         lassign $unit_nets($code) top bottom
         lappend units [list cap[incr count] $size(unit) $top $bottom]
     }
-    set y [unit_row $units $x0 $y]
+    if {"Ap" in $row} {
+        set row_order $order(cs_row)
+    } elseif {"P" in $row} {
+        set row_order [expr {[incr ci_rows] % 2 ? $order(ci_row_a) : $order(ci_row_b)}]
+    } else {
+        set row_order $order(dummy_row)
+    }
+    set y [unit_row $units $x0 $y $row_order]
 }
 
 # Split the transmission gates into n and p rows
@@ -441,61 +500,82 @@ lassign $size(ota_input) type width length fingers
 set size(ota_input) [list $type [expr {$width / 2.0}] $length [expr {$fingers / 2}]]
 
 # Place the switch rows, each with its channel above
-foreach devices [list $nrow $prow] {
+foreach devices [list $nrow $prow] kind {nrow prow} {
     set top [lindex [row $devices $x0 [expr {$y + 0.6}]] 0]
-    set y [channel [expr {$top + 0.4}]]
+    set y [channel [expr {$top + 0.4}] $order($kind) $order(switch_gates)]
 }
 
 # Place the decode and CMFB row inside its guard ring
 set base [expr {$y + 2.0}]
 lassign [row $logic $x0 $base] top right
 ring [expr {$x0 - 1.1}] [expr {$base - 1.1}] [expr {$right + 1.1}] [expr {$top + 0.9}]
-set y [channel [expr {$top + 0.4}]]
+set y [channel [expr {$top + 0.4}] $order(logic) $order(logic_gates)]
 
 # Place the three ota1 rows inside one guard ring
 set base [expr {$y + 2.0}]
 lassign [row $ota_n $x0 $base] top right_n
-set y [channel [expr {$top + 0.4}]]
+set y [channel [expr {$top + 0.4}] $order(ota_n) $order(ota_n_gates)]
 lassign [row $ota_p $x0 [expr {$y + 0.6}]] top right_p
-set y [channel [expr {$top + 0.4}]]
+set y [channel [expr {$top + 0.4}] $order(ota_p) $order(ota_p_gates)]
 lassign [row $ota_top $x0 [expr {$y + 0.6}]] top right_top
 puts "ota1 rows end at $right_n, $right_p and $right_top um"
 ring [expr {$x0 - 1.1}] [expr {$base - 1.1}] [expr {max($right_n, $right_p, $right_top) + 1.1}] \
     [expr {$top + 0.9}]
-set y [channel [expr {$top + 0.4}]]
+set y [channel [expr {$top + 0.4}] $order(ota_top) $order(ota_top_gates)]
 
-# Join the tracks of each net on a metal4 trunk at the left, the summing nodes between quiet nets,
-# since the input follows the source in p2 and would kick the summing nodes through a long trunk.
-# vdd and ib follow the supply, so they stay three trunks or more from either summing node: ib beside
-# sumn here and in the ota1 gate tracks put 15 fF more of it on sumn than on sump, and PSRR read 32 to 34 dB.
+# Join the tracks of each net on its metal4 trunk at the left, and every vss track on each vss trunk
 array set levels {}
 foreach t $tracks {
     lappend levels([lindex $t 0]) [lindex $t 1]
 }
-set index 0
+foreach net [array names levels] {
+    if {[llength $levels($net)] > 1 && $net ni $trunk_order} {error "no trunk for $net"}
+}
 array set trunk {}
-set track_priority {outp sump vss vref sumn outn}
-foreach net [lsort -command track_order [array names levels]] {
-    if {[llength $levels($net)] > 1} {
-        set trunk($net) [expr {(1 + $index) * $trunk_pitch}]
-        incr index
+set vss_trunks {}
+set index 0
+foreach net $trunk_order {
+    set x [expr {[incr index] * $trunk_pitch}]
+    if {$net eq "vss"} {
+        lappend vss_trunks $x
+    } elseif {![info exists levels($net)] || [llength $levels($net)] < 2} {
+        error "trunk $net joins fewer than two tracks"
+    } else {
+        set trunk($net) $x
     }
 }
-if {($index + 2) * $trunk_pitch > $x0} {error "trunks overflow their region"}
+set trunk(vss) [lindex $vss_trunks 0]
 puts "$index trunks"
+
+# Start each twin's tracks at the outer trunk of the pair, so that both sides run equally far
+array set start {}
+foreach {p n} $twins {
+    if {[info exists trunk($p)] && [info exists trunk($n)]} {
+        set start($p) [expr {min($trunk($p), $trunk($n))}]
+        set start($n) $start($p)
+    }
+}
 foreach t $tracks {
     lassign $t net level lo hi
+    if {[info exists start($net)]} {
+        set lo [expr {min($lo, $start($net))}]
+    }
     if {[info exists trunk($net)]} {
         set lo [expr {min($lo, $trunk($net))}]
-        via3 $trunk($net) $level
+        if {$net eq "vss"} {
+            foreach x $vss_trunks {via3 $x $level}
+        } else {
+            via3 $trunk($net) $level
+        }
     }
     rect m3 [expr {$lo - 0.2}] [expr {$level - 0.2}] [expr {$hi + 0.2}] [expr {$level + 0.2}]
 }
 foreach net [array names trunk] {
     set low [tcl::mathfunc::min {*}$levels($net)]
     set high [tcl::mathfunc::max {*}$levels($net)]
-    rect m4 [expr {$trunk($net) - 0.2}] [expr {$low - 0.2}] \
-        [expr {$trunk($net) + 0.2}] [expr {$high + 0.2}]
+    foreach x [expr {$net eq "vss" ? $vss_trunks : $trunk($net)}] {
+        rect m4 [expr {$x - 0.2}] [expr {$low - 0.2}] [expr {$x + 0.2}] [expr {$high + 0.2}]
+    }
 }
 
 # Label the ports in order, then the probed inner nets
