@@ -3,6 +3,11 @@ first OTA differential psrr in integrating-phase feedback
 .param cmc_rest=0.9 cmc_sign=1
 .include $ROOT/benches/integ1_held.inc
 
+* rshunt at 330 times the scaffold's 30 Gohm instead of 3000 times. With the redrawn first integrator one
+* ss_cold mismatch sample failed every stepping method at 1e14 ohm, and its transient op left the
+* summing nodes at 0.94 V.
+.options rshunt=1e13
+
 .control
 set num_threads=1
 op
