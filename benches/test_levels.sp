@@ -1,7 +1,6 @@
 first integrator's self-test levels against inputs at the same levels
-* Two first integrators are clocked side by side with the same decisions. One converts the three
-* self-test levels through half A of Cs1, the other the same levels at its input in normal mode.
-* The difference of their output drifts over a measured pattern gives each level's error.
+* Two first integrators are clocked side by side with the same decisions, one in test mode and one
+* with the same levels at its input, and their output drifts over a measured pattern are compared.
 
 .param period=488.28n
 
@@ -89,7 +88,7 @@ let out_t = v(out1p_t) - v(out1n_t)
 let out_n = v(out1p_n) - v(out1n_n)
 
 * Read both outputs 20 ns before the end of each p2, after the step has settled and before p2e
-* opens the top plates; cycle k ends its p2 at (k + 1.5) periods.
+* opens the top plates. Cycle k ends its p2 at (k + 1.5) periods.
 let cycles = first_pos + settle + 4
 let end_t = vector(cycles + 1)
 let end_n = vector(cycles + 1)
