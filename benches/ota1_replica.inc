@@ -14,7 +14,7 @@ ecopy_ota1_cmc ota1_cmc 0 value={v(cmc)}
 ecopy_ota1_ib ota1_ib 0 value={v(ib1)}
 xreplica_ota1_tail ota1_tail ota1_ib vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=98 nf=1 ad=28.42 as=28.42 pd=196.6 ps=196.6
 xreplica_ota1_top ota1_topp ota1_vbp vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=720 nf=1 ad=208.8 as=208.8 pd=1441 ps=1441
-xreplica_ota1_cascode ota1_outp ota1_vbpc ota1_topp vdd sky130_fd_pr__pfet_01v8 L=0.5 W=600 nf=1 ad=174 as=174 pd=1201 ps=1201
-xreplica_ota1_ncascode ota1_outn ota1_vbnc ota1_foldn 0 sky130_fd_pr__nfet_01v8 L=1 W=96 nf=1 ad=27.84 as=27.84 pd=192.6 ps=192.6
+xreplica_ota1_cascode ota1_outp ota1_vbpc ota1_topp vdd sky130_fd_pr__pfet_01v8 L=1 W=1200 nf=2 ad=174 as=348 pd=1200.58 ps=2401.16
+xreplica_ota1_ncascode ota1_outn ota1_vbnc ota1_foldn 0 sky130_fd_pr__nfet_01v8 L=1 W=144 nf=1 ad=41.76 as=41.76 pd=288.58 ps=288.58
 xreplica_ota1_sink ota1_foldn ota1_vbn 0 0 sky130_fd_pr__nfet_01v8 L=2 W=60 nf=1 ad=17.4 as=17.4 pd=120.6 ps=120.6
 xreplica_ota1_ksink ota1_foldn ota1_cmc 0 0 sky130_fd_pr__nfet_01v8 L=2 W=42 nf=1 ad=12.18 as=12.18 pd=84.58 ps=84.58

@@ -13,7 +13,7 @@ array set size {
     ota_input   {pfet_01v8_lvt 100  1    20}
     ota_dummy   {pfet_01v8_lvt 10   1    2}
     ota_top     {pfet_01v8     720  1    48}
-    ota_pcas    {pfet_01v8     600  0.5  40}
+    ota_pcas    {pfet_01v8     1200 1    48}
     ota_ncas    {nfet_01v8     144  1    18}
     ota_sink    {nfet_01v8     60   2    8}
     ota_control {nfet_01v8     42   2    6}
@@ -24,7 +24,7 @@ array set size {
     ota_pnc     {pfet_01v8_lvt 4.5  1    1}
     ota_nbc     {nfet_01v8     0.7  2    1}
     ota_npc     {nfet_01v8     4    2    1}
-    ota_pbc     {pfet_01v8_hvt 36   4    5}
+    ota_pbc     {pfet_01v8_hvt 54   4    6}
     cmfb_rp     {pfet_01v8_lvt 4    1    1}
     cmfb_rn     {nfet_01v8     4    2    1}
     cmfb_n      {nfet_01v8_lvt 0.5  0.15 1}

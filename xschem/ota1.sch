@@ -51,13 +51,13 @@ C {lab_pin.sym} 680 200 0 0 {name=l22 lab=vbp}
 C {lab_pin.sym} 720 230 0 1 {name=l23 lab=topn}
 C {lab_pin.sym} 720 200 0 1 {name=l24 lab=vdd}
 T {matched to MTP} 800 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 200 0 0 {name=MQP L=0.5 W=600 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 200 0 0 {name=MQP L=1 W=1200 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 170 0 1 {name=l25 lab=topp}
 C {lab_pin.sym} 1380 200 0 0 {name=l26 lab=vbpc}
 C {lab_pin.sym} 1420 230 0 1 {name=l27 lab=outp}
 C {lab_pin.sym} 1420 200 0 1 {name=l28 lab=vdd}
-T {PMOS cascode, W/L 1200 for vdsat 0.08 V hot, so both PMOS fit above a 1.21 V output at 1.62 V} 1500 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 200 0 0 {name=MQN L=0.5 W=600 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {PMOS cascode, L 1 for output resistance near saturation. At ss, 85 C, 1.62 V it keeps 0.116 V above vdsat at the peak and 0.066 V beyond it (extracted)} 1500 190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 200 0 0 {name=MQN L=1 W=1200 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2120 170 0 1 {name=l29 lab=topn}
 C {lab_pin.sym} 2080 200 0 0 {name=l30 lab=vbpc}
 C {lab_pin.sym} 2120 230 0 1 {name=l31 lab=outn}
@@ -141,9 +141,9 @@ C {lab_pin.sym} 1380 1000 0 0 {name=l82 lab=vbn}
 C {lab_pin.sym} 1420 1030 0 1 {name=l83 lab=vss}
 C {lab_pin.sym} 1420 1000 0 1 {name=l84 lab=vss}
 T {4 uA for the PMOS cascode bias} 1500 990 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 2100 1000 0 0 {name=MPBC L=4 W=36 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 2100 1000 0 0 {name=MPBC L=4 W=54 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 2120 970 0 1 {name=l85 lab=vdd}
 C {lab_pin.sym} 2080 1000 0 0 {name=l86 lab=vbpc}
 C {lab_pin.sym} 2120 1030 0 1 {name=l87 lab=vbpc}
 C {lab_pin.sym} 2120 1000 0 1 {name=l88 lab=vdd}
-T {vbpc diode, hvt at L 4: its source-gate voltage tracks the cascode with temperature, which a plain pfet_01v8 diode does not} 2200 990 0 0 0.2 0.2 {}
+T {vbpc diode, hvt at L 4 to track the cascode with temperature. W 54 moves the top sources' spare room to the cascode and leaves them 0.071 to 0.101 V above vdsat (extracted)} 2200 990 0 0 0.2 0.2 {}
