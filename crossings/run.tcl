@@ -6,6 +6,8 @@ set jobs 4
 if {[info exists env(CROSSINGS_JOBS)]} {set jobs $env(CROSSINGS_JOBS)}
 if {[info exists env(CROSSINGS_BENCHES)]} {set benches $env(CROSSINGS_BENCHES)}
 set out build/crossings
+if {[info exists env(CROSSINGS_OUT)]} {set out $env(CROSSINGS_OUT)}
+set merge [expr {[info exists env(CROSSINGS_MERGE)] && $env(CROSSINGS_MERGE)}]
 set source "the netlists that signoff/shelteredsigma.toml names"
 set extra {}
 if {[info exists env(CROSSINGS_SCHEMATIC)] && $env(CROSSINGS_SCHEMATIC)} {
@@ -26,6 +28,49 @@ foreach bench $benches {
 if {[llength $run_benches] == 0} {
     puts stderr "crossings: no bench to run"
     exit 1
+}
+
+# Read the page that a partial run updates
+# With CROSSINGS_MERGE set, only the rows of this run are replaced, and the other rows keep the
+# figures and the run named on the page.
+set kept_intro {}
+set kept_rows {}
+if {$merge} {
+    if {![file exists $report]} {
+        puts stderr "crossings: no $report to merge into"
+        exit 1
+    }
+    set handle [open $report r]
+    set page [read $handle]
+    close $handle
+    set paragraphs [regexp -all -inline {(?:[^\n]+\n?)+} $page]
+    set row_table {}
+    foreach paragraph $paragraphs {
+        set paragraph [string trim $paragraph]
+        if {[string match "Each block's shortest bench*" $paragraph]} {
+            lappend kept_intro $paragraph
+        } elseif {[regexp {^The rows of the (.*) benches? (?:was|were) run again} $paragraph -> named]} {
+            set others 0
+            foreach bench [regexp -all -inline {[a-z0-9_]+} $named] {
+                if {$bench ni $run_benches && $bench ne "and"} {set others 1}
+            }
+            if {$others} {lappend kept_intro $paragraph}
+        } elseif {[string match "| Row | Limit | Unit |*" $paragraph]} {
+            set row_table $paragraph
+        }
+    }
+    if {$kept_intro eq {} || $row_table eq {}} {
+        puts stderr "crossings: $report has no run paragraph or row table to merge into"
+        exit 1
+    }
+    set old_corners [lrange [split [lindex [split $row_table \n] 0] |] 4 end-1]
+    if {[lmap corner $old_corners {string trim $corner}] ne $corners} {
+        puts stderr "crossings: the corners of $report differ from this run's"
+        exit 1
+    }
+    foreach line [lrange [split $row_table \n] 2 end] {
+        lappend kept_rows [string trim [lindex [split $line |] 1]] $line
+    }
 }
 
 # Run every bench at every crossing
@@ -104,7 +149,18 @@ set date [clock format [clock seconds] -format %Y-%m-%d -gmt 1]
 set handle [open $report w]
 puts $handle "# Corner crossings\n"
 puts $handle "This page is written by crossings/run.tcl (`make crossings`). The records of the long runs below the table are kept in crossings/long_runs.md and copied in.\n"
-puts $handle "Each block's shortest bench was run at the crossings of the specification's ranges that the locked corners do not cover, by `make crossings` on commit $commit$dirty ($date), on $source. The command was `[join $command]`. A figure marked missed is outside its limit, and each such case is listed in signoff/pending or mended.\n"
+if {$merge} {
+    foreach paragraph $kept_intro {puts $handle "$paragraph\n"}
+    set names [join [lrange $run_benches 0 end-1] ", "]
+    if {[llength $run_benches] > 1} {
+        set names "$names and [lindex $run_benches end] benches were"
+    } else {
+        set names "[lindex $run_benches 0] bench was"
+    }
+    puts $handle "The rows of the $names run again by `make crossings` with CROSSINGS_BENCHES and CROSSINGS_MERGE set, on commit $commit$dirty ($date), on $source. The command was `[join $command]`. Those rows come from this run and the others from the run above.\n"
+} else {
+    puts $handle "Each block's shortest bench was run at the crossings of the specification's ranges that the locked corners do not cover, by `make crossings` on commit $commit$dirty ($date), on $source. The command was `[join $command]`. A figure marked missed is outside its limit, and each such case is listed in signoff/pending or mended.\n"
+}
 puts $handle "| Corner | Process | Supply | Temperature | Passives |"
 puts $handle "|---|---|---|---|---|"
 set handle_config [open crossings/crossings.toml r]
@@ -123,6 +179,7 @@ puts $handle ""
 puts $handle "| Row | Limit | Unit | [join $corners { | }] |"
 puts $handle "|---|---|---|[string repeat ---| [llength $corners]]"
 set misses 0
+set lines {}
 foreach row $rows {
     if {![dict exists $limits $row]} {
         puts stderr "crossings: row $row has no limit in the configuration"
@@ -145,8 +202,19 @@ foreach row $rows {
             lappend cells "no figure"
         }
     }
-    puts $handle "| $row | $limit | [dict get $units $row] | [join $cells { | }] |"
+    dict set lines $row "| $row | $limit | [dict get $units $row] | [join $cells { | }] |"
 }
+
+# Keep the page's row order and its rows that this run did not make
+foreach {row line} $kept_rows {
+    if {[dict exists $lines $row]} {
+        puts $handle [dict get $lines $row]
+        dict unset lines $row
+    } else {
+        puts $handle $line
+    }
+}
+dict for {row line} $lines {puts $handle $line}
 
 # Copy in the records of the long runs
 if {[file exists crossings/long_runs.md]} {
