@@ -4,6 +4,8 @@ This page is written by crossings/run.tcl (`make crossings`). The records of the
 
 Each block's shortest bench was run at the crossings of the specification's ranges that the locked corners do not cover, by `make crossings` on commit a9d96ff with uncommitted changes (2026-12-23), on every block's schematic. The command was `signoff sim crossings/crossings.toml startup ota1_gain ota2_gain settling stability switch clockgen comparator --corner ss_cold_hv,ff_hot_lv,tt_hot_lv,ss_hot_lv,ff_cold_hv,tt_rc_high,tt_rc_low,ss_cold_rc_low,ff_hot_rc_high -j 5 --out build/crossings --schematic`. A figure marked missed is outside its limit, and each such case is listed in signoff/pending or mended.
 
+The rows of the ota1_gain and settling benches were run again by `make crossings` with CROSSINGS_BENCHES and CROSSINGS_MERGE set, on commit ac45c07 (2026-12-24), on the netlists that signoff/shelteredsigma.toml names. The command was `signoff sim crossings/crossings.toml ota1_gain settling --corner ss_cold_hv,ff_hot_lv,tt_hot_lv,ss_hot_lv,ff_cold_hv,tt_rc_high,tt_rc_low,ss_cold_rc_low,ff_hot_rc_high -j 1 --out build/crossings_lr3_gain_settling`. Those rows come from this run and the others from the run above.
+
 | Corner | Process | Supply | Temperature | Passives |
 |---|---|---|---|---|
 | ss_cold_hv | ss | 1.98 V | -40 C | typical |
@@ -18,17 +20,17 @@ Each block's shortest bench was run at the crossings of the specification's rang
 
 | Row | Limit | Unit | ss_cold_hv | ff_hot_lv | tt_hot_lv | ss_hot_lv | ff_cold_hv | tt_rc_high | tt_rc_low | ss_cold_rc_low | ff_hot_rc_high |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| ota1_gain | at least 60 | dB | 69.51 | 67.57 | 68.37 | 68.94 | 68.36 | 69.1 | 69.35 | 69.99 | 68.11 |
-| int1_settling | at most 180 | ns | 43.66 | 47.69 | 50.35 | 55.54 | 43.65 | 55.64 | 35.85 | 59.93 | 51.5 |
+| ota1_gain | at least 60 | dB | 70.65 | 67.14 | 68.41 | 69.45 | 68.55 | 68.99 | 69.5 | 70.6 | 67.41 |
+| int1_settling | at most 180 | ns | 111.4 | 110.8 | 110.4 | 109.7 | 112.1 | 108.3 | 113.7 | 113 | 108.9 |
 | int1_dm_stability | at most 5 | % | 0.009052 | 0.01071 | 0.009746 | 0.008841 | 0 | 0.01036 | 0.01078 | 0.007697 | 0.000148 |
 | int1_cm_stability | at most 10 | % | 0.6175 | 0.5258 | 0.3481 | 0.2503 | 1.118 | 0.568 | 0.4242 | 1.006 | 0.6327 |
 | int2_dm_stability | at most 5 | % | 0.0007545 | 0 | 0 | 0 | 0.0003773 | 0 | 0.0003849 | 0.001154 | 0.0003698 |
 | int2_cm_stability | at most 10 | % | 0.8314 | 0.7459 | 0.5374 | 0.3402 | 1.753 | 0.7596 | 0.6353 | 0.6304 | 0.8898 |
 | bias_startup | at most 20 | us | 1.195 | 1.102 | 1.149 | 1.272 | 1.097 | 1.356 | 1.031 | 999 (missed) | 0.9486 |
 | switch_ron | at most 40 | kohm | 2.2 | 2.165 | 2.73 | 3.675 | 1.33 | 2.143 | 2.143 | 7.618 | 1.474 |
-| ota1_gain_peak | at least 60 | dB | 64.4 | 64.26 | 64.41 | 63.73 | 67.69 | 67.79 | 67.36 | 68.51 | 66.08 |
-| ota1_gain_beyond | at least 60 | dB | 62.8 | 60.88 | 60.29 | 58.13 (missed) | 67.34 | 66.97 | 65.85 | 67.49 | 64.54 |
-| ota1_sum_cm | at least 0.43, at most 0.47 | V | 0.45 | 0.4498 | 0.4498 | 0.4498 | 0.45 | 0.45 | 0.45 | 0.45 | 0.4498 |
+| ota1_gain_peak | at least 60 | dB | 69.74 | 64.01 | 64.92 | 65.46 | 67.76 | 67.64 | 67.64 | 69.1 | 65.54 |
+| ota1_gain_beyond | at least 60 | dB | 69.25 | 61.14 | 61.64 | 61.59 | 67.36 | 66.88 | 66.42 | 68.07 | 64.32 |
+| ota1_sum_cm | at least 0.43, at most 0.47 | V | 0.45 | 0.4495 | 0.4495 | 0.4495 | 0.45 | 0.45 | 0.45 | 0.45 | 0.4495 |
 | ota2_gain_peak | at least 60 | dB | 67.57 | 67.03 | 67.58 | 67.75 | 69.11 | 69.4 | 69.37 | 70.4 | 68.04 |
 | ota2_gain_beyond | at least 60 | dB | 66.24 | 65.88 | 66.17 | 65.82 | 68.91 | 68.98 | 68.7 | 69.92 | 67.35 |
 | ota2_sum_cm | at least 0.43, at most 0.47 | V | 0.45 | 0.4499 | 0.4499 | 0.4499 | 0.45 | 0.45 | 0.45 | 0.45 | 0.4499 |
@@ -61,4 +63,3 @@ These runs simulate the first integrator from its extracted layout, with its par
 | selftest at ss, -40 C, 1.62 V | `make selftest-ss-cold` (`signoff sim signoff/shelteredsigma.toml selftest --corner ss_cold --samples 0`), on commit 5e3f89b | pass, counts 67, 128 and 192, 0.276 mA, about 40 minutes of wall time beside other runs |
 | dc at ss, -40 C, 1.62 V with a 1 ms supply ramp | `make dc-slow-ramp` (`signoff sim build/long/long.toml dc_slow_ramp --corner ss_cold --samples 0`), on commit 5e3f89b | levels -0.50144, -0.00144 and 0.49952, error 0.144% FS, the model within 0.192% FS of them, 0.274 mA, 2711 CPU s |
 | ota1_gain and ota2_gain at the nine crossings | `signoff sim crossings/crossings.toml ota1_gain ota2_gain --corner ss_cold_hv,ff_hot_lv,tt_hot_lv,ss_hot_lv,ff_cold_hv,tt_rc_high,tt_rc_low,ss_cold_rc_low,ff_hot_rc_high --samples 0` | ota1 at zero output 66.69 dB or more. At the 0.71 V peak 62.40 dB or more. At 0.81 V it is 55.45 dB at ss_hot_lv, 55.82 dB at tt_hot_lv and 55.84 dB at ff_hot_lv (under 60 dB, listed in signoff/pending), and 61.95 dB or more at the other six. ota2 at its 0.48 V peak 67.03 dB or more, and at 0.58 V 65.83 dB or more |
-
