@@ -155,7 +155,7 @@ if {$merge} {
     if {[llength $run_benches] > 1} {
         set names "$names and [lindex $run_benches end] benches were"
     } else {
-        set names "[lindex $run_benches 0] bench was"
+        set names "[lindex $run_benches 0] bench were"
     }
     puts $handle "The rows of the $names run again by `make crossings` with CROSSINGS_BENCHES and CROSSINGS_MERGE set, on commit $commit$dirty ($date), on $source. The command was `[join $command]`. Those rows come from this run and the others from the run above.\n"
 } else {

@@ -6,6 +6,8 @@ Each block's shortest bench was run at the crossings of the specification's rang
 
 The rows of the ota1_gain and settling benches were run again by `make crossings` with CROSSINGS_BENCHES and CROSSINGS_MERGE set, on commit ac45c07 (2026-12-24), on the netlists that signoff/shelteredsigma.toml names. The command was `signoff sim crossings/crossings.toml ota1_gain settling --corner ss_cold_hv,ff_hot_lv,tt_hot_lv,ss_hot_lv,ff_cold_hv,tt_rc_high,tt_rc_low,ss_cold_rc_low,ff_hot_rc_high -j 1 --out build/crossings_lr3_gain_settling`. Those rows come from this run and the others from the run above.
 
+The rows of the stability bench were run again by `make crossings` with CROSSINGS_BENCHES and CROSSINGS_MERGE set, on commit 172c042 (2026-12-24), on the netlists that signoff/shelteredsigma.toml names. The command was `signoff sim crossings/crossings.toml stability --corner ss_cold_hv,ff_hot_lv,tt_hot_lv,ss_hot_lv,ff_cold_hv,tt_rc_high,tt_rc_low,ss_cold_rc_low,ff_hot_rc_high -j 2 --out build/crossings_lr3_stability`. Those rows come from this run and the others from the run above.
+
 | Corner | Process | Supply | Temperature | Passives |
 |---|---|---|---|---|
 | ss_cold_hv | ss | 1.98 V | -40 C | typical |
@@ -22,10 +24,10 @@ The rows of the ota1_gain and settling benches were run again by `make crossings
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | ota1_gain | at least 60 | dB | 70.65 | 67.14 | 68.41 | 69.45 | 68.55 | 68.99 | 69.5 | 70.6 | 67.41 |
 | int1_settling | at most 180 | ns | 111.4 | 110.8 | 110.4 | 109.7 | 112.1 | 108.3 | 113.7 | 113 | 108.9 |
-| int1_dm_stability | at most 5 | % | 0.009052 | 0.01071 | 0.009746 | 0.008841 | 0 | 0.01036 | 0.01078 | 0.007697 | 0.000148 |
-| int1_cm_stability | at most 10 | % | 0.6175 | 0.5258 | 0.3481 | 0.2503 | 1.118 | 0.568 | 0.4242 | 1.006 | 0.6327 |
-| int2_dm_stability | at most 5 | % | 0.0007545 | 0 | 0 | 0 | 0.0003773 | 0 | 0.0003849 | 0.001154 | 0.0003698 |
-| int2_cm_stability | at most 10 | % | 0.8314 | 0.7459 | 0.5374 | 0.3402 | 1.753 | 0.7596 | 0.6353 | 0.6304 | 0.8898 |
+| int1_dm_stability | at most 5 | % | 0.001605 | 0.001285 | 0.001285 | 0.001284 | 0.001606 | 0.001563 | 0.001652 | 0.004957 | 0.001564 |
+| int1_cm_stability | at most 10 | % | 0.1107 | 0.1132 | 0.05984 | 0.03842 | 0.3472 | 0.1919 | 0 | 0.332 | 0.2322 |
+| int2_dm_stability | at most 5 | % | 0 | 0.001132 | 0.001282 | 0.001056 | 0.0003773 | 0.0007397 | 0.001925 | 0.00154 | 0 |
+| int2_cm_stability | at most 10 | % | 0.8124 | 0.7401 | 0.4812 | 0.3381 | 1.744 | 0.7559 | 0.6511 | 0.5871 | 0.8891 |
 | bias_startup | at most 20 | us | 1.195 | 1.102 | 1.149 | 1.272 | 1.097 | 1.356 | 1.031 | 999 (missed) | 0.9486 |
 | switch_ron | at most 40 | kohm | 2.2 | 2.165 | 2.73 | 3.675 | 1.33 | 2.143 | 2.143 | 7.618 | 1.474 |
 | ota1_gain_peak | at least 60 | dB | 69.74 | 64.01 | 64.92 | 65.46 | 67.76 | 67.64 | 67.64 | 69.1 | 65.54 |
