@@ -4,6 +4,10 @@ This page is written by crossings/run.tcl (`make crossings`). The records of the
 
 Each block's shortest bench was run at the crossings of the specification's ranges that the locked corners do not cover, by `make crossings` on commit a9d96ff with uncommitted changes (2026-12-23), on every block's schematic. The command was `signoff sim crossings/crossings.toml startup ota1_gain ota2_gain settling stability switch clockgen comparator --corner ss_cold_hv,ff_hot_lv,tt_hot_lv,ss_hot_lv,ff_cold_hv,tt_rc_high,tt_rc_low,ss_cold_rc_low,ff_hot_rc_high -j 5 --out build/crossings --schematic`. A figure marked missed is outside its limit, and each such case is listed in signoff/pending or mended.
 
+The rows of the ota1_gain and settling benches were run again by `make crossings` with CROSSINGS_BENCHES and CROSSINGS_MERGE set, on commit ac45c07 (2026-12-24), on the netlists that signoff/shelteredsigma.toml names. The command was `signoff sim crossings/crossings.toml ota1_gain settling --corner ss_cold_hv,ff_hot_lv,tt_hot_lv,ss_hot_lv,ff_cold_hv,tt_rc_high,tt_rc_low,ss_cold_rc_low,ff_hot_rc_high -j 1 --out build/crossings_lr3_gain_settling`. Those rows come from this run and the others from the run above.
+
+The rows of the stability bench were run again by `make crossings` with CROSSINGS_BENCHES and CROSSINGS_MERGE set, on commit 172c042 (2026-12-24), on the netlists that signoff/shelteredsigma.toml names. The command was `signoff sim crossings/crossings.toml stability --corner ss_cold_hv,ff_hot_lv,tt_hot_lv,ss_hot_lv,ff_cold_hv,tt_rc_high,tt_rc_low,ss_cold_rc_low,ff_hot_rc_high -j 2 --out build/crossings_lr3_stability`. Those rows come from this run and the others from the run above.
+
 | Corner | Process | Supply | Temperature | Passives |
 |---|---|---|---|---|
 | ss_cold_hv | ss | 1.98 V | -40 C | typical |
@@ -18,17 +22,17 @@ Each block's shortest bench was run at the crossings of the specification's rang
 
 | Row | Limit | Unit | ss_cold_hv | ff_hot_lv | tt_hot_lv | ss_hot_lv | ff_cold_hv | tt_rc_high | tt_rc_low | ss_cold_rc_low | ff_hot_rc_high |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| ota1_gain | at least 60 | dB | 69.51 | 67.57 | 68.37 | 68.94 | 68.36 | 69.1 | 69.35 | 69.99 | 68.11 |
-| int1_settling | at most 180 | ns | 43.66 | 47.69 | 50.35 | 55.54 | 43.65 | 55.64 | 35.85 | 59.93 | 51.5 |
-| int1_dm_stability | at most 5 | % | 0.009052 | 0.01071 | 0.009746 | 0.008841 | 0 | 0.01036 | 0.01078 | 0.007697 | 0.000148 |
-| int1_cm_stability | at most 10 | % | 0.6175 | 0.5258 | 0.3481 | 0.2503 | 1.118 | 0.568 | 0.4242 | 1.006 | 0.6327 |
-| int2_dm_stability | at most 5 | % | 0.0007545 | 0 | 0 | 0 | 0.0003773 | 0 | 0.0003849 | 0.001154 | 0.0003698 |
-| int2_cm_stability | at most 10 | % | 0.8314 | 0.7459 | 0.5374 | 0.3402 | 1.753 | 0.7596 | 0.6353 | 0.6304 | 0.8898 |
+| ota1_gain | at least 60 | dB | 70.65 | 67.14 | 68.41 | 69.45 | 68.55 | 68.99 | 69.5 | 70.6 | 67.41 |
+| int1_settling | at most 180 | ns | 111.4 | 110.8 | 110.4 | 109.7 | 112.1 | 108.3 | 113.7 | 113 | 108.9 |
+| int1_dm_stability | at most 5 | % | 0.001605 | 0.001285 | 0.001285 | 0.001284 | 0.001606 | 0.001563 | 0.001652 | 0.004957 | 0.001564 |
+| int1_cm_stability | at most 10 | % | 0.1107 | 0.1132 | 0.05984 | 0.03842 | 0.3472 | 0.1919 | 0 | 0.332 | 0.2322 |
+| int2_dm_stability | at most 5 | % | 0 | 0.001132 | 0.001282 | 0.001056 | 0.0003773 | 0.0007397 | 0.001925 | 0.00154 | 0 |
+| int2_cm_stability | at most 10 | % | 0.8124 | 0.7401 | 0.4812 | 0.3381 | 1.744 | 0.7559 | 0.6511 | 0.5871 | 0.8891 |
 | bias_startup | at most 20 | us | 1.195 | 1.102 | 1.149 | 1.272 | 1.097 | 1.356 | 1.031 | 999 (missed) | 0.9486 |
 | switch_ron | at most 40 | kohm | 2.2 | 2.165 | 2.73 | 3.675 | 1.33 | 2.143 | 2.143 | 7.618 | 1.474 |
-| ota1_gain_peak | at least 60 | dB | 64.4 | 64.26 | 64.41 | 63.73 | 67.69 | 67.79 | 67.36 | 68.51 | 66.08 |
-| ota1_gain_beyond | at least 60 | dB | 62.8 | 60.88 | 60.29 | 58.13 (missed) | 67.34 | 66.97 | 65.85 | 67.49 | 64.54 |
-| ota1_sum_cm | at least 0.43, at most 0.47 | V | 0.45 | 0.4498 | 0.4498 | 0.4498 | 0.45 | 0.45 | 0.45 | 0.45 | 0.4498 |
+| ota1_gain_peak | at least 60 | dB | 69.74 | 64.01 | 64.92 | 65.46 | 67.76 | 67.64 | 67.64 | 69.1 | 65.54 |
+| ota1_gain_beyond | at least 60 | dB | 69.25 | 61.14 | 61.64 | 61.59 | 67.36 | 66.88 | 66.42 | 68.07 | 64.32 |
+| ota1_sum_cm | at least 0.43, at most 0.47 | V | 0.45 | 0.4495 | 0.4495 | 0.4495 | 0.45 | 0.45 | 0.45 | 0.45 | 0.4495 |
 | ota2_gain_peak | at least 60 | dB | 67.57 | 67.03 | 67.58 | 67.75 | 69.11 | 69.4 | 69.37 | 70.4 | 68.04 |
 | ota2_gain_beyond | at least 60 | dB | 66.24 | 65.88 | 66.17 | 65.82 | 68.91 | 68.98 | 68.7 | 69.92 | 67.35 |
 | ota2_sum_cm | at least 0.43, at most 0.47 | V | 0.45 | 0.4499 | 0.4499 | 0.4499 | 0.45 | 0.45 | 0.45 | 0.45 | 0.4499 |
@@ -60,5 +64,5 @@ These runs simulate the first integrator from its extracted layout, with its par
 | startup at ss, -40 C, 1.62 V with low passives | `signoff sim crossings/crossings.toml startup --corner ss_cold_rc_low --samples 0` | 2.89 us, ib1 10.58 uA; on every block's schematic (`--schematic`) 3.11 us. The 999 us of the crossing table, on an earlier schematic, did not recur. In a copy of the bench that printed ib1 over time (commit 005ecc9), the fast-ramp copy's ib1 stepped by 0.1% as the slow ramp ended at 1001 us, although the two copies share no node. A step over 2% there would read as exactly 999 us, which is the likely mechanism, but it was not traced further |
 | selftest at ss, -40 C, 1.62 V | `make selftest-ss-cold` (`signoff sim signoff/shelteredsigma.toml selftest --corner ss_cold --samples 0`), on commit 5e3f89b | pass, counts 67, 128 and 192, 0.276 mA, about 40 minutes of wall time beside other runs |
 | dc at ss, -40 C, 1.62 V with a 1 ms supply ramp | `make dc-slow-ramp` (`signoff sim build/long/long.toml dc_slow_ramp --corner ss_cold --samples 0`), on commit 5e3f89b | levels -0.50144, -0.00144 and 0.49952, error 0.144% FS, the model within 0.192% FS of them, 0.274 mA, 2711 CPU s |
-| ota1_gain and ota2_gain at the nine crossings | `signoff sim crossings/crossings.toml ota1_gain ota2_gain --corner ss_cold_hv,ff_hot_lv,tt_hot_lv,ss_hot_lv,ff_cold_hv,tt_rc_high,tt_rc_low,ss_cold_rc_low,ff_hot_rc_high --samples 0` | ota1 at zero output 66.69 dB or more. At the 0.71 V peak 62.40 dB or more. At 0.81 V it is 55.45 dB at ss_hot_lv, 55.82 dB at tt_hot_lv and 55.84 dB at ff_hot_lv (under 60 dB, listed in signoff/pending), and 61.95 dB or more at the other six. ota2 at its 0.48 V peak 67.03 dB or more, and at 0.58 V 65.83 dB or more |
-
+| ota1_gain and ota2_gain at the nine crossings | `signoff sim crossings/crossings.toml ota1_gain ota2_gain --corner ss_cold_hv,ff_hot_lv,tt_hot_lv,ss_hot_lv,ff_cold_hv,tt_rc_high,tt_rc_low,ss_cold_rc_low,ff_hot_rc_high --samples 0` | ota1 at zero output 66.69 dB or more. At the 0.71 V peak 62.40 dB or more. At 0.81 V it is 55.45 dB at ss_hot_lv, 55.82 dB at tt_hot_lv and 55.84 dB at ff_hot_lv (under 60 dB, mended by the PMOS cascode change in the next row), and 61.95 dB or more at the other six. ota2 at its 0.48 V peak 67.03 dB or more, and at 0.58 V 65.83 dB or more |
+| ota1_gain at tt, ss_cold and ff_hot after the PMOS cascode change (vbpc diode W 54, cascodes W 1200 at L 1) | `signoff sim signoff/shelteredsigma.toml ota1_gain --corner tt,ss_cold,ff_hot --samples 0`, on commit 079cb2e | 69.24, 69.99 and 67.78 dB at zero output, 67.71, 68.78 and 64.83 dB at 0.71 V, and 66.79, 67.98 and 62.40 dB at 0.81 V. At 0.81 V the top sources keep 0.083 to 0.087 V above vdsat, the PMOS cascodes 0.137 V or more, the NMOS cascodes 0.097 V or more and the sinks 0.108 V or more. The crossings are in the table above, where ss_hot_lv keeps 0.099 V on the top source and 0.066 V on the PMOS cascode at 0.81 V |
