@@ -21,7 +21,14 @@ Each entry is a failure met while the first circuit was built, with its cause an
 - **The PMOS cascode left saturation hot at 1.62 V.** A plain pfet_01v8 diode for vbpc gives a top-source drain voltage that rises by about 0.1 V from -40 C to 85 C, while the room above a 1.21 V output shrinks. Widening the top sources and cascodes (vdsat under 0.09 V) and moving the vbpc diode to pfet_01v8_hvt at L 4 um, whose drift with temperature follows the cascode, leaves 0.11 to 0.45 V above vdsat on every top source and cascode at the 0.62 V peak at tt, ss_cold and ff_hot. At ss, 85 C, 1.62 V the PMOS and NMOS cascodes keep only 0.098 V, which is still short of the 0.1 V aim. The NMOS cascode diode moved to L 2 um for the same reason.
 - **The gain 0.1 V beyond the peak is 58.1 dB at ss, 85 C, 1.62 V.** The NMOS cascode on the low output is near the edge there (0.16 V across it). The peak itself holds 63.7 dB. This is not mended yet.
 - **At the measured peak the NMOS cascode ran out at ff_hot.** The dc bench on the extracted block put the first integrator's peak at 0.675 to 0.707 V, above the 0.62 V of the behavioural loop. At 0.71 V and at 0.81 V the gain on the extracted block read 62.2 and 55.9 dB at ff_hot, with the NMOS cascode only 0.083 and 0.034 V above vdsat on the low output. Sweeping the vbnc diode on the schematic, from W 0.5 to 0.8 um (single runs of ota1_gain at 0.71 and 0.81 V on copies of the ota1 netlist, commit 005ecc9), raised the ff_hot cascode margin at 0.81 V from 0.020 to 0.117 V but took the sinks under 0.1 V at W 0.7 and above. The cascodes were therefore widened from W 96 to 144 um (vdsat 0.09 V hot), which frees about 0.02 V for the sinks, and the vbnc diode set to W 0.7 um. On the schematic the sinks keep 0.109 V or more at tt, ss_cold and ff_hot. At 0.81 V the cascodes keep 0.086 V or more, and the gain there is 60.9 dB at ff_hot. On the extracted block the gain is 62.13 dB at 0.81 V and 64.50 dB at 0.71 V (ff_hot, the worst of the three corners), with the sinks 0.110 V or more above vdsat and the NMOS cascodes 0.147 V at the peak and 0.097 V at 0.81 V (CI run on commit bc3e6a1). The vbnc diode's current density fell from 9 to 6.4 uA/um, and whether it still sits near its zero-tempco point has not been checked. Extracted settling was unchanged: 111.1, 117.8 and 114.3 ns.
-- **At 1.62 V and 85 C the gain 0.1 V beyond the new 0.71 V peak reads 55.45 dB (ss), 55.82 dB (tt) and 55.84 dB (ff) on the extracted block.** The PMOS cascode there keeps under 0.02 V above vdsat. A 1.31 V output leaves 0.31 V below 1.62 V for two PMOS of 0.08 to 0.09 V vdsat each, while 0.1 V of margin on each would need 0.37 V. At the peak itself these crossings hold 62.40 to 63.15 dB. This is listed in signoff/pending.
+- **At 1.62 V and 85 C the gain 0.1 V beyond the new 0.71 V peak read 55.45 dB (ss), 55.82 dB (tt) and 55.84 dB (ff) on the extracted block.** The PMOS cascode there kept 0.007 V above vdsat while the top source kept 0.155 V, so the room above the output was split badly, not too small. The fix follows in the next three entries.
+- **Re-splitting vbpc alone did not reach 60 dB there.** On the schematic at ss, 85 C, 1.62 V the vbpc diode MPBC at W 72 gave 58.11 dB (top source 0.102 V, cascode 0.050 V above vdsat), W 144 gave 57.61 dB, and a smaller current into it (MNPC W 2 and W 1) gave 58.24 and 56.96 dB. Near the edge of saturation the cascode's output resistance stays low. The cascodes MQP and MQN were therefore lengthened from L 0.5 to 1 um at W 1200, and MPBC set to W 54. This gave 59.93 dB on the schematic and 61.59 dB on the extracted block at that crossing, and 61.14 dB or more 0.1 V beyond the peak at every locked corner and crossing (corner crossings record, commit 079cb2e).
+- **One cascode's collapse cost 14 dB of gain, not 6.** The common-mode loop forces the outputs apart symmetrically, so the differential gain follows the two outputs' impedances in parallel, and the weaker side sets it.
+- **Moving the output common mode down made it worse.** With MPBC at W 54 or 72, a 20 and a 40 mV lower common mode gave 57.76 and 56.43 dB, because the NMOS cascode fell from 0.084 to 0.044 V above vdsat. The output common mode stays at vref.
+- **A wider vbnc diode bought little.** MNBC at W 0.85 gave 60.37 dB at ss, 85 C, 1.62 V but took the sinks to 0.074 V above vdsat at ff, -40 C, 1.98 V. It was not kept.
+- **pfet_01v8 at W 1200, L 1, nf 1 has no model bin** ("could not find a valid modelname"). The schematic uses nf 2 and the layout 48 fingers.
+- **The top sources now keep 0.071 to 0.101 V above vdsat**, under the 0.1 V aim at most corners, since their margin is set by the bias while the cascode's is set by the supply. At 1.62 V a 1.305 V output leaves 0.315 V for two PMOS whose vdsat add to 0.150 V, so 0.1 V on each would need 0.35 V. The gain rows hold, so this was accepted.
+- **The gain bench's NMOS cascode replica was still W 96** after the cascode was widened to 144, so the printed NMOS cascode margins were wrong. The replicas now follow the drawn devices.
 
 ## Clock generator and comparator
 
@@ -72,6 +79,7 @@ Every crossing meets the project's rows (3 ns, 2 ns, 230 ns, 20 ns, 10 mV, 40 ko
 - **With the integrators as its loads, the bias read 228 us of settling at ff_hot.** The held loads' 30 Gohm scaffold left their summing nodes near 1.6 V for milliseconds after the supply ramp, and ib1 crept across the 2% band. The startup bench holds its loads through 1 Mohm instead, which brings them to their operating point within microseconds (0.85 us of settling at ff_hot).
 - **The stability bench takes about 12 CPU minutes at tt.** Its 40 cycles of lead-in run two clocked copies of the loop, and the clock generator's edges set most time points. The bench now clocks one copy for 56 cycles from a supply ramp and starts both held copies from its node voltages, so only the 9.7 us of held steps run twice. At tt the run took 282 s of wall time against 438 s for the old deck beside it, on a loaded machine (commit 20c9f8b), with the held common modes within 6 mV of the old deck's and every overshoot under 0.8%. The overshoots differ from the old deck's in their small digits (int1 common mode 0.163 against 0.178%, int2 common mode 0.771 against 0.697%), because the loop reaches the hold in another state after 56 cycles from a ramp than after 40 from an operating point.
 - **In the stability command bench the first OTA's tail probe found no vector on the extracted block.** signoff maps a schematic probe such as `xinteg1_a.xota.tail` onto the extracted netlist only in plain decks, and the extracted netlist names the node `xota_tail`. The bench reads the netlist and probes whichever name it holds.
+- **The settling bench clocked 45 cycles at reltol 1e-5 for two measured phases.** It now clocks a 43.45-period lead-in at reltol 1e-4 with a 20 ns step, writes its node voltages, and starts the measured 3.3 periods from them at reltol 1e-5 with a 2 ns step and 0.1 ns points through the phases. Against a lead-in at the tight settings, the figures agreed within 0.001 ns and 0.01 mV at tt and ss_cold (111.245 and 118.665 ns, p1 errors -0.8293 and -0.6412 mV), and with the single deck within 0.01 ns (111.24 and 118.67 ns), on commit 7cc2eca with the bench added. Unlike the stability prelude, this lead-in has no comparator: its decisions are forced, so the loop's state cannot branch. The model's clocked block run takes the same circuit from the bench.
 - **A relaxed stability prelude was tried and not taken.** At reltol 1e-4 and a 20 ns step the 56-cycle prelude took half the time. At tt every node ended within 1.3 mV of the reltol 1e-5 reference and the held figures agreed within 0.1 points. At ss_cold the comparator's last decision differed, so the held copies started from another state of the loop, and the common-mode overshoots read 0.23 and 0.72% against 0.32 and 0.78% (the bench of commit 20c9f8b with its prelude settings changed). Since the relaxed run did not reproduce the reference's state, the prelude keeps reltol 1e-5 and a 2 ns step.
 - **The comparator bench's offset search lost its loop variables.** Each tran inside the control loop opens a new plot, which hides the vectors that let made in the plot before. The loop now keeps its vectors in the const plot and carries the decision across in a string variable.
 - **In every mismatch sample the comparator bench timed no decision.** Its timed decisions stepped the input between -1 and +1 mV about zero, so a sample whose offset lay outside 1 mV never flipped y, and the measures of the decision found nothing. Since the bench is one run, the offset of those samples was lost with it. The bench now bisects the offset first and times the decisions on 1 mV of overdrive about the offset it found. Run at tt with 3 samples (commit 005ecc9), it gave offsets of 2.71 to 9.35 mV, with the nominal decision at 3.36 ns and kickback at 2.77 mV.
@@ -123,6 +131,11 @@ A relaxed dc run of 203 cycles took 302 to 336 CPU s (1.5 to 1.65 s a cycle), ag
 - **Why the extracted vref-to-output gain lies 0.39 to 0.50 dB above a1.** The extraction puts 42 to 46 fF between the top and bottom plate nets of each two-unit Cs1 half (+9%) and 264 fF from each summing node to its output across the 16 units of Ci1 (+6.8%). The ratio moves because the units' wiring differs between Cs1 and Ci1, not because of the scaffold. The input and the reference share Cs1, so the loop's a1 moves for both alike. This is not mended yet (listed in signoff/pending).
 - **Moving the capacitor tracks fixed a1 and broke PSRR.** In each unit row's channel, each Cs1 half's top and bottom tracks lay side by side, and half A's bottom track lay beside the summing node. Ordering the tracks as tops beside the summing node, then bottoms, then vss (outp sump topap topbp botap botbp vss, mirrored on the n side) cut the top-to-bottom wiring from 116 to 73 fF a side and the bottom-to-summing-node coupling from 12.5 to 1.9 fF. The gain from vref then lay 0.05 to 0.07 dB above a1 (tt and ff_hot, 10 samples each), but the worst PSRR fell from 46.10 to 44.98 dB (ff_hot, the same sample), under the specification's 45 dB. Part of the fall is the signal gain itself (0.43 dB), and the rest follows the top-plate tracks of half B, whose coupling to vdd went from 4.40 and 4.10 fF to 4.75 and 3.78 fF (n and p side). Swapping the two bottom tracks gave the same 44.98 dB. Single runs of the psrr bench on copies of the layout script, commit 2d601f1; not taken, since the PSRR row binds and the a1 row does not.
 - **Symmetric trunk neighbours brought PSRR back only to the limit.** With the same track order and the trunks ordered outp sump vss sumn outn vref, so that each summing node's trunk lies between its own output and vss, the worst PSRR read 45.08 dB and the gain from vref 0.07 to 0.09 dB above a1 (ff_hot and tt, 10 samples each; ss_cold not run). Each summing node side still couples 1 to 2 fF more to vdd on the n side than on the p side (sumn 6.25 against sump 4.27 fF, each top plate about 1 fF more), through the device channels, where the nets outside the priority list sit after the n side's tracks in every other channel. Placing those nets beside vss in the middle of each channel instead put 7.6 fF more of vdd on the n side and PSRR fell to 38.0 dB. Not taken: 0.08 dB of margin on a row that binds, over 10 fixed samples, is less than the 1.1 dB of the drawn layout, and a1 sets no row of the specification.
+- **The layout moved the self-test levels and the first integrator's gain.** Trunks missing from the script's priority list fell back to alphabetical order, which put topap beside topbn (10.09 fF), and each Cs1 half's top track ran beside the other half's bottom (22.6 and 23.6 fF). The test-level bench read -1/2 at +2.07, +1.83 and +2.34% FS at tt, ss_cold and ff_hot on that layout. Every trunk and track now has an explicit, mirrored order, with vss between the two halves of Cs1 and vss shields beside every plate, summing-node and output track. The couplings fell under 0.9 fF and the levels read within 0.05% FS.
+- **The first shielded layout left the two sides unequal.** The mirrored trunk block put the p-side trunks further out, so their tracks ran about 24 um further past the shields (topap 11.8 fF, sump 29.5 fF and outp 36.8 fF more to vss than their twins). Each twin pair's tracks now start at the pair's outer trunk, which leaves at most 1.8 fF between the summing-node and top-plate twins and 5.3 fF between the outputs. Every unit now carries 11.6 to 12.0 fF across its plates, against 23.2 and 16.7 fF on Cs1 and Ci1 units before, and the vdd imbalance of the summing nodes fell from 2.1 to 0.04 fF.
+- **One held op failed on the redrawn block.** At ss_cold mismatch sample 5 of the psrr bench failed every stepping method, and its transient op left the summing nodes at 0.94 V. The bench's rshunt is now 1e13 ohm, 330 times the scaffold, which converged all ten samples at every corner and left PSRR unchanged (61.448 against 61.444 dB at tt). itl1 500 with 50 gmin and source steps was tried first and ran one sample past 20 CPU minutes.
+- **The shields raise the clocked summing-node common mode.** Their wiring on the top plates took it from 0.50 to 0.53 V at tt and from 0.48 to 0.52 V at ss_cold in the clocked benches. The held benches hold it at 0.45 V and do not show it. It takes about 0.07 V from the input pair's tail headroom.
+- **A behavioural source tripled the test-level bench's cost.** Gating the decision pattern with a B source took 32 CPU s for four cycles against 11.8 s with plain sources. The decision is now a chain of pulse sources in series, each cancelled by a delayed copy of itself.
 
 ## Model, spectrum and logic
 
@@ -134,6 +147,13 @@ A relaxed dc run of 203 cycles took 302 to 336 CPU s (1.5 to 1.65 s a cycle), ag
 - **The model's test levels moved by half of their error parameter.** Half A's level was written as 0.5 (±1 + error), so an error of 0.1 full scale moved the count by 5% of full scale. The level is now ±0.5 + error, and the logic bench checks each tally against the shift it asked for.
 - **The first OTA's flicker noise is in band.** .noise on the held first integrator shows a 1/f corner near 110 kHz (ff_hot) to 160 kHz (ss_cold), referred to the OTA's input. From the figures that the model bench prints, the model's in-band noise is 4.7 to 6.9e-10 V² over the corners (21.7 to 26.3 uV rms), of which 1/f noise is 2.8 to 3.5e-10 V², about twice the plan's flicker budget of 1.5e-10 V². With quantization the total is near the plan's 8.1e-10 V², and the model's SNDR is 80.07 dB at worst (ff_hot) against 84.39 to 86.39 dB for the ideal loop through the same measurement (bins 157, 161 and 163 of 2^16, zero starting state, a run outside CI). It meets 78 dB, so the input pair was not changed.
 - **The planted input-pair well fault is not caught by any model row.** With ota1's input-pair wells on vdd (patched in a copy, schematic and layout script alike, then extracted), the model bench read 81.09 dB SNDR at ss_cold and 80.50 dB at ff_hot, and the supply spur -74.99 dBFS at worst over 5 samples at each corner. The first OTA's gain moved from 69.06 to 69.43 dB at ss_cold. The tail sits only 0.36 V below vdd at ss_cold with the summing nodes at 0.45 V, so the wells see 0.36 V of reverse bias and the threshold rises by about 0.07 V, which the 0.24 V of tail margin absorbs. The design is not made weaker to catch it, and the miss stands in signoff/pending.
+- **That fault was replaced.** The new slip ties only one side's input-pair n-well (MIP, on inp) to vdd, in the schematic and the layout script alike. The two halves then see different body bias, so supply ripple reaches the pair as a differential signal. On a patched copy the supply_spur row read -34.41, -33.59 and -35.02 dBFS at worst over 5 samples at tt, ss_cold and ff_hot (model code of commit fedacd1), far over -70 dBFS.
+- **The model referred the integrating phase's switch noise as OTA noise.** The held output noise was multiplied by the feedback factor as a whole. A per-device split of the tt .noise on commit 4fe4695 gives 228.04 uV rms of output noise from ota1 and the CMFB and 34.26 uV from the Cs1 switches, which as charge on Cs1 is 130.3 uV at the input where the model took 23.7 uV. The block run now splits .noise by device, refers the amplifier's devices through the feedback factor and the switches through the vref gain, and adds 2kT/Cs1 for the sampling phase. Devices are told apart by their nets only, so the rule holds on the extracted netlist: a MOSFET whose gate is a logic level is a switch, unless its channel touches outp, outn or cmc. White noise a cycle rose from 183.5 to 223.8 uV at tt.
+- **The swing levels were first read after the .ac run**, which returns the ac phasor, not the held output. The held run now takes an op at each level before its .ac.
+- **The held gain points stopped the bench under the planted fault**, whose 147 mV offset moved every level away from the nominal ones. The gain is now taken at the outputs the held run reaches, and only their order is checked.
+- **The netlist reader split xschem's quoted parameters** (`ad='int((nf+1)/2) * W/nf * 0.29'`) into extra nets and found only 12 MOSFETs on the schematic. Quoted strings are now removed first.
+- **The settling estimate reads 8.8e-4 at ss_cold** against 4e-6 at tt, because a tail of about 20 uV that does not decay over the last 80 ns is bounded at 19 times its last move. The bound is conservative on purpose and the SNDR there is 80.2 dB.
+- **The self-test logic could start in the done state with the pass flag set.** With test_en high from time zero every flop stayed unknown, and the reset test printed these outputs without counting them (96,983 unknown outputs on the old logic with the new test). por_n now clears every flop asynchronously, with a false path from it in the constraints.
 - **The record bench first clocked the model at 1.5 periods a cycle.** Its loop waited three quarters of a period before each rising edge and a quarter after the falling edge. The loop now waits a quarter period, rises, waits half a period, falls and reads dout, and waits the last quarter.
 - **The model bench's in-band noise figure named the wrong quantity.** in_band_noise_uv integrated the held integrator's input-referred density over the band, which leaves out the sampled white noise that the model spreads to fs/2 and draws each cycle. It is now held_in_band_uv, and model_in_band_uv gives the model's own in-band noise (24.1 uV rms at tt against 17.9 uV for the held figure).
 - **With HOME empty, the flow's KLayout and Yosys wrote their settings into /.** The flow script points HOME at a folder inside its own work folder, so nothing is written outside it.
