@@ -132,3 +132,68 @@ The first circuit, with every block as transistors on the schematic, was reviewe
      - low
      - The selftest deck leaves both inputs open, with a 1 Gohm leak to each rail.
      - The selftest row in CI with the inputs open. With the inputs at vss and at vdd through 1 kohm (`make selftest-inputs`, on commit b742416) the self-test passed with counts 67, 127, 192 and 66, 128, 193 (corner crossings record).
+
+Drawn-block and model review
+============================
+
+The modulator with its drawn first integrator, the model, the logic and the flow were reviewed in short simulations at single corners on the extracted block, and by reading the extracted netlist. Each finding's failing case was reproduced before it was mended, and each has a fix, or a reason for none, and the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - LR1
+     - On the extracted block the self-test counted 67, 128 and 192 ones against 64, 128 and 192 on the schematic, so -1/2 decoded 2.3% FS high. Trunks outside the script's priority list fell back to alphabetical order (topap beside topbn, 10.09 fF), and each Cs1 half's top track ran beside the other half's bottom (22.6 and 23.6 fF). Reproduced with the test-level bench on the old layout: -1/2 at +2.07, +1.83 and +2.34% FS at tt, ss_cold and ff_hot.
+     - high
+     - Every trunk and track that touches the array has an explicit, mirrored order, with vss between the two halves of Cs1 and vss shields beside every plate, summing-node and output track, so each half's top sees only its own bottom or vss (couplings now 0.34 to 0.88 fF).
+     - Project row test_level_error (each level injected through half A against an input at the same level, on the first integrator's charge over clocked cycles, at most 0.5% FS at every corner): 0.037, 0.025 and 0.045% FS at tt, ss_cold and ff_hot on commit 8af7400; the selftest row's counts in CI.
+   * - LR2
+     - Each Cs1 unit carried 23.2 fF of wiring across its plates and each Ci1 unit 16.7 fF, which put a1 at 0.2644 (+0.44 dB at tt in the psrr bench) and grew the first integrator's step from 450 to 474 mV.
+     - medium
+     - Identical straps and track lengths for every unit, each twin pair's tracks started at the pair's outer trunk. Every unit now carries 11.6 to 12.0 fF.
+     - Project row psrr_a1_gain (the psrr bench's vref gain within 0.1 dB of a1, 10 samples at every corner): 0.072, 0.057 and 0.092 dB at tt, ss_cold and ff_hot on commit 569203c. The remaining error sits at 10 Hz, where the scaffold's 30 Gohm across Ci1 lowers the gain; from 200 Hz to 100 kHz it is under 0.002 dB.
+   * - LR3
+     - At ss, 85 C, 1.62 V and 0.81 V of differential output the top PMOS kept 0.155 V above vdsat and the PMOS cascode 0.007 V, and the gain read 55.45 dB on the extracted block (reproduced on commit 4fe4695).
+     - high
+     - The vbpc diode MPBC widened from W 36 to 54, which moves about 60 mV from the top sources to the cascodes, and the cascodes lengthened from L 0.5 to 1 um at W 1200 for output resistance near the edge. The output common mode was left at vref, since a lower one starved the NMOS cascode (design notes).
+     - Project rows ota1_gain_peak and ota1_gain_beyond at the locked corners in CI, and at the nine crossings in the corner crossings record (61.14 dB or more beyond the peak, commits 54530de and 079cb2e). The top sources keep 0.071 to 0.101 V above vdsat, under the 0.1 V aim, as the design notes record.
+   * - LR4
+     - PSRR read 47.24 dB at tt and 46.10 dB at worst at ff_hot, with more capacitance to vdd on the n side (sumn 6.35 against 4.27 fF, topan 4.66 against 3.64 fF).
+     - high
+     - vdd placed first among the trunks and away from the array, vss shields beside every summing-node and top-plate track. The vdd imbalance on the summing nodes is 0.04 fF.
+     - psrr and psrr_stretch over 10 samples at every corner: 61.45, 59.07 and 62.12 dB at worst at tt, ss_cold and ff_hot on commit 569203c, so the 55 dB stretch row is met.
+   * - LR5
+     - The model multiplied the whole held output noise by the feedback factor. A per-device split of the tt .noise gave 228.04 uV rms from ota1 and the CMFB and 34.26 uV from the switches, 130.3 uV at the input as charge on Cs1 against the 23.7 uV the model took.
+     - medium
+     - The held run splits .noise by device, refers the amplifier's devices by the feedback factor and the switches through the vref gain, and adds 2kT/Cs1 for the sampling phase. Devices are classed by their nets, so the rule holds on the extracted netlist. Each part is printed.
+     - The sndr row, and the noise table of the datasheet (white noise a cycle 223.8 uV at tt against 183.5 uV before, commit 6c0ba01).
+   * - LR6
+     - The model was linear and its tones near 5 kHz put every harmonic outside the band, so its SNDR was a signal-to-noise ratio.
+     - medium
+     - The first OTA's gain against its output, from held runs of the gain bench's kind at zero, at the peak swing and beyond it at both signs, made by the model bench at its corner. model.sndr_db is the worst of bins 157, 159 and 161 and of bins 29, 31 and 33 (near 1 kHz, where the second and third harmonics fall in band), each from two starting states.
+     - The sndr row at every corner.
+   * - LR7
+     - The model's comparator offset had the opposite sign to the comparator bench's; its supply path was divided by the feedback factor once more than the row refers it (3 dB pessimistic); its settling estimate held only for a time constant under 58 ns; the logic bench failed -1/2 only over its high edge and 0 only over its low edge.
+     - low
+     - The offset's sign as the bench defines it; the supply referred by the measured vref gain; the settling error fitted over the last 60 and 80 ns of the phase, with a tail that does not decay bounded at 19 times its last move; every level failed one count beyond each window edge at COUNT 256 and 1024.
+     - The model rows, the project's own tests of the model's parts, and logic_bench (the window_sign fault fails 21 checks).
+   * - LR8
+     - With test_en high from time zero every flop of the self-test logic stayed unknown, and the reset test did not count these outputs, so a tester could read a pass without a test.
+     - high
+     - por_n, from the chip's power-on reset, clears every flop. The reset test runs test_en high from time zero with por_n low for four clocks, pulls por_n low in mid-test, and counts every unknown output 1 ns after each clock edge.
+     - logic_reset (0 unknown outputs), the flow rows, and the selftest deck, which now raises test_en from power-up and releases por_n 4 us into the run.
+   * - LR9
+     - fault_input_pair_well moved the model's gain by 0.37 dB and its spur by 0.8 dB, and no row failed.
+     - medium
+     - Replaced by fault_input_well_one_side: one side's input-pair n-well tied to vdd, in the schematic and the layout script, aimed at supply_spur.
+     - signoff run at every corner; on a patched copy supply_spur read -34.41, -33.59 and -35.02 dBFS at worst over 5 samples at tt, ss_cold and ff_hot (model code of commit fedacd1).
+   * - LR10
+     - The stability bench clocked two identical copies of the loop for 40.5 cycles, 565 CPU s a corner, and its operating point converged only through ngspice's transient fallback. The selftest deck ran on after its frame, and started 14 minutes into the sign-off.
+     - cost
+     - stability clocks one copy from a supply ramp and starts both held copies from its node voltages with uic. settling clocks its lead-in at reltol 1e-4 and its measured phases at 1e-5 from the lead-in's nodes, shown to give the same figures. The selftest deck stops once the frame is read and raises test_en from power-up. Both sign-offs run side by side. The run order follows the locked rows, so listing the longest benches first does not start them first (design notes).
+     - Each bench's CPU time from the final CI run, in the README.
