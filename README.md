@@ -9,7 +9,7 @@ shelteredsigma is a second-order, 1-bit, fully differential switched-capacitor d
  tm,apos,aneg ┘  test levels on half A of Cs1
  clk ──► clockgen ──► p1, p1e, p2, p2e and complements, to every block
  bias (beta multiplier on res_high_po, own start-up) ──► ib1, ib2
- selftest (SystemVerilog) ◄── dout ; ──► tm, apos, aneg, test_done, test_pass, test_sdo
+ selftest (SystemVerilog) ◄── dout, por_n ; ──► tm, apos, aneg, test_done, test_pass, test_sdo
 ```
 
 ## Results
@@ -126,7 +126,7 @@ The project needs these tools, all of them on the chip machine image:
 | rtl | the self-test logic |
 | model | the real-number SystemVerilog model of the modulator |
 | flow | the self-test logic's OpenROAD configuration, constraints and flow script |
-| benches | sign-off benches: dc, model, logic, ota1_gain, ota2_gain, settling, psrr, stability, startup, selftest, switch, clockgen, comparator, and the model's record bench |
+| benches | sign-off benches: dc, model, logic, ota1_gain, ota2_gain, settling, psrr, stability, startup, selftest, test_levels, switch, clockgen, comparator, and the model's record bench |
 | scripts | the DC estimator, the spectral measurement, the model's block runs and record runs, the DC sweep, the merge of parallel fingers in the extracted netlist, the reference comparison and the bench time table |
 | tests | the test command, its cases and their generators, the logic testbenches and the planted faults |
 | crossings | the configuration of the crossings of the specification's ranges and its table script |
