@@ -196,4 +196,4 @@ The modulator with its drawn first integrator, the model, the logic and the flow
      - The stability bench clocked two identical copies of the loop for 40.5 cycles, 565 CPU s a corner, and its operating point converged only through ngspice's transient fallback. The selftest deck ran on after its frame, and started 14 minutes into the sign-off.
      - cost
      - stability clocks one copy from a supply ramp and starts both held copies from its node voltages with uic. settling clocks its lead-in at reltol 1e-4 and its measured phases at 1e-5 from the lead-in's nodes, shown to give the same figures. The selftest deck stops once the frame is read and raises test_en from power-up. Both sign-offs run side by side. The run order follows the locked rows, so listing the longest benches first does not start them first (design notes).
-     - Each bench's CPU time from the final CI run, in the README.
+     - The clean-clone CI run on commit a4d48ba, whose stability runs printed no operating-point fallback note. It took 61 minutes of wall time, over its budget; its bench times were not taken, so the README's time table is still that of commit fe2915f, and ci_cpu_time stands in signoff/pending.

@@ -14,7 +14,28 @@ shelteredsigma is a second-order, 1-bit, fully differential switched-capacitor d
 
 ## Results
 
-Both configurations simulate the first integrator from its drawn layout, extracted with capacitance only, and every other block from its schematic. The layout has zero DRC errors in KLayout and Magic and an LVS match. Its area is 111,360 um2, and the planted swapped-unit fault is caught by LVS. For simulation, the extracted netlist has each set of parallel fingers merged into one device (494 transistors into 181, all of Magic's 6.9 pF of wiring kept). Unless a row names another run, the figures come from `.ci/run` on a clean clone of commit fe2915f (2026-12-24), which ended SIGNOFF OPEN on signoff/integ1.toml and SIGNOFF OPEN on signoff/shelteredsigma.toml, with all 39 specification and project rows of the models configuration met. Mismatch rows use fixed seeds. The real-number model takes its parameters from its own block runs on the extracted first integrator at each corner. The datasheet (doc/datasheet.md) gives the same figures as a user guide. signoff/pending lists every open item: the planted input-pair well fault, which no model row catches, the drawn-settling row that counts only on the schematic, the psrr bench's gain against a1, one crossing, and the CPU time.
+Both configurations simulate the first integrator from its drawn layout, extracted with capacitance only, and every other block from its schematic. The layout has zero DRC errors in KLayout and Magic and an LVS match. Its area is 111,360 um2, and the planted swapped-unit fault is caught by LVS. For simulation, the extracted netlist has each set of parallel fingers merged into one device (494 transistors into 181, all of Magic's 6.9 pF of wiring kept). Unless a row names another run, the figures come from `.ci/run` on a clean clone of commit fe2915f (2026-12-24), which ended SIGNOFF OPEN on signoff/integ1.toml and SIGNOFF OPEN on signoff/shelteredsigma.toml, with all 39 specification and project rows of the models configuration met. Mismatch rows use fixed seeds. The real-number model takes its parameters from its own block runs on the extracted first integrator at each corner. The datasheet (doc/datasheet.md) gives the same figures as a user guide. signoff/pending lists every open item.
+
+The first integrator has since been redrawn with mirrored, shielded tracks, its PMOS cascodes lengthened, and the logic given a power-on reset, so the table below describes the design of commit fe2915f. The clean-clone `.ci/run` on commit a4d48ba (2026-12-24), on the current design, met all 41 specification and project rows of the models configuration and ended SIGNOFF FAIL, because the planted one-side well fault stopped the model bench in one of its 15 runs instead of failing the supply-spur row (listed in signoff/pending). Its main figures, worst over the corners and samples named:
+
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| DC level error, -0.5, 0, +0.5 FS, every corner (% FS) | at most 1.5 | 0.048 | tt |
+| DC level error, 3 mismatch samples at tt (% FS) | at most 1.5 | 0.481 | tt sample 1 |
+| Supply current while converting (mA) | at most 0.55 | 0.394 | tt |
+| First OTA DC gain (dB) | at least 60 | 67.78 | ff_hot |
+| First OTA gain at 0.71 V and at 0.81 V output (dB) | at least 60 | 64.83, 62.40 | ff_hot |
+| First integrator settling to 0.1% (ns) | at most 180 | 121.5 | ff_hot |
+| First OTA PSRR, worst of 10 samples (dB) | at least 45 (stretch 55, met) | 58.50 | ss_cold sample 8 |
+| psrr bench's vref gain against a1 (dB) | at most 0.1 | 0.092 | ff_hot sample 6 |
+| Self-test level error through half A (% FS) | at most 0.5 | 0.045 | ff_hot |
+| SNDR at -6 dBFS in 8 kHz, 5 kHz and 1 kHz tones (dB) | at least 78 (stretch 84, missed) | 79.45 | tt |
+| In-band spur from a 20 mV, 5 kHz tone on vdd (dBFS) | at most -70 | -93.67 | ss_cold sample 5 |
+| Model against transistors, decoded level (% FS) | at most 0.5 | 0.096 | tt |
+| Stability overshoot, worst of the four steps (%) | at most 5 and 10 | 0.72 (int2 common mode) | tt |
+| Self-test pass, 256 cycles a level, 5% window | pass | pass | tt |
+
+The bench times of that run were not taken, so the time table further down is still that of commit fe2915f.
 
 | Row | Limit | Source | tt | ss_cold | ff_hot | Run |
 |---|---|---|---|---|---|---|

@@ -50,7 +50,7 @@ Keep sine inputs within 0.7 of full scale. At 0.9 of full scale the second integ
 
 ## Electrical characteristics
 
-Every figure is untrimmed. The corners are tt (typical, 1.8 V, 27 C), ss_cold (slow, 1.62 V, -40 C, high resistors and capacitors) and ff_hot (fast, 1.98 V, 85 C, low resistors and capacitors). A figure comes from the real-number model, from the schematic, or from the first integrator's extracted layout with every other block as its schematic. Unless a row says otherwise, the figures come from the clean-clone CI run on commit fe2915f.
+Every figure is untrimmed. The corners are tt (typical, 1.8 V, 27 C), ss_cold (slow, 1.62 V, -40 C, high resistors and capacitors) and ff_hot (fast, 1.98 V, 85 C, low resistors and capacitors). A figure comes from the real-number model, from the schematic, or from the first integrator's extracted layout with every other block as its schematic. Unless a row says otherwise, the figures come from the clean-clone CI run on commit fe2915f. The first integrator was redrawn and its PMOS cascodes lengthened after that run. In the clean-clone CI run on commit a4d48ba, on the current design, the worst figures were a DC level error of 0.048% FS over the corners (0.481% over the mismatch samples), 0.394 mA, a first OTA gain of 67.78 dB, settling in 121.5 ns, PSRR of 58.50 dB over 10 samples (so the 55 dB stretch is met), an SNDR of 79.45 dB and a supply spur of -93.67 dBFS.
 
 | Parameter | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
