@@ -70,7 +70,7 @@ Every figure is untrimmed. The corners are tt (typical, 1.8 V, 27 C), ss_cold (s
 | Self-test logic, worst setup and hold slack at the slow and fast Liberty corners with a 5% derate (ns) | at least 0 | 194.76, 0.271 | | | OpenROAD, routed, commit c83ad84 |
 | Routing and antenna violations of the self-test logic | 0 | 0 | | | OpenROAD, routed |
 
-The stretch rows are missed. SNDR reads 78.94 dB at worst against a stretch of 84 dB, and an ideal loop (the loop's equations in double precision, no noise, zero starting state) read through the same measurement gives 84.39 to 86.39 dB at bins 157, 161 and 163 of 2^16 (a run outside CI, while the measurement was written), so 84 dB is practically out of reach for a 1-bit second-order loop at this oversampling ratio. PSRR reads 46.10 dB at worst against a stretch of 55 dB.
+The SNDR stretch row is missed. SNDR reads 78.94 dB at worst against a stretch of 84 dB, and an ideal loop (the loop's equations in double precision, no noise, zero starting state) read through the same measurement gives 84.39 to 86.39 dB at bins 157, 161 and 163 of 2^16 (a run outside CI, while the measurement was written), so 84 dB is practically out of reach for a 1-bit second-order loop at this oversampling ratio. PSRR read 46.10 dB at worst in the run on commit fe2915f, and 58.50 dB on the redrawn block in the CI run on commit a4d48ba, which meets the 55 dB stretch.
 
 The model's noise is an estimate. ngspice has no periodic noise analysis and its devices are silent in transient, so the first integrator's noise comes from .noise with the integrator held in its integrating phase, split by device. The amplifier's devices (ota1 and the CMFB) act at the summing node, so their part of the output noise is referred to the input through the measured feedback factor. The switches of Cs1 leave their noise as charge on Cs1, which reaches the output as the input does, so their part is referred through the measured vref gain (Cs1/Ci1). This is the integrating phase's kT/C on both sides, and the sampling phase adds 2kT/Cs1 at the corner's temperature. The split tells a switch from its gate: a MOSFET gated from a clock phase, y, yb or the test decode is a switch, except the CMFB's on the outputs. The rule reads only nets, so it holds on the extracted block, whose devices are renumbered. The model then draws seeded white and 1/f samples of the same power, the 1/f part being the held spectrum's in-band excess over its white floor.
 
