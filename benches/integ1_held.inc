@@ -28,7 +28,7 @@ xload vdd 0 vref outp outn p1 p1b p1e p1eb p2 p2b p2e p2eb y yb ib2 out2p out2n 
 
 * differential scaffold: 30 Gohm from a follower of each output, 0.45 V and half the held level below it
 * The sum_cm term is a dc-only loop that holds the summing nodes at 0.45 V against junction leakage.
-vlevel level 0 0
+vlevel level 0 {held_level}
 vlevel2 level2 0 0
 escaffold_p follow_p 0 value={v(outp) - 0.45 - v(level)/2 - 1000 * ((v(sump) + v(sumn)) / 2 - 0.45)}
 vscaffold_p follow_p scaffold_p 0 ac {ac_sum/2}
@@ -63,5 +63,6 @@ rcommon2 common2 cmc2 30G noisy=0
 * Starting guesses at the held operating point. Without them and rshunt the ss_cold op on the extracted
 * block failed every stepping method and fell back to a transient op that settled with the summing
 * nodes at 0.94 V, a state that the sum_cm_v and out_diff_mv rows catch.
-.nodeset v(sump)=0.45 v(sumn)=0.45 v(outp)=0.9 v(outn)=0.9 v(cmc)=0.9
+* The outputs' guesses follow the level that the deck's parameter held_level sets (0 at rest).
+.nodeset v(sump)=0.45 v(sumn)=0.45 v(outp)={0.9+held_level/2} v(outn)={0.9-held_level/2} v(cmc)=0.9
 .nodeset v(sum2p)=0.45 v(sum2n)=0.45 v(out2p)=0.9 v(out2n)=0.9 v(cmc2)=0.9

@@ -1,6 +1,6 @@
 first OTA differential psrr in integrating-phase feedback
 .param ac_vdd=0 ac_vref=1 ac_sum=0 ac_sum2=0
-.param cmc_rest=0.9 cmc_sign=1
+.param cmc_rest=0.9 cmc_sign=1 held_level=0
 .include $ROOT/benches/integ1_held.inc
 
 * rshunt at 330 times the scaffold's 30 Gohm instead of 3000 times. With the redrawn first integrator one

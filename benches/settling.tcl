@@ -149,24 +149,11 @@ wrnodev $nodes
         puts stderr "settling: $message"
         exit 1
     }
-    if {[catch {open $nodes r} handle]} {
-        puts stderr "settling: the lead-in wrote no node file: $handle"
+    if {[catch {blocks::node_voltages $nodes 50} voltages]} {
+        puts stderr "settling: $voltages"
         exit 1
     }
-    set initial {}
-    while {[gets $handle line] >= 0} {
-        if {[string index $line 0] eq "*"} continue
-        if {![regexp {^\.ic v\(([^)]+)\) = (\S+)$} $line -> node value] || ![string is double -strict $value]} {
-            puts stderr "settling: unreadable line in $nodes: $line"
-            exit 1
-        }
-        lappend initial ".ic v($node)=$value"
-    }
-    close $handle
-    if {[llength $initial] < 50} {
-        puts stderr "settling: only [llength $initial] nodes in $nodes"
-        exit 1
-    }
+    set initial [lmap {node value} $voltages {format ".ic v(%s)=%s" $node $value}]
 
     # Measure two p2 phases, a step up to the peak and a step back down, at reltol 1e-5
     set measured [expr {$settling::fine - $split}]

@@ -131,30 +131,18 @@ set prelude_values $message
 
 # Start both held copies from the prelude's nodes, copy a as written and copy b renamed. The held
 # deck runs with uic from these values, so it never searches an operating point of its own.
-if {[catch {open $nodes r} handle]} {
-    puts stderr "stability: the prelude wrote no node file: $handle"
+if {[catch {blocks::node_voltages $nodes 100} voltages]} {
+    puts stderr "stability: $voltages"
     exit 1
 }
 set initial {}
-set count 0
-while {[gets $handle line] >= 0} {
-    if {[string index $line 0] eq "*"} continue
-    if {![regexp {^\.ic v\(([^)]+)\) = (\S+)$} $line -> node value] || ![string is double -strict $value]} {
-        puts stderr "stability: unreadable line in $nodes: $line"
-        exit 1
-    }
-    incr count
+foreach {node value} $voltages {
     lappend initial ".ic v($node)=$value"
     if {[regexp {^(xa|xinteg1_a)\.(.*)$} $node -> top rest]} {
         lappend initial ".ic v([string range $top 0 end-1]b.$rest)=$value"
     } elseif {[regexp {^(\w+)_a$} $node -> base]} {
         lappend initial ".ic v(${base}_b)=$value"
     }
-}
-close $handle
-if {$count < 100} {
-    puts stderr "stability: only $count nodes in $nodes"
-    exit 1
 }
 set initial [join $initial \n]
 
@@ -256,7 +244,7 @@ append held "rusage totiter tranpoints
 .endc
 .end"
 
-puts "stability: holding copy a in p1 and copy b in p2 from $count prelude nodes"
+puts "stability: holding copy a in p1 and copy b in p2 from [expr {[llength $voltages] / 2}] prelude nodes"
 if {[catch {blocks::simulate $dir held $held} message]} {
     puts stderr "stability: $message"
     exit 1

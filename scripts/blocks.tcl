@@ -139,7 +139,9 @@ proc blocks::held {dir header netlist} {
         append swing_lines "alter vlevel dc = $level
 op
 let held_mv = 1000 * (v(outp) - v(outn))
+let held_sum_mv = 1000 * (v(sump) - v(sumn))
 echo \"held_${name}_mv = \$&held_mv\"
+echo \"held_${name}_sum_mv = \$&held_sum_mv\"
 ac lin 1 1 1
 let gain1 = db((v(outp) - v(outn)) / (v(sump) - v(sumn)))
 echo \"gain1_${name}_db = \$&gain1\"
@@ -149,7 +151,7 @@ echo \"gain1_${name}_db = \$&gain1\"
 .include $header
 .include $netlist
 .param ac_vdd=0 ac_vref=0 ac_sum=1 ac_sum2=1
-.param cmc_rest=0.9 cmc_sign=1
+.param cmc_rest=0.9 cmc_sign=1 held_level=0
 .include $root/benches/integ1_held.inc
 
 * one Cs1 unit, and one resistor of the bias's own res_high_po size, alone
@@ -163,11 +165,13 @@ set num_threads=1
 op
 let out_diff_mv = 1000 * (v(outp) - v(outn))
 let sum_cm = (v(sump) + v(sumn)) / 2
+let sum_diff_mv = 1000 * (v(sump) - v(sumn))
 let out2_diff_mv = 1000 * (v(out2p) - v(out2n))
 let poly_ohm = v(poly) / 1u
 echo \"out_diff_mv = \$&out_diff_mv\"
 echo \"out2_diff_mv = \$&out2_diff_mv\"
 echo \"sum_cm_v = \$&sum_cm\"
+echo \"sum_diff_mv = \$&sum_diff_mv\"
 echo \"poly_ohm = \$&poly_ohm\"
 
 * dc gain of both OTAs from their scaffold sources
@@ -227,12 +231,110 @@ echo \"poly_density = \$&poly_density\"
 .endc
 .end"
     set values [simulate $dir held $text]
-    need $values held {out_diff_mv out2_diff_mv sum_cm_v poly_ohm gain1_db gain2_db signal_gain supply_gain
-        feedback unit_f onoise_total poly_density gain1_peak_pos_db gain1_peak_neg_db gain1_beyond_pos_db
-        gain1_beyond_neg_db held_peak_pos_mv held_peak_neg_mv held_beyond_pos_mv held_beyond_neg_mv}
+    need $values held {out_diff_mv out2_diff_mv sum_cm_v sum_diff_mv poly_ohm gain1_db gain2_db signal_gain
+        supply_gain feedback unit_f onoise_total poly_density gain1_peak_pos_db gain1_peak_neg_db
+        gain1_beyond_pos_db gain1_beyond_neg_db held_peak_pos_mv held_peak_neg_mv held_beyond_pos_mv
+        held_beyond_neg_mv held_peak_pos_sum_mv held_peak_neg_sum_mv held_beyond_pos_sum_mv held_beyond_neg_sum_mv}
+
+    # A level whose summing nodes left their state at rest was not held: its operating point failed
+    # every stepping method and ngspice's transient fallback settled elsewhere. Such a level is held
+    # again along a path from rest.
+    set paths 0
+    foreach {name level} [list peak_pos $peak peak_neg -$peak beyond_pos $beyond beyond_neg -$beyond] {
+        if {[held_in_place $values $name $level]} continue
+        puts [format "blocks: held at %s, the output stands at %.3f mV and the summing nodes %.3f mV apart against %.3f mV at rest; holding it again along a path" \
+            $name [dict get $values held_${name}_mv] [dict get $values held_${name}_sum_mv] [dict get $values sum_diff_mv]]
+        set again [held_by_path $dir $header $netlist $name $level]
+        foreach key [list held_${name}_mv held_${name}_sum_mv gain1_${name}_db] {
+            dict set values $key [dict get $again $key]
+        }
+        if {![held_in_place $values $name $level]} {
+            error [format "blocks: held along a path, %s leaves the output at %.3f mV and the summing nodes %.3f mV apart against %.3f mV at rest" \
+                $name [dict get $values held_${name}_mv] [dict get $values held_${name}_sum_mv] [dict get $values sum_diff_mv]]
+        }
+        incr paths
+    }
+    dict set values held_paths $paths
     dict set values noise_file [file join $dir noise_scaffold.txt]
     dict set values weak_noise_file [file join $dir noise_weak_scaffold.txt]
     dict set values device_noise_file [file join $dir noise_devices.txt]
+    return $values
+}
+
+# Whether a held level kept the first OTA in its working state and the scaffold settled: the summing
+# nodes within 20 mV of their difference at rest, and the output within 20 mV of the level plus that
+# difference. Held at 0.81 V, an OTA of 40 dB moves its summing nodes 8.1 mV, and 20 mV across the
+# 30 Gohm scaffold would take 0.7 pA. A state that ngspice's transient fallback left behind stood
+# 82 mV and 927 mV away.
+proc blocks::held_in_place {values name level} {
+    set sum [dict get $values held_${name}_sum_mv]
+    set drop [expr {[dict get $values held_${name}_mv] - 1000.0 * $level - $sum}]
+    return [expr {abs($sum - [dict get $values sum_diff_mv]) <= 20.0 && abs($drop) <= 20.0}]
+}
+
+# Read a node file that wrnodev wrote, as node names and voltages in turn
+proc blocks::node_voltages {file least} {
+    if {[catch {open $file r} handle]} {
+        error "blocks: cannot read the node file $file: $handle"
+    }
+    set nodes {}
+    while {[gets $handle line] >= 0} {
+        if {[string index $line 0] eq "*" || [string trim $line] eq ""} continue
+        if {![regexp {^\.ic v\(([^)]+)\) = (\S+)$} $line -> node value] || ![string is double -strict $value]} {
+            close $handle
+            error "blocks: unreadable line in $file: $line"
+        }
+        lappend nodes $node $value
+    }
+    close $handle
+    if {[llength $nodes] / 2 < $least} {
+        error "blocks: only [expr {[llength $nodes] / 2}] nodes in $file, fewer than $least"
+    }
+    return $nodes
+}
+
+# The first integrator held at one swing level, reached along a path from rest: a dc sweep of the
+# level in 20 steps, each starting from the one before, writes its nodes, and the held run takes
+# them as starting guesses. It prints the same figures as the held run does for that level.
+proc blocks::held_by_path {dir header netlist name level} {
+    variable root
+    set nodes [file join $dir held_${name}_path_nodes.txt]
+    file delete $nodes
+    set text "model block runs: path from rest to the held level $name
+.include $header
+.include $netlist
+.param ac_vdd=0 ac_vref=0 ac_sum=1 ac_sum2=1
+.param cmc_rest=0.9 cmc_sign=1 held_level=0
+.include $root/benches/integ1_held.inc
+.control
+set num_threads=1
+dc vlevel 0 $level [expr {$level / 20.0}]
+wrnodev $nodes
+.endc
+.end"
+    simulate $dir held_${name}_path $text
+    set guesses [lmap {node value} [node_voltages $nodes 50] {format ".nodeset v(%s)=%s" $node $value}]
+    set text "model block runs: held first integrator at $name, from the path's nodes
+.include $header
+.include $netlist
+.param ac_vdd=0 ac_vref=0 ac_sum=1 ac_sum2=1
+.param cmc_rest=0.9 cmc_sign=1 held_level=$level
+.include $root/benches/integ1_held.inc
+[join $guesses \n]
+.control
+set num_threads=1
+op
+let held_mv = 1000 * (v(outp) - v(outn))
+let held_sum_mv = 1000 * (v(sump) - v(sumn))
+echo \"held_${name}_mv = \$&held_mv\"
+echo \"held_${name}_sum_mv = \$&held_sum_mv\"
+ac lin 1 1 1
+let gain1 = db((v(outp) - v(outn)) / (v(sump) - v(sumn)))
+echo \"gain1_${name}_db = \$&gain1\"
+.endc
+.end"
+    set values [simulate $dir held_$name $text]
+    need $values held_$name [list held_${name}_mv held_${name}_sum_mv gain1_${name}_db]
     return $values
 }
 
@@ -622,6 +724,7 @@ proc blocks::parameters {dir header netlist temp_c {clocked 1}} {
         held_in_band_uv [expr {1e6 * sqrt($in_band)}] \
         model_in_band_uv [expr {1e6 * sqrt($white_v ** 2 * 2.0 * $band / $fs + $flicker_v2 * log($band / $lowest))}] \
         scaffold_noise_pct $scaffold_pct \
+        held_paths [dict get $held held_paths] \
         poly_noise_ratio [expr {[dict get $held poly_density] / $poly_expected}] \
         cs_pf [expr {1e12 * $cs}]]
 }

@@ -117,6 +117,27 @@ fails_with "short row" {blocks::settling_errors {{0 1 2}} 0.9} "8 expected"
 puts "gain bench levels"
 result "peak and beyond" [expr {[blocks::swing_levels] eq {0.71 0.81}}] [blocks::swing_levels]
 
+puts "held levels and node files"
+set held {sum_diff_mv 88.0 held_peak_pos_mv 798.3 held_peak_pos_sum_mv 87.6 held_peak_neg_mv -621.1 held_peak_neg_sum_mv 88.1}
+result "held in place" [blocks::held_in_place $held peak_pos 0.71] $held
+result "held in place, negative level" [blocks::held_in_place $held peak_neg -0.71] $held
+result "level of the wrong sign is not in place" [expr {![blocks::held_in_place $held peak_pos -0.71]}] $held
+set fallback [dict merge $held {held_peak_pos_mv -211.2 held_peak_pos_sum_mv 5.6}]
+result "fallback state is not in place" [expr {![blocks::held_in_place $fallback peak_pos 0.71]}] $fallback
+set moved [dict merge $held {held_peak_pos_mv 848.3 held_peak_pos_sum_mv 137.6}]
+result "summing nodes 50 mV from rest are not in place" [expr {![blocks::held_in_place $moved peak_pos 0.71]}] $moved
+set dropped [dict merge $held {held_peak_pos_mv 828.3}]
+result "30 mV across the scaffold is not in place" [expr {![blocks::held_in_place $dropped peak_pos 0.71]}] $dropped
+fails_with "held level not printed" [list blocks::held_in_place $held beyond_pos 0.81] "key"
+
+set nodes [scratch nodes.txt "* Intermediate Transient Solution\n* Circuit: nodes\n.ic v(vdd) = 1.8\n.ic v(xdut.sump) = 0.45\n.ic v(outp) = -2.5e-03\n"]
+set voltages [blocks::node_voltages $nodes 3]
+result "node file read in order" [expr {$voltages eq {vdd 1.8 xdut.sump 0.45 outp -2.5e-03}}] $voltages
+fails_with "too few nodes" [list blocks::node_voltages $nodes 4] "only 3 nodes"
+fails_with "garbled voltage" [list blocks::node_voltages [scratch garbled_nodes.txt ".ic v(vdd) = 1.8\n.ic v(outp) = 0.9O\n"] 1] "unreadable"
+fails_with "line of another kind" [list blocks::node_voltages [scratch other_nodes.txt ".ic v(vdd) = 1.8\n.nodeset v(outp) = 0.9\n"] 1] "unreadable"
+fails_with "missing node file" [list blocks::node_voltages [file join $scratch no_such_nodes.txt] 1] "cannot read"
+
 puts "tones and the worst record"
 result "bins near 5 kHz" [expr {[model::tone_bins 5000 3] eq {157 159 161}}] [model::tone_bins 5000 3]
 result "bins near 1 kHz, tie to the lower" [expr {[model::tone_bins 1000 3] eq {29 31 33}}] [model::tone_bins 1000 3]

@@ -22,3 +22,4 @@ These runs simulate the first integrator from its extracted layout, with its par
 | dc at ss, -40 C, 1.62 V with a 1 ms supply ramp | `make dc-slow-ramp` (`signoff sim build/long/long.toml dc_slow_ramp --corner ss_cold --samples 0`), on commit 5e3f89b | levels -0.50144, -0.00144 and 0.49952, error 0.144% FS, the model within 0.192% FS of them, 0.274 mA, 2711 CPU s |
 | ota1_gain and ota2_gain at the nine crossings | `signoff sim crossings/crossings.toml ota1_gain ota2_gain --corner ss_cold_hv,ff_hot_lv,tt_hot_lv,ss_hot_lv,ff_cold_hv,tt_rc_high,tt_rc_low,ss_cold_rc_low,ff_hot_rc_high --samples 0` | ota1 at zero output 66.69 dB or more. At the 0.71 V peak 62.40 dB or more. At 0.81 V it is 55.45 dB at ss_hot_lv, 55.82 dB at tt_hot_lv and 55.84 dB at ff_hot_lv (under 60 dB, mended by the PMOS cascode change in the next row), and 61.95 dB or more at the other six. ota2 at its 0.48 V peak 67.03 dB or more, and at 0.58 V 65.83 dB or more |
 | ota1_gain at tt, ss_cold and ff_hot after the PMOS cascode change (vbpc diode W 54, cascodes W 1200 at L 1) | `signoff sim signoff/shelteredsigma.toml ota1_gain --corner tt,ss_cold,ff_hot --samples 0`, on commit 079cb2e | 69.24, 69.99 and 67.78 dB at zero output, 67.71, 68.78 and 64.83 dB at 0.71 V, and 66.79, 67.98 and 62.40 dB at 0.81 V. At 0.81 V the top sources keep 0.083 to 0.087 V above vdsat, the PMOS cascodes 0.137 V or more, the NMOS cascodes 0.097 V or more and the sinks 0.108 V or more. The crossings are in the table above, where ss_hot_lv keeps 0.099 V on the top source and 0.066 V on the PMOS cascode at 0.81 V |
+| selftest, product build of the logic (COUNT 1024, 30-count or 3% window), at tt | `make selftest-product` (`signoff sim build/long/long.toml selftest_product --corner tt --samples 0`), on commit a4d48ba (the circuits, layout script, logic and selftest deck are the same in the commit that adds this record) | pass, counts 256, 512 and 768 of 1024 (levels -0.5, 0 and +0.5), flag shifted 1, test_done at 1.568 ms, 0.396 mA; 113 minutes of wall time (10:33 to 12:26 on 2026-12-24) beside a CI run |

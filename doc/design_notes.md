@@ -151,6 +151,7 @@ A relaxed dc run of 203 cycles took 302 to 336 CPU s (1.5 to 1.65 s a cycle), ag
 - **The model referred the integrating phase's switch noise as OTA noise.** The held output noise was multiplied by the feedback factor as a whole. A per-device split of the tt .noise on commit 4fe4695 gives 228.04 uV rms of output noise from ota1 and the CMFB and 34.26 uV from the Cs1 switches, which as charge on Cs1 is 130.3 uV at the input where the model took 23.7 uV. The block run now splits .noise by device, refers the amplifier's devices through the feedback factor and the switches through the vref gain, and adds 2kT/Cs1 for the sampling phase. Devices are told apart by their nets only, so the rule holds on the extracted netlist: a MOSFET whose gate is a logic level is a switch, unless its channel touches outp, outn or cmc. White noise a cycle rose from 183.5 to 223.8 uV at tt.
 - **The swing levels were first read after the .ac run**, which returns the ac phasor, not the held output. The held run now takes an op at each level before its .ac.
 - **The held gain points stopped the bench under the planted fault**, whose 147 mV offset moved every level away from the nominal ones. The gain is now taken at the outputs the held run reaches, and only their order is checked.
+- **A held level took ngspice's transient fallback under the planted one-side well fault.** In the clean-clone CI run on commit a4d48ba, ss_cold sample 5 of the patched copy (88 mV of input offset) failed every stepping method at the 0.71 V level, and the transient op settled with the output at -211 mV, so the held outputs came out unordered and the bench stopped; a crash is no catch, and the fault counted as missed. Reproduced with `signoff sim signoff/shelteredsigma.toml model --corner ss_cold --samples 5` on a patched copy. Guesses that follow the level moved the failure to -0.71 V. Each held level is now checked in place (summing nodes within 20 mV of their rest difference, output within 20 mV of the level plus it); a level that is not is held again from the nodes of a dc sweep of the level from rest, in 20 steps. The same sample then reads 798.35 mV and 67.35 dB at 0.71 V, the supply_spur row fails at every corner and sample (-33.17 dBFS at worst at ss_cold), and no clean run took the path (model bench at tt, ss_cold and ff_hot, 5 samples each).
 - **The netlist reader split xschem's quoted parameters** (`ad='int((nf+1)/2) * W/nf * 0.29'`) into extra nets and found only 12 MOSFETs on the schematic. Quoted strings are now removed first.
 - **The settling estimate reads 8.8e-4 at ss_cold** against 4e-6 at tt, because a tail of about 20 uV that does not decay over the last 80 ns is bounded at 19 times its last move. The bound is conservative on purpose and the SNDR there is 80.2 dB.
 - **The self-test logic could start in the done state with the pass flag set.** With test_en high from time zero every flop stayed unknown, and the reset test printed these outputs without counting them (96,983 unknown outputs on the old logic with the new test). por_n now clears every flop asynchronously, with a false path from it in the constraints.
