@@ -130,6 +130,18 @@ let ${name}_sweep = mag(v(outp) - v(outn))
 wrdata $dir/${name}_sweep.txt ${name}_sweep"
 }
 
+# Control lines that print one held level's output, summing-node difference and first OTA gain,
+# after the op that holds it
+proc blocks::held_level_lines {name} {
+    return "let held_mv = 1000 * (v(outp) - v(outn))
+let held_sum_mv = 1000 * (v(sump) - v(sumn))
+echo \"held_${name}_mv = \$&held_mv\"
+echo \"held_${name}_sum_mv = \$&held_sum_mv\"
+ac lin 1 1 1
+let gain1 = db((v(outp) - v(outn)) / (v(sump) - v(sumn)))
+echo \"gain1_${name}_db = \$&gain1\""
+}
+
 # Small-signal runs of the held integrators: gains, supply rejection, noise, capacitor and resistor checks
 proc blocks::held {dir header netlist} {
     variable root
@@ -138,13 +150,7 @@ proc blocks::held {dir header netlist} {
     foreach {name level} [list peak_pos $peak peak_neg -$peak beyond_pos $beyond beyond_neg -$beyond] {
         append swing_lines "alter vlevel dc = $level
 op
-let held_mv = 1000 * (v(outp) - v(outn))
-let held_sum_mv = 1000 * (v(sump) - v(sumn))
-echo \"held_${name}_mv = \$&held_mv\"
-echo \"held_${name}_sum_mv = \$&held_sum_mv\"
-ac lin 1 1 1
-let gain1 = db((v(outp) - v(outn)) / (v(sump) - v(sumn)))
-echo \"gain1_${name}_db = \$&gain1\"
+[held_level_lines $name]
 "
     }
     set text "model block runs: held first integrator
@@ -324,13 +330,7 @@ wrnodev $nodes
 .control
 set num_threads=1
 op
-let held_mv = 1000 * (v(outp) - v(outn))
-let held_sum_mv = 1000 * (v(sump) - v(sumn))
-echo \"held_${name}_mv = \$&held_mv\"
-echo \"held_${name}_sum_mv = \$&held_sum_mv\"
-ac lin 1 1 1
-let gain1 = db((v(outp) - v(outn)) / (v(sump) - v(sumn)))
-echo \"gain1_${name}_db = \$&gain1\"
+[held_level_lines $name]
 .endc
 .end"
     set values [simulate $dir held_$name $text]
