@@ -82,9 +82,11 @@ def psrr_plot(signal_file, supply_file, out):
     figure, axes = plt.subplots(figsize=(7, 3.2), dpi=100)
     axes.semilogx(signal[:, 0], psrr, color="#1f4e79", label="held first integrator, extracted, tt")
     axes.axhline(45, color="#cc0000", linewidth=0.8, linestyle="--", label="specification, 45 dB")
+    axes.axhline(55, color="#cc7700", linewidth=0.8, linestyle=":", label="stretch, 55 dB")
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("PSRR (dB)")
-    axes.set_ylim(40, 55)
+    # Room below the limit and above the curve, wherever the curve lies
+    axes.set_ylim(40, 5 * np.ceil((psrr.max() + 3) / 5))
     axes.set_title("First OTA differential PSRR in integrating-phase feedback, nominal devices", fontsize=9)
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(fontsize=8)

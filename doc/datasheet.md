@@ -50,58 +50,62 @@ Keep sine inputs within 0.7 of full scale. At 0.9 of full scale the second integ
 
 ## Electrical characteristics
 
-Every figure is untrimmed. The corners are tt (typical, 1.8 V, 27 C), ss_cold (slow, 1.62 V, -40 C, high resistors and capacitors) and ff_hot (fast, 1.98 V, 85 C, low resistors and capacitors). A figure comes from the real-number model, from the schematic, or from the first integrator's extracted layout with every other block as its schematic. Unless a row says otherwise, the figures come from the clean-clone CI run on commit fe2915f. The first integrator was redrawn and its PMOS cascodes lengthened after that run. In the clean-clone CI run on commit a4d48ba, on the current design, the worst figures were a DC level error of 0.048% FS over the corners (0.481% over the mismatch samples), 0.394 mA, a first OTA gain of 67.78 dB, settling in 121.5 ns, PSRR of 58.50 dB over 10 samples (so the 55 dB stretch is met), an SNDR of 79.45 dB and a supply spur of -93.67 dBFS.
+Every figure is untrimmed. The corners are tt (typical, 1.8 V, 27 C), ss_cold (slow, 1.62 V, -40 C, high resistors and capacitors) and ff_hot (fast, 1.98 V, 85 C, low resistors and capacitors). A figure comes from the real-number model, from the schematic, or from the first integrator's extracted layout with every other block as its schematic. Unless a row says otherwise, the figures come from the clean-clone CI run on commit 76da487 (2026-12-24), which ended SIGNOFF PASS on the modulator's sign-off.
 
 | Parameter | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| SNDR at -6 dBFS in 8 kHz, worst of the 3 odd bins nearest 5 kHz and the 3 nearest 1 kHz, 2 starting states each (dB) | at least 78 | 79.30 | 80.20 | 78.94 | model, from each corner's block runs, commit d65a9ad |
-| In-band spur from a 20 mV-peak, 5 kHz tone on vdd, worst of 5 mismatch samples (dBFS) | at most -70 | -80.11 | -81.42 | -79.33 | model, commit d65a9ad |
-| DC level error at -0.5, 0 and +0.5 of full scale (% FS) | at most 1.5 | 0.192 | 0.144 | 0.192 | extracted |
-| DC level error, worst of 3 mismatch samples at tt (% FS) | at most 1.5 | 0.433 | | | extracted |
-| Model against transistors, decoded DC level, worst of three levels (% FS) | at most 0.5 | 0.240 | 0.192 | 0.240 | model and extracted |
-| Supply current while converting (mA) | at most 0.55 at tt | 0.395 | | | extracted |
-| First OTA DC gain (dB) | at least 60 | 68.53 | 69.06 | 67.36 | extracted |
-| First integrator settling to 0.1% of its largest step (ns) | at most 180 | 111.2 | 118.7 | 114.4 | extracted |
-| First OTA PSRR in integrating-phase feedback, 10 Hz to 100 kHz, worst of 10 samples (dB) | at least 45 | 46.94 | 46.68 | 46.10 | extracted |
-| Bias start-up after 1 us and 1 ms supply ramps (us) | at most 20 | 1.17 | 2.87 | 0.75 | schematic bias, extracted load |
-| Self-test at 256 cycles a level and a 5% window, released by por_n | pass | pass | | | extracted, commit 9a0bb1b |
-| Self-test logic bench around the model, failed checks | 0 | 0 | | | RTL and model, commit 6c0ba01 |
-| Unknown outputs of the logic after its reset, test_en high from time zero | 0 | 0 | | | RTL, commit 6c0ba01 |
-| Self-test logic, worst setup and hold slack at the slow and fast Liberty corners with a 5% derate (ns) | at least 0 | 194.76, 0.271 | | | OpenROAD, routed, commit c83ad84 |
+| SNDR at -6 dBFS in 8 kHz, worst of the 3 odd bins nearest 5 kHz and the 3 nearest 1 kHz, 2 starting states each (dB) | at least 78 | 79.45 | 80.38 | 79.61 | model, from each corner's block runs |
+| In-band spur from a 20 mV-peak, 5 kHz tone on vdd, worst of 5 mismatch samples (dBFS) | at most -70 | -94.65 | -93.67 | -95.30 | model |
+| DC level error at -0.5, 0 and +0.5 of full scale (% FS) | at most 1.5 | 0.048 | 0.048 | 0.048 | extracted |
+| DC level error, worst of 3 mismatch samples at tt (% FS) | at most 1.5 | 0.481 | | | extracted |
+| Model against transistors, decoded DC level, worst of three levels (% FS) | at most 0.5 | 0.096 | 0.048 | 0.048 | model and extracted |
+| Supply current while converting (mA) | at most 0.55 at tt | 0.394 | 0.273 | 0.548 | extracted |
+| First OTA DC gain (dB) | at least 60 | 69.24 | 69.99 | 67.78 | extracted |
+| First OTA gain with its output held at 0.71 V and at 0.81 V (dB) | at least 60 | 67.71, 66.79 | 68.78, 67.98 | 64.83, 62.40 | extracted |
+| First integrator settling to 0.1% of its largest step (ns) | at most 180 | 119.07 | 108.26 | 121.50 | extracted |
+| First OTA PSRR in integrating-phase feedback, 10 Hz to 100 kHz, worst of 10 samples (dB) | at least 45 | 61.10 | 58.50 | 61.65 | extracted |
+| Self-test level error through half A against the same input level (% FS) | at most 0.5 | 0.037 | 0.025 | 0.045 | extracted |
+| Bias start-up after 1 us and 1 ms supply ramps (us) | at most 20 | 1.14 | 2.86 | 0.76 | schematic bias, extracted load |
+| Self-test at 256 cycles a level and a 5% window, released by por_n | pass | pass | | | extracted |
+| Self-test at 1024 cycles a level and a 3% window (the product build) | pass | pass, counts 256, 512, 768 | | | extracted, `make selftest-product` on commit a4d48ba |
+| Self-test logic bench around the model, failed checks | 0 | 0 | | | RTL and model |
+| Unknown outputs of the logic after its reset, test_en high from time zero | 0 | 0 | | | RTL |
+| Self-test logic, worst setup and hold slack at the slow and fast Liberty corners with a 5% derate (ns) | at least 0 | 194.75, 0.271 | | | OpenROAD, routed |
 | Routing and antenna violations of the self-test logic | 0 | 0 | | | OpenROAD, routed |
 
-The SNDR stretch row is missed. SNDR reads 78.94 dB at worst against a stretch of 84 dB, and an ideal loop (the loop's equations in double precision, no noise, zero starting state) read through the same measurement gives 84.39 to 86.39 dB at bins 157, 161 and 163 of 2^16 (a run outside CI, while the measurement was written), so 84 dB is practically out of reach for a 1-bit second-order loop at this oversampling ratio. PSRR read 46.10 dB at worst in the run on commit fe2915f, and 58.50 dB on the redrawn block in the CI run on commit a4d48ba, which meets the 55 dB stretch.
+The supply current at ff_hot is printed but not judged: the specification gives the limit at typical and 1.8 V only. The SNDR stretch row is missed. SNDR reads 79.45 dB at worst against a stretch of 84 dB, and an ideal loop (the loop's equations in double precision, no noise, zero starting state) read through the same measurement gives 84.39 to 86.39 dB at bins 157, 161 and 163 of 2^16 (a run outside CI, while the measurement was written), so 84 dB is practically out of reach for a 1-bit second-order loop at this oversampling ratio. The PSRR stretch of 55 dB is met at every corner, at 58.50 dB at worst.
 
 The model's noise is an estimate. ngspice has no periodic noise analysis and its devices are silent in transient, so the first integrator's noise comes from .noise with the integrator held in its integrating phase, split by device. The amplifier's devices (ota1 and the CMFB) act at the summing node, so their part of the output noise is referred to the input through the measured feedback factor. The switches of Cs1 leave their noise as charge on Cs1, which reaches the output as the input does, so their part is referred through the measured vref gain (Cs1/Ci1). This is the integrating phase's kT/C on both sides, and the sampling phase adds 2kT/Cs1 at the corner's temperature. The split tells a switch from its gate: a MOSFET gated from a clock phase, y, yb or the test decode is a switch, except the CMFB's on the outputs. The rule reads only nets, so it holds on the extracted block, whose devices are renumbered. The model then draws seeded white and 1/f samples of the same power, the 1/f part being the held spectrum's in-band excess over its white floor.
 
 | Noise referred to the input, uV rms a cycle | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| ota1 and CMFB, through the feedback factor | 157.5 | 135.6 | 178.9 |
-| Cs1 switches in the integrating phase, as charge | 130.3 | 114.2 | 131.9 |
+| ota1 and CMFB, through the feedback factor | 143.2 | 121.5 | 162.8 |
+| Cs1 switches in the integrating phase, as charge | 107.3 | 96.7 | 108.6 |
 | Sampling phase, 2kT/Cs1 | 91.0 | 75.3 | 106.3 |
-| Bias, second integrator and bench sources, through the feedback factor | 2.9 | 11.5 | 1.9 |
-| White noise a cycle | 223.8 | 193.0 | 246.4 |
-| The model's in-band noise, white and 1/f (uV rms) | 26.6 | 23.8 | 28.7 |
+| Bias, second integrator and bench sources, through the feedback factor | 2.1 | 7.1 | 1.6 |
+| White noise a cycle | 200.8 | 172.7 | 222.7 |
+| 1/f corner, referred to the input (kHz) | 130 | 165 | 117 |
+| The model's in-band noise, white and 1/f (uV rms) | 25.1 | 22.6 | 27.1 |
 
-The figures come from `signoff sim signoff/shelteredsigma.toml model --corner X --samples 5` on commit d65a9ad, without mismatch. The estimate leaves out the noise of the second integrator and the comparator, which the loop shapes, the reference's noise beyond its 10 ohm source, clock jitter, and any correlation of the held noise from one cycle to the next, since each cycle draws its own sample. The held noise is integrated to 1 GHz and taken as sampled once a cycle.
+The figures come from the model bench's runs at each corner, without mismatch, in the same CI run. The estimate leaves out the noise of the second integrator and the comparator, which the loop shapes, the reference's noise beyond its 10 ohm source, clock jitter, and any correlation of the held noise from one cycle to the next, since each cycle draws its own sample. The held noise is integrated to 1 GHz and taken as sampled once a cycle.
 
-The first OTA's gain enters the model as a function of its differential output, piecewise linear in dB through the held run's gains at rest and at the gain bench's 0.71 V and 0.81 V of either sign (68.5, 67.1 and 66.2 dB at tt, 67.4, 64.5 and 62.1 dB at ff_hot), so the first integrator's leakage follows its swing. The SNDR records at 1 kHz put the second to eighth harmonics in band. The supply tone enters the model through the first OTA's supply rejection referred to the input as the psrr row refers it, the held transfer from vdd to the output over the vref gain (47.3, 48.3 and 46.2 dB at 5 kHz without mismatch at tt, ss_cold and ff_hot).
+The first OTA's gain enters the model as a function of its differential output, piecewise linear in dB through the held run's gains at rest and at the gain bench's 0.71 V and 0.81 V of either sign (69.2, 67.7 and 66.8 dB at tt, 67.8, 64.8 and 62.4 dB at ff_hot), so the first integrator's leakage follows its swing. A held level whose summing nodes leave their state at rest, which only ngspice's transient fallback has produced, is held again along a dc path from rest; no run of the CI run needed it. The SNDR records at 1 kHz put the second to eighth harmonics in band. The supply tone enters the model through the first OTA's supply rejection referred to the input as the psrr row refers it, the held transfer from vdd to the output over the vref gain (70.0, 70.8 and 69.0 dB at 5 kHz without mismatch at tt, ss_cold and ff_hot).
 
 ![Model output spectrum at tt with the 8 kHz band shaded](model_spectrum.png)
 
-The spectrum is the model's output at tt for a -6 dBFS input at 5031 Hz (bin 161 of 2^16), with a 4-term Blackman-Harris window, from `make plots` on commit 4267fc4. Beyond the band the quantization noise rises at 40 dB a decade.
+The spectrum is the model's output at tt for a -6 dBFS input at 5031 Hz (bin 161 of 2^16, first starting state), with a 4-term Blackman-Harris window, from `make plots` on commit 3fdd80d. Beyond the band the quantization noise rises at 40 dB a decade.
 
 ![Decoded DC level against the input, and the model's integral nonlinearity](dc_transfer.png)
 
-The three circles are the transistors' decoded levels at tt from `make convert` on commit 83a65fc (the same levels as the CI run). The line is the model at tt from the same `make plots` run, averaged over 8192 cycles a level from -0.9 to +0.9 of full scale. The model of that run had no nonlinearity of its own beyond the loop's (the first OTA's gain against its swing came later), so its INL of 0.036% FS at most is the granularity of the 8192-cycle average, not a property of the circuit. A full transistor-level linearity sweep is too long a record for CI.
+The three circles are the transistors' decoded levels at tt from `make convert` on commit 3fdd80d (the same levels as the CI run). The line is the model at tt from the same `make plots` run, averaged over 8192 cycles a level from -0.9 to +0.9 of full scale. Its INL of 0.030% FS at most is near the granularity of the 8192-cycle average (0.024% FS), so it bounds the model's nonlinearity in this sweep rather than measures it. A full transistor-level linearity sweep is too long a record for CI.
 
 ![First OTA PSRR against frequency](psrr.png)
 
-The PSRR curve is the held first integrator on the extracted layout at tt without mismatch, from the model bench's small-signal run in `make plots` on commit 4267fc4. Mismatch lowers it, and the worst of 10 samples at each corner is the figure in the table.
+The PSRR curve is the held first integrator on the extracted layout at tt without mismatch, from the model bench's small-signal run in `make plots` on commit 3fdd80d. Mismatch lowers it, and the worst of 10 samples at each corner is the figure in the table.
 
 ![The drawn first integrator](integ1_layout.png)
 
-The first integrator (ota1, its CMFB, the switches and a common-centroid array of 40 MIM units with a ring of dummies) is 111,360 um2, with zero DRC errors and an LVS match.
+The first integrator (ota1, its CMFB, the switches and a common-centroid array of 40 MIM units with a ring of dummies) is 137,530 um2, with zero DRC errors and an LVS match. Every track that touches the array has its place in a mirrored order, with vss shields beside each plate, summing-node and output track.
 
 ## Self-test
 

@@ -89,6 +89,8 @@ Every crossing meets the project's rows (3 ns, 2 ns, 230 ns, 20 ns, 10 mV, 40 ko
 - **The reference comparison first read every run as failed**, because signoff sim exits 1 while the dc bench's model_agreement row has no figure. The script now judges a run by its bits and its printed analysis time.
 - **The extracted first integrator made each dc run take 35 to 40 CPU minutes**, against about 8 on the schematic, because the drawn block extracts as 482 MOSFETs (one for each finger) and 1249 capacitors against about 190 devices. The selftest deck would then pass its 90 minute limit. The models configuration simulates the schematic for now, and only the settling row runs on the extracted block. A copy with fewer, wider fingers on the top sources, cascodes and tail (302 MOSFETs) passed DRC and LVS but has not been simulated.
 
+- **CI went over its budget after the redraw.** The clean-clone run on commit 76da487 took 253.2 CPU minutes and 56.3 minutes of wall time, and its selftest run 1904 s, over the 30 minutes allowed a run (1747 s on commit fe2915f). `make convert`'s dc run at tt went from 861 s of analysis on commit b811f06 to 1021 s on commit 3fdd80d, and read 1106 s in that CI run (235,212 time points, 451 a clock). The block was redrawn with shields and its PMOS cascodes lengthened in between, and which of the two costs the time was not measured. The cut made for it (one stability prelude, a relaxed settling lead-in, the selftest deck stopped after its frame) did not make up for it. Not mended: ci_cpu_time stands in signoff/pending.
+
 ## Simulator settings
 
 The dc and selftest benches run at reltol 1e-4 with KLU and a 20 ns maximum step, and the selftest deck sets xtrtol to 7. These settings were compared with reltol 1e-5 at a 1 ns maximum step on the default solver, one level a run (43 hold cycles, then 32 settling and 128 decoded cycles), by this command:
@@ -152,6 +154,7 @@ A relaxed dc run of 203 cycles took 302 to 336 CPU s (1.5 to 1.65 s a cycle), ag
 - **The swing levels were first read after the .ac run**, which returns the ac phasor, not the held output. The held run now takes an op at each level before its .ac.
 - **The held gain points stopped the bench under the planted fault**, whose 147 mV offset moved every level away from the nominal ones. The gain is now taken at the outputs the held run reaches, and only their order is checked.
 - **A held level took ngspice's transient fallback under the planted one-side well fault.** In the clean-clone CI run on commit a4d48ba, ss_cold sample 5 of the patched copy (88 mV of input offset) failed every stepping method at the 0.71 V level, and the transient op settled with the output at -211 mV, so the held outputs came out unordered and the bench stopped; a crash is no catch, and the fault counted as missed. Reproduced with `signoff sim signoff/shelteredsigma.toml model --corner ss_cold --samples 5` on a patched copy. Guesses that follow the level moved the failure to -0.71 V. Each held level is now checked in place (summing nodes within 20 mV of their rest difference, output within 20 mV of the level plus it); a level that is not is held again from the nodes of a dc sweep of the level from rest, in 20 steps. The same sample then reads 798.35 mV and 67.35 dB at 0.71 V, the supply_spur row fails at every corner and sample (-33.17 dBFS at worst at ss_cold), and no clean run took the path (model bench at tt, ss_cold and ff_hot, 5 samples each).
+- **The datasheet's PSRR plot drew no curve.** Its axis was fixed at 40 to 55 dB, and the redrawn block reads about 70 dB at tt. The axis now runs from 40 dB to above the curve, with the 55 dB stretch drawn beside the 45 dB limit.
 - **The netlist reader split xschem's quoted parameters** (`ad='int((nf+1)/2) * W/nf * 0.29'`) into extra nets and found only 12 MOSFETs on the schematic. Quoted strings are now removed first.
 - **The settling estimate reads 8.8e-4 at ss_cold** against 4e-6 at tt, because a tail of about 20 uV that does not decay over the last 80 ns is bounded at 19 times its last move. The bound is conservative on purpose and the SNDR there is 80.2 dB.
 - **The self-test logic could start in the done state with the pass flag set.** With test_en high from time zero every flop stayed unknown, and the reset test printed these outputs without counting them (96,983 unknown outputs on the old logic with the new test). por_n now clears every flop asynchronously, with a false path from it in the constraints.
