@@ -151,7 +151,7 @@ The modulator with its drawn first integrator, the model, the logic and the flow
      - On the extracted block the self-test counted 67, 128 and 192 ones against 64, 128 and 192 on the schematic, so -1/2 decoded 2.3% FS high. Trunks outside the script's priority list fell back to alphabetical order (topap beside topbn, 10.09 fF), and each Cs1 half's top track ran beside the other half's bottom (22.6 and 23.6 fF). Reproduced with the test-level bench on the old layout: -1/2 at +2.07, +1.83 and +2.34% FS at tt, ss_cold and ff_hot.
      - high
      - Every trunk and track that touches the array has an explicit, mirrored order, with vss between the two halves of Cs1 and vss shields beside every plate, summing-node and output track, so each half's top sees only its own bottom or vss (couplings now 0.34 to 0.88 fF).
-     - Project row test_level_error (each level injected through half A against an input at the same level, on the first integrator's charge over clocked cycles, at most 0.5% FS at every corner): 0.037, 0.025 and 0.045% FS at tt, ss_cold and ff_hot on commit 8af7400; the selftest row's counts in CI.
+     - Project row test_level_error (each level injected through half A against an input at the same level, on the first integrator's charge over clocked cycles, at most 0.5% FS at every corner): 0.037, 0.025 and 0.045% FS at tt, ss_cold and ff_hot on commit 8af7400 and in the CI run on commit 76da487; the selftest row in CI; and the product build of the logic (1024 cycles a level, 3% window) on the extracted block at tt, which counted 256, 512 and 768 ones and passed in `make selftest-product` on commit a4d48ba.
    * - LR2
      - Each Cs1 unit carried 23.2 fF of wiring across its plates and each Ci1 unit 16.7 fF, which put a1 at 0.2644 (+0.44 dB at tt in the psrr bench) and grew the first integrator's step from 450 to 474 mV.
      - medium
@@ -191,9 +191,9 @@ The modulator with its drawn first integrator, the model, the logic and the flow
      - fault_input_pair_well moved the model's gain by 0.37 dB and its spur by 0.8 dB, and no row failed.
      - medium
      - Replaced by fault_input_well_one_side: one side's input-pair n-well tied to vdd, in the schematic and the layout script, aimed at supply_spur.
-     - The clean-clone CI run on commit 76da487: the faults check caught it, with supply_spur failing in all 15 runs (-34.48 to -33.17 dBFS). In the run on commit a4d48ba one of the 15 runs stopped instead (ss_cold sample 5, where ngspice's transient fallback left a held level out of place), so the model bench now holds such a level again along a dc path from rest (design notes).
+     - The clean-clone CI runs on commits 76da487 and d5c5514: the faults check caught it, with supply_spur failing in all 15 runs (-34.48 to -33.17 dBFS). In the run on commit a4d48ba one of the 15 runs stopped instead (ss_cold sample 5, where ngspice's transient fallback left a held level out of place), so the model bench now holds such a level again along a dc path from rest (design notes).
    * - LR10
      - The stability bench clocked two identical copies of the loop for 40.5 cycles, 565 CPU s a corner, and its operating point converged only through ngspice's transient fallback. The selftest deck ran on after its frame, and started 14 minutes into the sign-off.
      - cost
      - stability clocks one copy from a supply ramp and starts both held copies from its node voltages with uic. settling clocks its lead-in at reltol 1e-4 and its measured phases at 1e-5 from the lead-in's nodes, shown to give the same figures. The selftest deck stops once the frame is read and raises test_en from power-up. Both sign-offs run side by side. The run order follows the locked rows, so listing the longest benches first does not start them first (design notes).
-     - The clean-clone CI runs on commits a4d48ba and 76da487, whose stability runs printed no operating-point fallback note. The run on 76da487 took 253.2 CPU minutes and 56.3 minutes of wall time, and its selftest run 1904 s, over the budget and over the 30 minutes allowed a run, because the redrawn block made each clocked run heavier (`make convert`'s dc run at tt from 861 s of analysis on commit b811f06 to 1021 s on commit 3fdd80d); the README gives each bench's time from that run, and ci_cpu_time stands in signoff/pending with its analysis.
+     - The clean-clone CI runs on commits a4d48ba, 76da487 and d5c5514, whose stability runs printed no operating-point fallback note. The runs on 76da487 and d5c5514 took 253.2 and 268.2 CPU minutes and 56.3 and 58.7 minutes of wall time, and their selftest runs 1904 and 1938 s, over the budget and over the 30 minutes allowed a run, because the redrawn block made each clocked run heavier (`make convert`'s dc run at tt from 861 s of analysis on commit b811f06 to 1021 s on commit 3fdd80d); the README gives each bench's time from the run on d5c5514, and ci_cpu_time stands in signoff/pending with its analysis.
