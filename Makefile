@@ -47,6 +47,13 @@ spectrum: all
 
 # Datasheet plots: the model at tt, its DC sweep, and the levels of the last make convert
 PLOTS := build/plots
+# SNDR of the loop alone, the model with its ideal defaults, over the model bench's records; then
+# with the sampling phase's 2kT/Cs1 at tt alone (91.04 uV a cycle, the model bench's ktc_uv)
+.PHONY: ideal-sndr
+ideal-sndr:
+	tclsh scripts/ideal_sndr.tcl build/ideal_sndr
+	tclsh scripts/ideal_sndr.tcl build/ideal_sndr_ktc 91.04e-6
+
 .PHONY: plots
 plots: all build/convert.log $(PLOTS)/env/done
 	signoff sim signoff/shelteredsigma.toml model --corner tt --samples 0 --out $(PLOTS)/model

@@ -138,6 +138,15 @@ fails_with "garbled voltage" [list blocks::node_voltages [scratch garbled_nodes.
 fails_with "line of another kind" [list blocks::node_voltages [scratch other_nodes.txt ".ic v(vdd) = 1.8\n.nodeset v(outp) = 0.9\n"] 1] "unreadable"
 fails_with "missing node file" [list blocks::node_voltages [file join $scratch no_such_nodes.txt] 1] "cannot read"
 
+puts "the loop alone"
+set ideal [file join $root scripts ideal_sndr.tcl]
+set status [catch {exec tclsh $ideal [file join $scratch ideal] 9l.0e-6 2>@1} output]
+result "garbled white noise stops the ideal run" [expr {$status != 0 && [string match "*not a number*" $output]}] $output
+set status [catch {exec tclsh $ideal [file join $scratch ideal] -1e-6 2>@1} output]
+result "negative white noise stops the ideal run" [expr {$status != 0 && [string match "*at least 0*" $output]}] $output
+set status [catch {exec tclsh $ideal 2>@1} output]
+result "no folder stops the ideal run" [expr {$status != 0 && [string match "usage:*" $output]}] $output
+
 puts "tones and the worst record"
 result "bins near 5 kHz" [expr {[model::tone_bins 5000 3] eq {157 159 161}}] [model::tone_bins 5000 3]
 result "bins near 1 kHz, tie to the lower" [expr {[model::tone_bins 1000 3] eq {29 31 33}}] [model::tone_bins 1000 3]

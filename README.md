@@ -41,7 +41,7 @@ Both configurations simulate the first integrator from its drawn layout, extract
 | Comparator offset, 8 samples at tt (mV) | at most 20 | schematic | 13.15 at worst (sample 4) | | |
 | Self-test pass, 256 cycles a level, 5% window | pass | extracted integ1 | pass | | |
 | Self-test, product build: 1024 cycles a level, 3% window | pass | extracted integ1 | pass (counts 256, 512, 768) | | |
-| SNDR at -6 dBFS in 8 kHz, worst of 3 bins near 5 kHz and 3 near 1 kHz, 2 starting states each (dB) | at least 78 (stretch 84, missed) | model | 79.45 | 80.38 | 79.61 |
+| SNDR at -6 dBFS in 8 kHz, worst of 3 bins near 5 kHz and 3 near 1 kHz, 2 starting states each (dB) | at least 78 (stretch 84, missed and out of reach, see signoff/pending) | model | 79.45 | 80.38 | 79.61 |
 | In-band spur from a 20 mV-peak, 5 kHz tone on vdd, worst of 5 samples (dBFS) | at most -70 | model | -94.65 | -93.67 | -95.30 |
 | Model against transistors, decoded level at -0.5, 0, +0.5 FS (% FS) | at most 0.5 | model and extracted integ1 | 0.096 | 0.048 | 0.048 |
 | Model's held output offset, 15 samples (mV) | within 10 | extracted integ1 | -1.79 to 1.89 over all corners | | |
@@ -96,7 +96,7 @@ make test
 
 `make spectrum` runs the model bench at tt, with its parameters from that corner's block runs, and prints the worst SNDR of six -6 dBFS records and the largest in-band spur with a 20 mV, 5 kHz tone on vdd, in about two minutes. `make plots` draws the datasheet's plots from a model run at tt, the model's DC sweep and the last `make convert`, with matplotlib in a virtual environment under build/.
 
-`make all` netlists the xschem leaf cells into build/xschem, draws the first integrator into build/layout/integ1.gds, extracts it into build/layout/integ1_merged.spice (signoff's extraction, matched against the schematic, with each set of parallel fingers merged into one device by scripts/merge_parallel.tcl), and compiles the self-test logic for ngspice's d_cosim. `.ci/run` installs what it uses, builds everything, runs the tests, runs `signoff run` on every configuration in signoff/, and prints signoff/pending. Runs outside CI are make targets: `make crossings` (each block's short benches at the crossings of the ranges, written to doc/crossings.md), `make reference` (the relaxed simulator settings against reltol 1e-5 at a 1 ns step), `make selftest-ss-cold`, `make dc-slow-ramp`, `make selftest-inputs`, `make selftest-product` (the product build of the logic, 1024 cycles a level and a 3% window, on the extracted block at tt, about two hours) and `make picture` (doc/integ1_layout.png, drawn by KLayout from the GDS).
+`make all` netlists the xschem leaf cells into build/xschem, draws the first integrator into build/layout/integ1.gds, extracts it into build/layout/integ1_merged.spice (signoff's extraction, matched against the schematic, with each set of parallel fingers merged into one device by scripts/merge_parallel.tcl), and compiles the self-test logic for ngspice's d_cosim. `.ci/run` installs what it uses, builds everything, runs the tests, runs `signoff run` on every configuration in signoff/, and prints signoff/pending. Runs outside CI are make targets: `make crossings` (each block's short benches at the crossings of the ranges, written to doc/crossings.md), `make reference` (the relaxed simulator settings against reltol 1e-5 at a 1 ns step), `make selftest-ss-cold`, `make dc-slow-ramp`, `make selftest-inputs`, `make ideal-sndr` (the model's SNDR records with no device effects, and with the sampling kT/C alone, about two minutes), `make selftest-product` (the product build of the logic, 1024 cycles a level and a 3% window, on the extracted block at tt, about two hours) and `make picture` (doc/integ1_layout.png, drawn by KLayout from the GDS).
 
 ## Tools
 
@@ -128,7 +128,7 @@ The project needs these tools, all of them on the chip machine image:
 | model | the real-number SystemVerilog model of the modulator |
 | flow | the self-test logic's OpenROAD configuration, constraints and flow script |
 | benches | sign-off benches: dc, model, logic, ota1_gain, ota2_gain, settling, psrr, stability, startup, selftest, test_levels, switch, clockgen, comparator, and the model's record bench |
-| scripts | the DC estimator, the spectral measurement, the model's block runs and record runs, the DC sweep, the merge of parallel fingers in the extracted netlist, the reference comparison and the bench time table |
+| scripts | the DC estimator, the spectral measurement, the model's block runs and record runs, the DC sweep, the merge of parallel fingers in the extracted netlist, the reference comparison, the SNDR of the loop alone and the bench time table |
 | tests | the test command, its cases and their generators, the logic testbenches and the planted faults |
 | crossings | the configuration of the crossings of the specification's ranges and its table script |
 | signoff | the sign-off configuration, the locked limits and the pending list |

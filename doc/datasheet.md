@@ -73,7 +73,7 @@ Every figure is untrimmed. The corners are tt (typical, 1.8 V, 27 C), ss_cold (s
 | Self-test logic, worst setup and hold slack at the slow and fast Liberty corners with a 5% derate (ns) | at least 0 | 194.75, 0.271 | | | OpenROAD, routed |
 | Routing and antenna violations of the self-test logic | 0 | 0 | | | OpenROAD, routed |
 
-The supply current at ff_hot is printed but not judged: the specification gives the limit at typical and 1.8 V only. The SNDR stretch row is missed. SNDR reads 79.45 dB at worst against a stretch of 84 dB, and an ideal loop (the loop's equations in double precision, no noise, zero starting state) read through the same measurement gives 84.39 to 86.39 dB at bins 157, 161 and 163 of 2^16 (a run outside CI, while the measurement was written), so 84 dB is practically out of reach for a 1-bit second-order loop at this oversampling ratio. The PSRR stretch of 55 dB is met at every corner, at 58.50 dB at worst.
+The supply current at ff_hot is printed but not judged: the specification gives the limit at typical and 1.8 V only. The SNDR stretch row is missed. SNDR reads 79.45 dB at worst against a stretch of 84 dB, and the model with no device effects (both OTA gains 100 dB, no noise, offset, settling error or supply tone) read through the same twelve records and measurement gives 84.19 dB at worst and 86.27 dB at best, and 83.37 dB at worst with the sampling phase's 2kT/Cs1 alone (`make ideal-sndr` on the commit that adds scripts/ideal_sndr.tcl). 84 dB is therefore out of reach for a 1-bit second-order loop at this oversampling ratio, and the row stands in signoff/pending with that analysis. The PSRR stretch of 55 dB is met at every corner, at 58.50 dB at worst.
 
 The model's noise is an estimate. ngspice has no periodic noise analysis and its devices are silent in transient, so the first integrator's noise comes from .noise with the integrator held in its integrating phase, split by device. The amplifier's devices (ota1 and the CMFB) act at the summing node, so their part of the output noise is referred to the input through the measured feedback factor. The switches of Cs1 leave their noise as charge on Cs1, which reaches the output as the input does, so their part is referred through the measured vref gain (Cs1/Ci1). This is the integrating phase's kT/C on both sides, and the sampling phase adds 2kT/Cs1 at the corner's temperature. The split tells a switch from its gate: a MOSFET gated from a clock phase, y, yb or the test decode is a switch, except the CMFB's on the outputs. The rule reads only nets, so it holds on the extracted block, whose devices are renumbered. The model then draws seeded white and 1/f samples of the same power, the 1/f part being the held spectrum's in-band excess over its white floor.
 

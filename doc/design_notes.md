@@ -147,7 +147,7 @@ A relaxed dc run of 203 cycles took 302 to 336 CPU s (1.5 to 1.65 s a cycle), ag
 - **Icarus refuses an array element as the target of $value$plusargs.** The record bench reads its three DC levels into three scalars.
 - **SIGNOFF_SEED is empty at the nominal corners.** The model bench takes seed 0 there and 1000 times the sample's seed in mismatch runs, so every record draws its own noise.
 - **The model's test levels moved by half of their error parameter.** Half A's level was written as 0.5 (±1 + error), so an error of 0.1 full scale moved the count by 5% of full scale. The level is now ±0.5 + error, and the logic bench checks each tally against the shift it asked for.
-- **The first OTA's flicker noise is in band.** .noise on the held first integrator shows a 1/f corner near 110 kHz (ff_hot) to 160 kHz (ss_cold), referred to the OTA's input. From the figures that the model bench prints, the model's in-band noise is 4.7 to 6.9e-10 V² over the corners (21.7 to 26.3 uV rms), of which 1/f noise is 2.8 to 3.5e-10 V², about twice the plan's flicker budget of 1.5e-10 V². With quantization the total is near the plan's 8.1e-10 V², and the model's SNDR is 80.07 dB at worst (ff_hot) against 84.39 to 86.39 dB for the ideal loop through the same measurement (bins 157, 161 and 163 of 2^16, zero starting state, a run outside CI). It meets 78 dB, so the input pair was not changed.
+- **The first OTA's flicker noise is in band.** .noise on the held first integrator shows a 1/f corner near 110 kHz (ff_hot) to 160 kHz (ss_cold), referred to the OTA's input. From the figures that the model bench prints, the model's in-band noise is 4.7 to 6.9e-10 V² over the corners (21.7 to 26.3 uV rms), of which 1/f noise is 2.8 to 3.5e-10 V², about twice the plan's flicker budget of 1.5e-10 V². With quantization the total is near the plan's 8.1e-10 V², and the model's SNDR is 80.07 dB at worst (ff_hot) against 84.39 to 86.39 dB for the ideal loop through the same measurement (bins 157, 161 and 163 of 2^16, zero starting state, a run outside CI that was not kept). It meets 78 dB, so the input pair was not changed. `make ideal-sndr` now makes that comparison from a committed script: the model with no device effects reads 84.19 to 86.27 dB over the model bench's twelve records, and 83.37 dB at worst with the sampling phase's 2kT/Cs1 alone, so the 84 dB stretch row is out of reach with this loop (signoff/pending).
 - **The planted input-pair well fault is not caught by any model row.** With ota1's input-pair wells on vdd (patched in a copy, schematic and layout script alike, then extracted), the model bench read 81.09 dB SNDR at ss_cold and 80.50 dB at ff_hot, and the supply spur -74.99 dBFS at worst over 5 samples at each corner. The first OTA's gain moved from 69.06 to 69.43 dB at ss_cold. The tail sits only 0.36 V below vdd at ss_cold with the summing nodes at 0.45 V, so the wells see 0.36 V of reverse bias and the threshold rises by about 0.07 V, which the 0.24 V of tail margin absorbs. The design is not made weaker to catch it, and the miss stands in signoff/pending.
 - **That fault was replaced.** The new slip ties only one side's input-pair n-well (MIP, on inp) to vdd, in the schematic and the layout script alike. The two halves then see different body bias, so supply ripple reaches the pair as a differential signal. On a patched copy the supply_spur row read -34.41, -33.59 and -35.02 dBFS at worst over 5 samples at tt, ss_cold and ff_hot (model code of commit fedacd1), far over -70 dBFS.
 - **The model referred the integrating phase's switch noise as OTA noise.** The held output noise was multiplied by the feedback factor as a whole. A per-device split of the tt .noise on commit 4fe4695 gives 228.04 uV rms of output noise from ota1 and the CMFB and 34.26 uV from the Cs1 switches, which as charge on Cs1 is 130.3 uV at the input where the model took 23.7 uV. The block run now splits .noise by device, refers the amplifier's devices through the feedback factor and the switches through the vref gain, and adds 2kT/Cs1 for the sampling phase. Devices are told apart by their nets only, so the rule holds on the extracted netlist: a MOSFET whose gate is a logic level is a switch, unless its channel touches outp, outn or cmc. White noise a cycle rose from 183.5 to 223.8 uV at tt.
