@@ -89,7 +89,7 @@ The model's noise is an estimate. ngspice has no periodic noise analysis and its
 
 The figures come from the model bench's runs at each corner, without mismatch, in the same CI run. The estimate leaves out the noise of the second integrator and the comparator, which the loop shapes, the reference's noise beyond its 10 ohm source, clock jitter, and any correlation of the held noise from one cycle to the next, since each cycle draws its own sample. The held noise is integrated to 1 GHz and taken as sampled once a cycle.
 
-The first OTA's gain enters the model as a function of its differential output, piecewise linear in dB through the held run's gains at rest and at the gain bench's 0.71 V and 0.81 V of either sign (69.2, 67.7 and 66.8 dB at tt, 67.8, 64.8 and 62.4 dB at ff_hot), so the first integrator's leakage follows its swing. A held level whose summing nodes leave their state at rest, which only ngspice's transient fallback has produced, is held again along a dc path from rest; no run of the CI run needed it. The SNDR records at 1 kHz put the second to eighth harmonics in band. The supply tone enters the model through the first OTA's supply rejection referred to the input as the psrr row refers it, the held transfer from vdd to the output over the vref gain (70.0, 70.8 and 69.0 dB at 5 kHz without mismatch at tt, ss_cold and ff_hot).
+The first OTA's gain enters the model as a function of its differential output, piecewise linear in dB through the held run's gains at rest and at the gain bench's 0.71 V and 0.81 V of either sign (69.2, 67.7 and 66.8 dB at tt, 67.8, 64.8 and 62.4 dB at ff_hot, in the CI run on commit 76da487), so the first integrator's leakage follows its swing. A held level whose summing nodes leave their state at rest, which only ngspice's transient fallback has produced, is held again along a dc path from rest; no run of the CI run needed it. The SNDR records at 1 kHz put the second to eighth harmonics in band. The supply tone enters the model through the first OTA's supply rejection referred to the input as the psrr row refers it, the held transfer from vdd to the output over the vref gain (70.0, 70.8 and 69.0 dB at 5 kHz without mismatch at tt, ss_cold and ff_hot, in the same run).
 
 ![Model output spectrum at tt with the 8 kHz band shaded](model_spectrum.png)
 
