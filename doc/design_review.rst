@@ -191,9 +191,9 @@ The modulator with its drawn first integrator, the model, the logic and the flow
      - fault_input_pair_well moved the model's gain by 0.37 dB and its spur by 0.8 dB, and no row failed.
      - medium
      - Replaced by fault_input_well_one_side: one side's input-pair n-well tied to vdd, in the schematic and the layout script, aimed at supply_spur.
-     - The clean-clone CI runs on commits 76da487 and d5c5514: the faults check caught it, with supply_spur failing in all 15 runs (-34.48 to -33.17 dBFS). In the run on commit a4d48ba one of the 15 runs stopped instead (ss_cold sample 5, where ngspice's transient fallback left a held level out of place), so the model bench now holds such a level again along a dc path from rest (design notes).
+     - The clean-clone CI runs on commits 76da487, d5c5514 and 82515b3: the faults check caught it each time, and in the run on 82515b3 supply_spur failed in all 15 runs (-34.48 to -33.17 dBFS). In the run on commit a4d48ba one of the 15 runs stopped instead (ss_cold sample 5, where ngspice's transient fallback left a held level out of place), so the model bench now holds such a level again along a dc path from rest (design notes).
    * - LR10
      - The stability bench clocked two identical copies of the loop for 40.5 cycles, 565 CPU s a corner, and its operating point converged only through ngspice's transient fallback. The selftest deck ran on after its frame, and started 14 minutes into the sign-off.
      - cost
      - stability clocks one copy from a supply ramp and starts both held copies from its node voltages with uic. settling clocks its lead-in at reltol 1e-4 and its measured phases at 1e-5 from the lead-in's nodes, shown to give the same figures. The selftest deck stops once the frame is read and raises test_en from power-up. Both sign-offs run side by side. The run order follows the locked rows, so listing the longest benches first does not start them first (design notes).
-     - The clean-clone CI runs on commits a4d48ba, 76da487 and d5c5514, whose stability runs printed no operating-point fallback note. The runs on 76da487 and d5c5514 took 253.2 and 268.2 CPU minutes and 56.3 and 58.7 minutes of wall time, and their selftest runs 1904 and 1938 s, over the budget and over the 30 minutes allowed a run, because the redrawn block made each clocked run heavier (`make convert`'s dc run at tt from 861 s of analysis on commit b811f06 to 1021 s on commit 3fdd80d); the README gives each bench's time from the run on d5c5514, and ci_cpu_time stands in signoff/pending with its analysis.
+     - The clean-clone CI runs on commits a4d48ba, 76da487 and d5c5514, whose stability runs printed no operating-point fallback note. The runs on 76da487 and d5c5514 took 253.2 and 268.2 CPU minutes and 56.3 and 58.7 minutes of wall time, and their selftest runs 1904 and 1938 s, over the budget and over the 30 minutes allowed a run, because each clocked run grew heavier after the redraw and the cascode change (`make convert`'s dc run at tt from 861 s of analysis on commit b811f06 to 1021 s on commit 3fdd80d); the last run, on 82515b3, took 231.2 CPU minutes and 50.7 minutes (its selftest run 1711 s), still over the budget; the README gives each bench's time from that run, and ci_cpu_time stands in signoff/pending with its analysis.

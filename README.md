@@ -14,7 +14,7 @@ shelteredsigma is a second-order, 1-bit, fully differential switched-capacitor d
 
 ## Results
 
-Both configurations simulate the first integrator from its drawn layout, extracted with capacitance only, and every other block from its schematic. The layout has zero DRC errors in KLayout and Magic and an LVS match, and its area is 137,530 um2. For simulation, the extracted netlist has each set of parallel fingers merged into one device. Unless a row names another run, the figures come from `.ci/run` on a clean clone of commit 76da487 (2026-12-24), with an empty HOME. It ended SIGNOFF PASS on signoff/shelteredsigma.toml, with all 41 specification and project rows of the models configuration met and the three planted faults of that configuration caught, and SIGNOFF OPEN on signoff/integ1.toml, where the only open item is int1_settling_drawn (its deck's clock generator, bias and second integrator are not drawn) and the planted swapped-unit fault is caught by LVS. The clean-clone `.ci/run` on commit d5c5514, which changes only documents, the plot script, signoff/pending and one shared procedure of the model's held run, printed the same figure in every row and ended the same way. Mismatch rows use fixed seeds. The real-number model takes its parameters from its own block runs on the extracted first integrator at each corner. The datasheet (doc/datasheet.md) gives the same figures as a user guide. signoff/pending lists every open item.
+Both configurations simulate the first integrator from its drawn layout, extracted with capacitance only, and every other block from its schematic. The layout passes signoff's DRC check in KLayout and Magic with no violation (its density and antenna rules were not run on this block) and matches the schematic in LVS, and its area is 137,530 um2. For simulation, the extracted netlist has each set of parallel fingers merged into one device. Unless a row names another run, the figures come from `.ci/run` on a clean clone of commit 76da487 (2026-12-24), with an empty HOME. It ended SIGNOFF PASS on signoff/shelteredsigma.toml, with all 41 specification and project rows of the models configuration met and the three planted faults of that configuration caught, and SIGNOFF OPEN on signoff/integ1.toml, where the only open item is int1_settling_drawn (its deck's clock generator, bias and second integrator are not drawn) and the planted swapped-unit fault is caught by LVS. The later clean-clone runs on commits d5c5514 and 82515b3 printed the same figure in every row and ended the same way. Mismatch rows use fixed seeds. The real-number model takes its parameters from its own block runs on the extracted first integrator at each corner. The datasheet (doc/datasheet.md) gives the same figures as a user guide. signoff/pending lists every open item.
 
 | Row | Limit | Source | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -49,7 +49,7 @@ Both configurations simulate the first integrator from its drawn layout, extract
 | res_high_po noise over sqrt(4kTR) | 0.9 to 1.1 | schematic | 1.000 | 1.000 | 1.000 |
 | Self-test logic bench around the model, failed checks; unknown outputs after reset | 0; 0 | RTL and model | 0; 0 | | |
 | Self-test logic after the OpenROAD flow: worst setup and hold slack at the slow and fast Liberty corners with a 5% derate (ns), routing and antenna violations | at least 0, at least 0, 0 | routed layout | 194.75, 0.271, 0 | | |
-| Planted faults caught: startup_cut (bias_startup), window_sign (logic_bench), input_well_one_side (supply_spur, 15 of 15 runs from -34.48 to -33.17 dBFS), swapped_unit (LVS of integ1) | all | | 4 of 4 | | |
+| Planted faults caught: startup_cut (bias_startup), window_sign (logic_bench), input_well_one_side (supply_spur, 15 of 15 runs from -34.48 to -33.17 dBFS in the faults check of the clean-clone run on commit 82515b3), swapped_unit (LVS of integ1) | all | | 4 of 4 | | |
 
 The product self-test row is `make selftest-product` on commit a4d48ba, whose circuits, layout script, logic and selftest deck are those of commit 76da487 (doc/crossings.md). The specification also asks for the first OTA's gain on the schematic. `signoff sim signoff/shelteredsigma.toml ota1_gain --corner tt,ss_cold,ff_hot --samples 0 --schematic` on commit 3fdd80d gave 68.72, 69.42 and 67.47 dB at zero output, 67.03, 68.05 and 64.20 dB at 0.71 V, and 66.01, 67.14 and 61.38 dB at 0.81 V (tt, ss_cold, ff_hot). The crossing figures are in doc/crossings.md.
 
@@ -57,28 +57,28 @@ The product self-test row is `make selftest-product` on commit a4d48ba, whose ci
 
 ## Simulation time
 
-These are the times of the one-thread runs in the clean-clone `.ci/run` on commit d5c5514 (2026-12-24), on an 8-core machine, taken by `tclsh scripts/bench_times.tcl build/signoff/shelteredsigma build/signoff/integ1` from its run folders. That run printed the same figure in every row as the run on commit 76da487 that the results table names, and ended the same way: SIGNOFF PASS on signoff/shelteredsigma.toml and SIGNOFF OPEN on signoff/integ1.toml. Each time is a run's wall time from its first file to its last. ngspice runs on one thread, and for most of the run no more runs than cores were active, so these stand for CPU time: they add up to 261.5 minutes, and bash's `time` gave 268.2 CPU minutes (266.7 user, 1.5 system) and 58.7 minutes of wall time for the whole of `.ci/run`, with the build, the tests, the flow and the planted faults. That is over the budget of 180 CPU minutes and 45 minutes of wall time, and the selftest run's 1938 s is over the 30 minutes allowed a run; both stand in signoff/pending (ci_cpu_time). The run on commit 76da487 took 253.2 CPU minutes and 56.3 minutes, with the same benches.
+These are the times of the one-thread runs in the clean-clone `.ci/run` on commit 82515b3 (2026-12-24), the last, on an 8-core machine, taken by `tclsh scripts/bench_times.tcl build/signoff/shelteredsigma build/signoff/integ1` from its run folders. It printed the same figure in every row as the run on commit 76da487 that the results table names, and ended the same way: SIGNOFF PASS on signoff/shelteredsigma.toml and SIGNOFF OPEN on signoff/integ1.toml, with 604 tests passed. Each time is a run's wall time from its first file to its last. ngspice runs on one thread, and for most of the run no more runs than cores were active, so these stand for CPU time: they add up to 225.8 minutes, and bash's `time` gave 231.2 CPU minutes (229.9 user, 1.4 system) and 50.7 minutes of wall time for the whole of `.ci/run`, with the build, the tests, the flow and the planted faults. That is over the budget of 180 CPU minutes and 45 minutes of wall time, which stands in signoff/pending (ci_cpu_time). The same benches took 253.2 and 268.2 CPU minutes in the runs on commits 76da487 and d5c5514, and their selftest runs 1904 and 1938 s, over the 30 minutes allowed a run; this run's took 1711 s.
 
 | Configuration | Bench | Netlist | Runs | Longest run (s) | All runs (s) |
 |---|---|---|---|---|---|
-| shelteredsigma | dc, with the model at each corner | extracted integ1 | 6 | 1432 | 7818 |
-| shelteredsigma | selftest | extracted integ1 | 1 | 1938 | 1938 |
-| shelteredsigma | stability | extracted integ1 | 3 | 490 | 1339 |
-| shelteredsigma | model, 3 corners and 15 samples | extracted integ1 | 18 | 188 | 1018 |
-| shelteredsigma | test_levels | extracted integ1 | 3 | 238 | 696 |
-| integ1 | settling | extracted integ1 | 3 | 250 | 651 |
-| shelteredsigma | startup | extracted integ1 as load | 3 | 209 | 586 |
-| shelteredsigma | settling | extracted integ1 | 3 | 223 | 581 |
-| shelteredsigma | comparator | schematic | 11 | 43 | 414 |
-| shelteredsigma | clockgen | schematic | 3 | 72 | 204 |
-| shelteredsigma | psrr | extracted integ1 | 30 | 22 | 186 |
-| shelteredsigma | flow | routed logic | 1 | 184 | 184 |
-| shelteredsigma | ota1_gain | extracted integ1 | 3 | 24 | 41 |
-| shelteredsigma | ota2_gain | extracted integ1 | 3 | 14 | 24 |
-| shelteredsigma | logic | RTL and model | 1 | 7 | 7 |
-| shelteredsigma | switch | schematic, one gate | 3 | 1 | 2 |
+| shelteredsigma | dc, with the model at each corner | extracted integ1 | 6 | 1206 | 6672 |
+| shelteredsigma | selftest | extracted integ1 | 1 | 1711 | 1711 |
+| shelteredsigma | stability | extracted integ1 | 3 | 396 | 1131 |
+| shelteredsigma | model, 3 corners and 15 samples | extracted integ1 | 18 | 169 | 940 |
+| integ1 | settling | extracted integ1 | 3 | 205 | 606 |
+| shelteredsigma | test_levels | extracted integ1 | 3 | 185 | 548 |
+| shelteredsigma | settling | extracted integ1 | 3 | 197 | 502 |
+| shelteredsigma | comparator | schematic | 11 | 47 | 411 |
+| shelteredsigma | startup | extracted integ1 as load | 3 | 139 | 400 |
+| shelteredsigma | clockgen | schematic | 3 | 74 | 211 |
+| shelteredsigma | flow | routed logic | 1 | 185 | 185 |
+| shelteredsigma | psrr | extracted integ1 | 30 | 17 | 169 |
+| shelteredsigma | ota1_gain | extracted integ1 | 3 | 15 | 30 |
+| shelteredsigma | ota2_gain | extracted integ1 | 3 | 18 | 27 |
+| shelteredsigma | logic | RTL and model | 1 | 5 | 5 |
+| shelteredsigma | switch | schematic, one gate | 3 | 1 | 1 |
 
-The shelteredsigma spec check took 3174 s of wall time and its planted faults 315 s. The run order follows the locked rows, so the six dc runs take six of the eight slots for their first 20 minutes, the selftest run starts 20.4 minutes into the spec check, and it runs alone for most of its 32 minutes. A dc run at tt takes 235,212 time points (451 a clock) at reltol 1e-4.
+The shelteredsigma spec check took 2742 s of wall time and its planted faults 278 s. The run order follows the locked rows, so the six dc runs take six of the eight slots for their first 20 minutes, the selftest run starts 17 minutes into the spec check, and it runs alone for most of its time. A dc run at tt takes 235,212 time points (451 a clock) at reltol 1e-4.
 
 ## Running it
 
