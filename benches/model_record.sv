@@ -18,18 +18,22 @@ module model_record;
     int supply_bin = 0;
     real supply_peak = 0.0;
     string out_name = "record.txt";
+    int chop = 1;
+    int chop_change = -1;
+    int reset_cycles = 0;
+    int lead = 0;
 
     real vdd_nominal = 1.8;
     real vref_level = 0.9;
     real vdd_v, vss_v, vref_v, inp_v, inn_v;
-    logic clk = 1'b0, tm = 1'b0, apos = 1'b0, aneg = 1'b0;
+    logic clk = 1'b0, tm = 1'b0, apos = 1'b0, aneg = 1'b0, por_n = 1'b0, chop_en = 1'b1;
     logic dout;
     integer out_file;
     real x;
 
     shelteredsigma dut (
         .vdd(vdd_v), .vss(vss_v), .vref(vref_v), .inp(inp_v), .inn(inn_v),
-        .clk(clk), .tm(tm), .apos(apos), .aneg(aneg), .dout(dout)
+        .clk(clk), .por_n(por_n), .chop_en(chop_en), .tm(tm), .apos(apos), .aneg(aneg), .dout(dout)
     );
 
     // Read the plan, then clock the model and write one bit a cycle
@@ -50,6 +54,10 @@ module model_record;
         void'($value$plusargs("vdd=%f", vdd_nominal));
         void'($value$plusargs("vref=%f", vref_level));
         void'($value$plusargs("out=%s", out_name));
+        void'($value$plusargs("chop=%d", chop));
+        void'($value$plusargs("chop_change=%d", chop_change));
+        void'($value$plusargs("reset_cycles=%d", reset_cycles));
+        void'($value$plusargs("lead=%d", lead));
 
         out_file = $fopen(out_name, "w");
         if (out_file == 0) begin
@@ -59,7 +67,11 @@ module model_record;
         vss_v = 0.0;
         vref_v = vref_level;
 
-        for (int n = 0; n < cycles; n++) begin
+        // Run the lead cycles ahead of cycle 0 on the same tone, and flip chop_en at cycle
+        // chop_change when one is given
+        for (int n = -lead; n < cycles; n++) begin
+            por_n = (n + lead >= reset_cycles);
+            chop_en = ((n >= chop_change && chop_change >= 0) ? !chop : chop) != 0;
             if (segment > 0) begin
                 dc_level = (n < hold + segment) ? level0 : (n < hold + 2 * segment) ? level1 : level2;
             end
@@ -73,7 +85,7 @@ module model_record;
             #(0.25 * PERIOD_NS);
         end
         $fclose(out_file);
-        $display("model_record: wrote %0d bits to %s", cycles, out_name);
+        $display("model_record: wrote %0d bits to %s", lead + cycles, out_name);
         $finish;
     end
 

@@ -27,6 +27,10 @@ module shelteredsigma #(
     parameter real SETTLE1_ERROR = 0.0,
     parameter real SETTLE2_ERROR = 0.0,
     parameter real OFFSET1_V = 0.0,
+
+    // chopper's input-referred residual offset while it toggles, from the model bench's clocked
+    // block run
+    parameter real CHOP_RESIDUAL_V = 0.0,
     parameter real COMPARATOR_OFFSET_V = 0.0,
     parameter real PSRR_INPUT_DB = 200.0,
     parameter real VDD_NOMINAL = 1.8,
@@ -56,6 +60,8 @@ module shelteredsigma #(
     input  real  inp,
     input  real  inn,
     input  logic clk,
+    input  logic por_n,
+    input  logic chop_en,
     input  logic tm,
     input  logic apos,
     input  logic aneg,
@@ -128,7 +134,7 @@ module shelteredsigma #(
     localparam real GAIN2 = transfer(OTA2_GAIN_DB, A2 + B2) * (1.0 - SETTLE2_ERROR);
     localparam real SUPPLY_GAIN = 10.0 ** (-PSRR_INPUT_DB / 20.0);
 
-    real v1, v2, x, y, supply, noise, drive;
+    real v1, v2, x, y, supply, noise, white, flicker, drive, chop;
     real flicker_state [FLICKER_POLES];
     real flicker_rho [FLICKER_POLES];
     real flicker_drive [FLICKER_POLES];
@@ -146,6 +152,7 @@ module shelteredsigma #(
         seed = SEED;
         v1 = START1;
         v2 = START2;
+        chop = 1.0;
         dout = 1'b0;
         for (int k = 0; k < FLICKER_POLES; k++) begin
             flicker_rho[k] = $exp(-2.0 * PI * (10.0 ** (k / 2.0)) / FS_HZ);
@@ -154,9 +161,12 @@ module shelteredsigma #(
         end
     end
 
-    // Run one clock cycle: decide in p1, integrate in p2
+    // Run one clock cycle: decide in p1, toggle the chopper as p1 falls, integrate in p2
+    // The toggle rests in state 1 (+1) while por_n or chop_en is low.
     always @(posedge clk) begin
         y = (v2 * vref > COMPARATOR_OFFSET_V) ? 1.0 : -1.0;
+        if (por_n === 1'b1) chop = (chop_en === 1'b1 && chop > 0.0) ? -1.0 : 1.0;
+        else chop = 1.0;
 
         // input sampled by Cs1 in p1, or half A's test level with half B at zero
         if (tm) begin
@@ -168,13 +178,18 @@ module shelteredsigma #(
         end
 
         // supply ripple and first-integrator noise, referred to the input
+        // The chopper turns the OTA's offset and flicker with it, and adds its own residual
+        // while it toggles.
         supply = SUPPLY_GAIN * (vdd - VDD_NOMINAL) / vref;
-        noise = NOISE_WHITE_V * gaussian();
+        white = NOISE_WHITE_V * gaussian();
+        flicker = 0.0;
         for (int k = 0; k < FLICKER_POLES; k++) begin
             flicker_state[k] = flicker_rho[k] * flicker_state[k] + flicker_drive[k] * gaussian();
-            noise += flicker_state[k];
+            flicker += flicker_state[k];
         end
-        x = x + supply + (noise + OFFSET1_V) / vref;
+        noise = white + chop * (flicker + OFFSET1_V);
+        if (por_n === 1'b1 && chop_en === 1'b1) noise += CHOP_RESIDUAL_V;
+        x = x + supply + noise / vref;
 
         // delaying integrators
         // Charge on Ci1 gives v + (1 + a1) r(v) = v_old + r(v_old) + a1 (x - y), with r the

@@ -181,7 +181,7 @@ module unordered_tb;
     real vdd = 1.8, vss = 0.0, vref = 0.9, inp = 0.9, inn = 0.9;
     logic clk = 1'b0, tm = 1'b0, apos = 1'b0, aneg = 1'b0, dout;
     shelteredsigma #(.OTA1_OUT_PEAK_POS_V(-0.75)) dut (.vdd(vdd), .vss(vss), .vref(vref), .inp(inp), .inn(inn),
-        .clk(clk), .tm(tm), .apos(apos), .aneg(aneg), .dout(dout));
+        .clk(clk), .por_n(1'b1), .chop_en(1'b1), .tm(tm), .apos(apos), .aneg(aneg), .dout(dout));
     initial #10 \$display(\"ran\");
 endmodule
 "]

@@ -1,4 +1,4 @@
-// Model parts: first OTA gain against the swing, comparator offset
+// Model parts: first OTA gain against the swing, comparator offset, chopper
 
 `timescale 1ns / 1ps
 
@@ -21,19 +21,42 @@ module parts_tb;
         .OTA1_GAIN_BEYOND_POS_DB(60.0)
     ) dut (
         .vdd(vdd), .vss(vss), .vref(vref), .inp(inp), .inn(inn),
-        .clk(clk), .tm(tm), .apos(apos), .aneg(aneg), .dout(dout)
+        .clk(clk), .por_n(1'b1), .chop_en(1'b0), .tm(tm), .apos(apos), .aneg(aneg), .dout(dout)
     );
 
     // Two quiet models whose second integrator starts 5 mV below and above a 10 mV comparator offset
     logic below_out, above_out;
     shelteredsigma #(.COMPARATOR_OFFSET_V(0.01), .START2(0.005 / 0.9)) below (
         .vdd(vdd), .vss(vss), .vref(vref), .inp(inp), .inn(inn),
-        .clk(clk), .tm(tm), .apos(apos), .aneg(aneg), .dout(below_out)
+        .clk(clk), .por_n(1'b1), .chop_en(1'b0), .tm(tm), .apos(apos), .aneg(aneg), .dout(below_out)
     );
     shelteredsigma #(.COMPARATOR_OFFSET_V(0.01), .START2(0.015 / 0.9)) above (
         .vdd(vdd), .vss(vss), .vref(vref), .inp(inp), .inn(inn),
-        .clk(clk), .tm(tm), .apos(apos), .aneg(aneg), .dout(above_out)
+        .clk(clk), .por_n(1'b1), .chop_en(1'b0), .tm(tm), .apos(apos), .aneg(aneg), .dout(above_out)
     );
+
+    // Three quiet models at zero input with a 9 mV offset (1% of vref): resting, chopped, and
+    // chopped with a 9 mV residual of the chopper's own
+    logic chop_clk = 1'b0, chop_on = 1'b0;
+    logic resting_out, chopped_out, residual_out;
+    shelteredsigma #(.OFFSET1_V(0.009)) resting (
+        .vdd(vdd), .vss(vss), .vref(vref), .inp(inp), .inn(inn),
+        .clk(chop_clk), .por_n(1'b1), .chop_en(1'b0), .tm(tm), .apos(apos), .aneg(aneg), .dout(resting_out)
+    );
+    shelteredsigma #(.OFFSET1_V(0.009)) chopped (
+        .vdd(vdd), .vss(vss), .vref(vref), .inp(inp), .inn(inn),
+        .clk(chop_clk), .por_n(1'b1), .chop_en(chop_on), .tm(tm), .apos(apos), .aneg(aneg), .dout(chopped_out)
+    );
+    shelteredsigma #(.OFFSET1_V(0.009), .CHOP_RESIDUAL_V(0.009)) residual (
+        .vdd(vdd), .vss(vss), .vref(vref), .inp(inp), .inn(inn),
+        .clk(chop_clk), .por_n(1'b1), .chop_en(chop_on), .tm(tm), .apos(apos), .aneg(aneg), .dout(residual_out)
+    );
+
+    // Compare a mean of y with a level, in units of full scale
+    task automatic expect_level(input real got, input real level, input string name);
+        if (got > level - 0.002 && got < level + 0.002) $display("pass  %s", name);
+        else $display("FAIL  %s: %.5f FS, %.5f FS expected", name, got, level);
+    endtask
 
     // Compare the gain at one output level with a value in dB
     task automatic expect_db(input real out, input real db, input string name);
@@ -60,6 +83,24 @@ module parts_tb;
         else $display("FAIL  5 mV under a 10 mV offset decides %b", below_out);
         if (above_out === 1'b1) $display("pass  15 mV over a 10 mV offset decides 1");
         else $display("FAIL  15 mV over a 10 mV offset decides %b", above_out);
+
+        // Average y over 4096 cycles after 64 cycles of start
+        begin
+            real resting_sum = 0.0, chopped_sum = 0.0, residual_sum = 0.0;
+            chop_on = 1'b1;
+            for (int n = 0; n < 4160; n++) begin
+                #100 chop_clk = 1'b1;
+                #100 chop_clk = 1'b0;
+                if (n >= 64) begin
+                    resting_sum += resting_out ? 1.0 : -1.0;
+                    chopped_sum += chopped_out ? 1.0 : -1.0;
+                    residual_sum += residual_out ? 1.0 : -1.0;
+                end
+            end
+            expect_level(resting_sum / 4096.0, 0.01, "a resting chopper leaves the offset in the level");
+            expect_level(chopped_sum / 4096.0, 0.0, "the chopper takes the offset out of the level");
+            expect_level(residual_sum / 4096.0, 0.01, "the chopper's residual stays in the level");
+        end
         $display("done");
         $finish;
     end

@@ -58,6 +58,8 @@ module model_case #(
         .inp(inp),
         .inn(inn),
         .clk(clk),
+        .por_n(por_n),
+        .chop_en(1'b1),
         .tm(tm),
         .apos(apos),
         .aneg(aneg),
