@@ -50,12 +50,12 @@ proc compile {top name sources} {
 
 # Run one image and return what it printed
 # The closing count line is required, so a run that stops early is never read as clean.
-proc simulate {top name} {
+proc simulate {top name {arguments {}}} {
     global dir
     set image [file join $dir $top.vvp]
     set log [file join $dir $top.log]
     puts "logic: simulating the $name"
-    if {[catch {exec vvp -n $image >& $log}]} {
+    if {[catch {exec vvp -n $image {*}$arguments >& $log}]} {
         puts stderr [read_file $log]
         fail "vvp failed on the $name, see $log"
     }
@@ -85,12 +85,13 @@ proc echo {text pattern} {
     }
 }
 
-# Build the three testbenches
+# Build the four testbenches
 compile selftest_tb "window bench" {rtl/selftest.sv tests/logic/selftest_tb.sv}
 compile model_tb "model bench" \
     {rtl/selftest.sv model/shelteredsigma.sv tests/logic/model_tb.sv}
+compile sinc3_tb "decimator bench" {rtl/sinc3.sv tests/logic/sinc3_tb.sv}
 compile reset_tb "reset test" \
-    {rtl/selftest.sv tests/logic/selftest_tb.sv tests/logic/reset_tb.sv}
+    {rtl/selftest.sv rtl/sinc3.sv rtl/digital.sv tests/logic/selftest_tb.sv tests/logic/reset_tb.sv}
 
 # Run each level one count beyond either edge of its window, on an exact density source
 set window_text [simulate selftest_tb "window bench"]
@@ -102,11 +103,19 @@ set model_text [simulate model_tb "model bench"]
 echo $model_text {FAIL}
 set model_failures [figure "model bench" $model_text failures]
 
+# Replay the decimator's reference cases, at both ratios
+# A case file that is missing or garbled fails as a case, and a missing list leaves no count line.
+set cases [file join $root tests cases]
+set decimator_text [simulate sinc3_tb "decimator bench" \
+    [list +list=[file join $cases sinc3_cases.list] +cases=$cases]]
+echo $decimator_text {^  (ok|FAIL|cycle) |^missed}
+set decimator_failures [figure "decimator bench" $decimator_text failures]
+
 # Run the reset test and show what a tester sees with test_en high from time zero
 set reset_text [simulate reset_tb "reset test"]
-echo $reset_text {^test_en high from time zero|^  (at time zero|after clock)|^unknown outputs counted|FAIL}
+echo $reset_text {^test_en high from time zero|^decimator with|^  (at time zero|after clock|1 ns after)|^unknown outputs counted|FAIL}
 set reset_failures [figure "reset test" $reset_text failures]
 set reset_unknowns [figure "reset test" $reset_text reset_unknowns]
 
-puts "failures = [expr {$window_failures + $model_failures + $reset_failures}]"
+puts "failures = [expr {$window_failures + $model_failures + $decimator_failures + $reset_failures}]"
 puts "reset_unknowns = $reset_unknowns"

@@ -16,16 +16,45 @@ module reset_tb;
     selftest_harness #(.COUNT(1024), .WINDOW(30), .POR_CLOCKS(POR_CLOCKS)) product (.clk(clk));
     selftest_harness #(.COUNT(1024), .WINDOW(30), .EARLY_ENABLE(1'b1), .POR_CLOCKS(POR_CLOCKS)) early (.clk(clk));
 
-    // Count every unknown output of both builds, 1 ns after each clock edge and at time zero
+    // Whole digital part, with test_en high and dout unknown from time zero
+    localparam int RATIO = 64;
+    logic whole_por_n, whole_dout;
+    logic whole_tm, whole_apos, whole_aneg, whole_done, whole_pass, whole_sdo, whole_valid;
+    logic [19:0] whole_sample;
+    int whole_passes = 0, whole_failures = 0;
+    bit decimator_checked = 1'b0;
+
+    digital whole (
+        .clk(clk),
+        .por_n(whole_por_n),
+        .test_en(1'b1),
+        .band_4k(1'b1),
+        .dout(whole_dout),
+        .tm(whole_tm),
+        .apos(whole_apos),
+        .aneg(whole_aneg),
+        .test_done(whole_done),
+        .test_pass(whole_pass),
+        .test_sdo(whole_sdo),
+        .sample(whole_sample),
+        .sample_valid(whole_valid)
+    );
+
+    function automatic int whole_unknown();
+        return $isunknown(whole_tm) + $isunknown(whole_apos) + $isunknown(whole_aneg) + $isunknown(whole_done)
+            + $isunknown(whole_pass) + $isunknown(whole_sdo) + $isunknown(whole_sample) + $isunknown(whole_valid);
+    endfunction
+
+    // Count every unknown output of the three builds, 1 ns after each clock edge and at time zero
     int watched = 0;
     initial begin
         #1;
-        unknowns += product.outputs_unknown() + early.outputs_unknown();
+        unknowns += product.outputs_unknown() + early.outputs_unknown() + whole_unknown();
         watched++;
     end
     always @(clk) begin
         #1;
-        unknowns += product.outputs_unknown() + early.outputs_unknown();
+        unknowns += product.outputs_unknown() + early.outputs_unknown() + whole_unknown();
         watched++;
     end
 
@@ -69,6 +98,66 @@ module reset_tb;
         #100; \
         INSTANCE.test_en = 1'b1; \
         repeat (CLOCKS) @(posedge clk); \
+    end
+
+    task automatic whole_check(input bit ok, input string what);
+        if (ok) begin
+            whole_passes++;
+            $display("  ok    decimator: %s", what);
+        end else begin
+            whole_failures++;
+            $display("  FAIL  decimator: %s", what);
+        end
+    endtask
+
+    // Drive three ones in four, +1/2 of full scale, from the first clock after por_n rises
+    int density = 0;
+    always @(posedge clk) begin
+        #30;
+        if (whole_por_n) begin
+            whole_dout = (density != 3);
+            density = (density + 1) % 4;
+        end
+    end
+
+    // Count the clocks from a release of por_n to the first strobe, and check its sample
+    task automatic await_first_sample(input string when);
+        int clocks;
+        clocks = 0;
+        while (whole_valid !== 1'b1 && clocks < 5 * RATIO) begin
+            @(posedge clk);
+            #1;
+            clocks++;
+        end
+        whole_check(clocks == 4 * RATIO + 3, $sformatf("%s: first strobe on clock %0d after por_n rises", when, clocks));
+        whole_check(whole_sample === 20'(RATIO * RATIO * RATIO / 2),
+                    $sformatf("%s: first sample %0d at +1/2 of full scale", when, $signed(whole_sample)));
+    endtask
+
+    // Hold the whole digital part in reset with dout unknown, then release it and pull por_n once more
+    initial begin
+        whole_por_n = 1'b0;
+        whole_dout = 1'bx;
+        #0.5;
+        $display("decimator with por_n low and dout unknown from time zero, at a ratio of %0d", RATIO);
+        $display("  at time zero: sample %0d, sample_valid %s", whole_sample, level(whole_valid));
+        whole_check(whole_sample === 20'd0 && whole_valid === 1'b0, "sample and sample_valid a known 0 at time zero");
+        repeat (POR_CLOCKS) @(posedge clk);
+        #100;
+        whole_por_n = 1'b1;
+        await_first_sample("after power-up");
+
+        #100;
+        whole_dout = 1'bx;
+        whole_por_n = 1'b0;
+        #1;
+        $display("  1 ns after por_n falls on a strobe: sample %0d, sample_valid %s", whole_sample, level(whole_valid));
+        whole_check(whole_sample === 20'd0 && whole_valid === 1'b0, "sample and sample_valid a known 0 1 ns after por_n falls");
+        repeat (2) @(posedge clk);
+        #100;
+        whole_por_n = 1'b1;
+        await_first_sample("after por_n was pulled low");
+        decimator_checked = 1'b1;
     end
 
     initial begin
@@ -132,9 +221,11 @@ module reset_tb;
         product.clear_check("after a finished test");
         `HOLD_LOW(product, 8, "after a finished test")
 
-        $display("unknown outputs counted at %0d instants, two builds of six outputs each", watched);
-        passes = product.passes + early.passes;
-        failures = product.failures + early.failures;
+        wait (decimator_checked);
+        $display("unknown outputs counted at %0d instants, two builds of six outputs and the whole digital part's eight",
+                 watched);
+        passes = product.passes + early.passes + whole_passes;
+        failures = product.failures + early.failures + whole_failures;
         $display("reset_unknowns = %0d", unknowns);
         $display("failures = %0d", failures);
         $display("%0d passed, %0d failed", passes, failures);
