@@ -74,9 +74,10 @@ fails_with "finger merge on an unread word" {merge::lines {"X0 a g b vdd sky130_
 set status [catch {exec tclsh [file join $root scripts merge_parallel.tcl] [file join $cases no_such_netlist.spice] [file join $root build merge_test.spice]} output]
 result "finger merge on a missing file" [expr {$status != 0}] $output
 
-# spectral measurement and the self-test logic, each in its own script
+# spectral measurement, the logic and the decimation tool, each in its own script
 run_suite "spectral measurement" [file join $root tests spectrum.tcl]
-run_suite "self-test logic" [file join $root tests logic run.tcl]
+run_suite "self-test logic and decimator" [file join $root tests logic run.tcl]
+run_suite "decimation tool" [file join $root tests decimate.tcl]
 run_suite "model parameters" [file join $root tests model.tcl]
 
 puts "$passed passed, $failed failed"
