@@ -1,13 +1,13 @@
-# Self-test logic on sky130hd
+# Digital part on sky130hd
 
 FLOW_DIR := $(patsubst %/,%,$(dir $(abspath $(lastword $(MAKEFILE_LIST)))))
 LIBERTY_DIR = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 
 # Design
-export DESIGN_NAME = selftest
+export DESIGN_NAME = digital
 export PLATFORM = sky130hd
-export VERILOG_FILES = $(abspath $(FLOW_DIR)/../rtl/selftest.sv)
-export SDC_FILE = $(FLOW_DIR)/selftest.sdc
+export VERILOG_FILES = $(abspath $(addprefix $(FLOW_DIR)/../rtl/,digital.sv selftest.sv sinc3.sv))
+export SDC_FILE = $(FLOW_DIR)/digital.sdc
 export SYNTH_HDL_FRONTEND = slang
 
 # Floorplan and placement

@@ -1,4 +1,4 @@
-# Self-test logic constraints
+# Digital part constraints
 
 set period 488.28
 set io_delay [expr {0.1 * $period}]
@@ -7,8 +7,8 @@ set io_delay [expr {0.1 * $period}]
 create_clock -name clk -period $period [get_ports clk]
 
 # Budget the ports
-# y is valid from 30 ns after clk rises, inside this budget, and is sampled on
-# the falling edge. Its setup check therefore spans half a cycle.
+# dout is valid from 30 ns after clk rises, inside this budget, and both blocks
+# sample it on the falling edge. Its setup check therefore spans half a cycle.
 set_input_delay -max $io_delay -clock clk [all_inputs -no_clocks]
 set_input_delay -min 0 -clock clk [all_inputs -no_clocks]
 set_output_delay $io_delay -clock clk [all_outputs]
@@ -19,10 +19,15 @@ set_output_delay $io_delay -clock clk [all_outputs]
 # clears every register, and one that misses the edge is cleared on the next.
 set_false_path -from [get_ports test_en]
 
+# Select the band
+# band_4k is asynchronous and reaches only the decimator's synchroniser.
+set_false_path -from [get_ports band_4k]
+
 # Release por_n
 # por_n comes from the chip's power-on reset, with no relation to clk. It clears
-# every register at once, and when it rises every register but enable_meta
-# already holds its next state, so neither edge has a timed path.
+# every register at once, and when it rises every register but the first stage
+# of each synchroniser (enable_meta, ready_meta, band_meta) already holds its
+# next state, so neither edge has a timed path.
 set_false_path -from [get_ports por_n]
 
 # Derate every delay by 5%

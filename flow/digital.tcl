@@ -1,9 +1,9 @@
-# Self-test logic through the OpenROAD flow
+# Digital part through the OpenROAD flow
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 
 proc fail {message} {
-    puts stderr "selftest flow: $message"
+    puts stderr "digital flow: $message"
     exit 1
 }
 
@@ -27,8 +27,8 @@ if {[info exists env(SIGNOFF_DIR)] && $env(SIGNOFF_DIR) ne ""} {
 file delete -force $work
 file mkdir $work
 set log [file join $work flow.log]
-set reports [file join $work reports sky130hd selftest base]
-set logs [file join $work logs sky130hd selftest base]
+set reports [file join $work reports sky130hd digital base]
+set logs [file join $work logs sky130hd digital base]
 
 # Keep a calling make's job server and flags out of the flow
 foreach name {MAKEFLAGS MFLAGS MAKELEVEL} {
