@@ -108,7 +108,7 @@ set model_failures [figure "model bench" $model_text failures]
 set cases [file join $root tests cases]
 set decimator_text [simulate sinc3_tb "decimator bench" \
     [list +list=[file join $cases sinc3_cases.list] +cases=$cases]]
-echo $decimator_text {^  (ok|FAIL|cycle) |^missed}
+echo $decimator_text {^  (ok|FAIL|cycle|band_4k) |^missed}
 set decimator_failures [figure "decimator bench" $decimator_text failures]
 
 # Run the reset test and show what a tester sees with test_en high from time zero

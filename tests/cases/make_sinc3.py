@@ -1,17 +1,7 @@
 #!/usr/bin/env python3
-"""Reference cases for the sinc3 decimator.
+"""Reference cases for the sinc3 decimator bench and the decimation tool.
 
-Generated files in this folder named sinc3_*.txt come from this script: python3 make_sinc3.py
-
-Each case holds one line a clock cycle: por_n, band_4k and dout as the bench drives them in that
-cycle, then sample_valid and sample as the decimator must show them late in the same cycle. The
-bench starts cycle n at clk's rising edge n, drives dout 30 ns later, por_n and band_4k 100 ns
-later, and compares the outputs 400 ns after the edge.
-
-The expected outputs come from the filter's defining sum, computed in integers on the bits each
-sample covers. A register-level model of the decimator, with the register widths of the
-architecture (17 bits at R = 32, 20 at R = 64) wrapping around, must give the same outputs, or
-nothing is written.
+Generated files in this folder named sinc3_* come from this script: python3 make_sinc3.py
 """
 import math
 import pathlib
@@ -20,7 +10,6 @@ import sys
 import numpy as np
 
 HERE = pathlib.Path(__file__).resolve().parent
-CYCLES_PER_SECOND = 2_048_000
 HEADER = "# por_n band_4k dout sample_valid sample"
 written = []
 
@@ -184,6 +173,14 @@ def registers(por, band, bits):
 
 
 def write_case(name, note, por, band, bits):
+    """One line a clock cycle: por_n, band_4k and dout as the bench drives them, then sample_valid
+    and sample as the decimator must show them late in the same cycle.
+
+    The bench starts cycle n at clk's rising edge n, drives dout 30 ns later, por_n and band_4k
+    100 ns later, and compares the outputs 400 ns after the edge. The defining sum and the
+    register model, with the architecture's widths (17 bits at R = 32, 20 at R = 64) wrapping
+    around, must agree on every cycle, or nothing is written.
+    """
     por = np.asarray(por, dtype=np.int64)
     band = np.asarray(band, dtype=np.int64)
     bits = np.asarray(bits, dtype=np.int64)
@@ -276,6 +273,14 @@ def main():
     band[fall:] = 0
     write_case("sinc3_band_change", f"second-order tone, band_4k raised in cycle {rise} and lowered in cycle "
                f"{fall}, two cycles before a decimation at R = 64", por, band, bits)
+
+    # band_4k high for a single cycle
+    # The synchroniser holds the pulse for one edge, so the filter clears twice and restarts at R = 32.
+    cycles = 2048
+    bits = second_order(tone(cycles, 13, 0.5))
+    por, band, _ = powered(cycles, 0, bits)
+    band[700] = 1
+    write_case("sinc3_band_pulse", "second-order tone at R = 32, band_4k high in cycle 700 alone", por, band, bits)
 
     # por_n pulled low while converting
     # The first pull lands in the cycle of a valid strobe and holds for three cycles, the second

@@ -148,10 +148,8 @@ module sinc3_tb;
                 if (strobe_cycles[strobe] <= change_cycles[index] + 2) last_old = strobe_cycles[strobe];
                 else if (first_new < 0) first_new = strobe_cycles[strobe];
             end
-            $display("  band_4k %s in cycle %0d: last strobe at R %0d in cycle %0d, first at R %0d in cycle %0d",
-                     band_values[change_cycles[index]] ? "rises" : "falls", change_cycles[index],
-                     band_values[change_cycles[index]] ? 32 : 64, last_old, band_values[change_cycles[index]] ? 64 : 32,
-                     first_new);
+            $display("  band_4k %s in cycle %0d: strobes in cycle %0d before the clear and in cycle %0d after it",
+                     band_values[change_cycles[index]] ? "rises" : "falls", change_cycles[index], last_old, first_new);
         end
     endtask
 
