@@ -90,6 +90,17 @@ foreach file [glob -nocomplain -directory $logs *.log] {
 }
 puts [format "flow finished in %.0f s of wall time and %.0f s of CPU time" $wall $cpu]
 
+# Count each block's flip-flops in the routed netlist
+# A block whose outputs reach no port is swept away in synthesis, and its paths would go untimed.
+set netlist [report_text [file join $work results sky130hd digital base 6_final.v]]
+foreach block {self_test decimator} {
+    set flops [regexp -all -line "^\\s*sky130_fd_sc_hd__df\\w+ \\\\$block\\." $netlist]
+    if {$flops == 0} {
+        fail "the routed netlist holds no flip-flop of $block"
+    }
+    puts "$block keeps $flops flip-flops in the routed netlist"
+}
+
 # Check that both corners were timed
 set final_log [file join $logs 6_report.log]
 foreach corner {slow fast} {
