@@ -39,7 +39,7 @@ module sinc3_tb;
     // Read a whole case into the drive and expect lists
     // Returns an empty string, or what is wrong with the file.
     function automatic string read_case(input string path);
-        int file, count, cycles, line_number, fields;
+        int file, cycles, line_number, fields;
         int por_value, band_value, dout_value, valid_value, sample_value;
         string line, extra;
         bit counted;
