@@ -1,9 +1,9 @@
-# Self-test logic through the OpenROAD flow
+# Digital part through the OpenROAD flow
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 
 proc fail {message} {
-    puts stderr "selftest flow: $message"
+    puts stderr "digital flow: $message"
     exit 1
 }
 
@@ -27,8 +27,8 @@ if {[info exists env(SIGNOFF_DIR)] && $env(SIGNOFF_DIR) ne ""} {
 file delete -force $work
 file mkdir $work
 set log [file join $work flow.log]
-set reports [file join $work reports sky130hd selftest base]
-set logs [file join $work logs sky130hd selftest base]
+set reports [file join $work reports sky130hd digital base]
+set logs [file join $work logs sky130hd digital base]
 
 # Keep a calling make's job server and flags out of the flow
 foreach name {MAKEFLAGS MFLAGS MAKELEVEL} {
@@ -89,6 +89,17 @@ foreach file [glob -nocomplain -directory $logs *.log] {
     }
 }
 puts [format "flow finished in %.0f s of wall time and %.0f s of CPU time" $wall $cpu]
+
+# Count each block's flip-flops in the routed netlist
+# A block whose outputs reach no port is swept away in synthesis, and its paths would go untimed.
+set netlist [report_text [file join $work results sky130hd digital base 6_final.v]]
+foreach block {self_test decimator} {
+    set flops [regexp -all -line "^\\s*sky130_fd_sc_hd__df\\w+ \\\\$block\\." $netlist]
+    if {$flops == 0} {
+        fail "the routed netlist holds no flip-flop of $block"
+    }
+    puts "$block keeps $flops flip-flops in the routed netlist"
+}
 
 # Check that both corners were timed
 set final_log [file join $logs 6_report.log]
