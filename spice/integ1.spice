@@ -2,12 +2,38 @@
 
 * Capacitors are 0.25 pF cap_mim_m3_1 units (W = L = 11.03 gives 0.250 pF in the kit model).
 * c0 (capm, top plate) faces the summing node and c1 (met3, bottom plate) the driven side.
-.subckt integ1 vdd vss vref inp inn p1 p1b p1e p1eb p2 p2b p2e p2eb y yb tm apos aneg ib
+.subckt integ1 vdd vss vref inp inn p1 p1b p1e p1eb p2 p2b p2e p2eb ch1 ch1b ch2 ch2b y yb tm apos aneg ib
 + outp outn sump sumn cmc
 
-* amplifier, inn on sump so that Ci from sump to outp closes the p side
-Xota vdd vss sumn sump outp outn cmc ib ota1
+* amplifier, inn on sump in chopper state 1 so that Ci from sump to outp closes the p side
+Xota vdd vss gatep gaten drainp drainn cmc ib ota1
+
+* The CMFB senses the integrator's outputs beyond the output chopper, so its capacitors never swap.
 Xcmfb vdd vss outp outn cmc vref p1 p1b p2 p2b ib cmfb
+
+* input chopper, straight in state 1 (ch1 high) and crossed in state 2 (ch2 high)
+* At the 0.45 V summing level the NMOS carries, so a small gate keeps its pole into the input
+* pair's gate capacitance well above the crossover.
+XMcin1n sumn ch1 gatep vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMcin1p sumn ch1b gatep vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMcip1n sump ch1 gaten vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMcip1p sump ch1b gaten vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMcin2n sumn ch2 gaten vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMcin2p sumn ch2b gaten vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMcip2n sump ch2 gatep vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMcip2p sump ch2b gatep vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* output chopper, straight in state 1 and crossed in state 2
+* Sized for at most 50 mV of drop at the OTA's slew current across the output range at ss_cold,
+* six times the plain gate.
+XMcop1n drainp ch1 outp vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=12 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMcop1p drainp ch1b outp vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=24 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XMcon1n drainn ch1 outn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=12 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMcon1p drainn ch1b outn vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=24 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XMcop2n drainp ch2 outn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=12 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMcop2p drainp ch2b outn vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=24 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XMcon2n drainn ch2 outp vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=12 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMcon2p drainn ch2b outp vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=24 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
 * test-control decode (static signals, minimum devices)
 XMtmbn tmb tm vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
