@@ -27,6 +27,11 @@ proc setting {name default} {
 set options [setting DC_OPTIONS "reltol=1e-4 klu"]
 set max_step [setting DC_MAX_STEP 20n]
 set ramp [setting DC_RAMP 1e-6]
+set chop [setting DC_CHOP 1]
+if {$chop ni {0 1}} {
+    puts stderr "dc: DC_CHOP is '$chop', not 0 or 1"
+    exit 2
+}
 
 # Conversion plan
 set period [expr {1.0 / 2.048e6}]
@@ -63,8 +68,12 @@ puts $handle "modulator dc levels
 .include $env(SIGNOFF_NETLIST)
 .include $root/spice/modulator.spice
 
-xmod vdd 0 vref clk inp inn 0 0 0 dout modulator
+xmod vdd 0 vref clk inp inn 0 0 0 por_n chop_en dout modulator
 cdout dout 0 20f
+
+* power-on reset released at the end of the hold, chopper [expr {$chop ? "toggling" : "resting"}]
+vpor por_n 0 PWL(0 0 [format %.9e [expr {$first_edge + $hold * $period}]] 0 [format %.9e [expr {$first_edge + $hold * $period + 1e-9}]] {vdd})
+vchop_en chop_en 0 [expr {$chop ? "{vdd}" : "0"}]
 
 * supply ramp through 1 ohm, then the hold; a ramp longer than 1 us adds its own cycles
 vsupply supply 0 PWL(0 0 [format %.9e $ramp] {vdd})
@@ -106,7 +115,7 @@ rusage totiter traniter tranpoints tranaccepts tranrejects trancuriters
 close $handle
 
 # Run ngspice
-puts "dc: simulating $cycles cycles at $env(SIGNOFF_CORNER) ($options, $max_step maximum step)"
+puts "dc: simulating $cycles cycles at $env(SIGNOFF_CORNER) ($options, $max_step maximum step, chopper [expr {$chop ? "toggling" : "resting"}])"
 set log [file join $dir dc.log]
 set started [clock milliseconds]
 if {[catch {exec ngspice -b $deck >& $log} message]} {

@@ -10,7 +10,7 @@ production self-test on the transistor modulator
 .param t_por=4u
 .param t_stop={t_por + (3*count + 64 + 2*32 + 3 + 1 + 3*bits + 1) * period}
 
-xmod vdd 0 vref clk inp inn tm apos aneg dout modulator
+xmod vdd 0 vref clk inp inn tm apos aneg por chop_en dout modulator
 .include $ROOT/spice/modulator.spice
 
 * supply ramp through 1 ohm, reference through 10 ohm
@@ -29,7 +29,8 @@ rinp_low inp 0 1G
 rinn_high vdd inn 1G
 rinn_low inn 0 1G
 
-* test_en high from power-up, por_n low until t_por
+* test_en high from power-up, por_n low until t_por, chopper enabled
+vchop_en chop_en 0 {vdd}
 venable enable 0 PWL(0 0 1u {vdd})
 vpor por 0 PWL(0 0 {t_por} 0 {t_por+1n} {vdd})
 

@@ -13,9 +13,9 @@ xbias_slow vdd_slow 0 ib1_slow ib2_slow bias
 * reference for the loads
 vreference vref 0 {vref}
 
-* Integrators held in p2 as the bias loads, each output behind an ammeter
+* Integrators held in p2 as the bias loads, the chopper in state 1, each output behind an ammeter
 .subckt held_loads vdd vref ib1 ib2
-xinteg1 vdd 0 vref inp inp p1 p1b p1e p1eb p2 p2b p2e p2eb y yb 0 0 0 ib1 out1p out1n sum1p sum1n cmc1 integ1
+xinteg1 vdd 0 vref inp inp p1 p1b p1e p1eb p2 p2b p2e p2eb vdd 0 0 vdd y yb 0 0 0 ib1 out1p out1n sum1p sum1n cmc1 integ1
 xinteg2 vdd 0 vref out1p out1n p1 p1b p1e p1eb p2 p2b p2e p2eb y yb ib2 out2p out2n sum2p sum2n cmc2 integ2
 rinp vref inp 1k
 

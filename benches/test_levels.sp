@@ -23,10 +23,15 @@ rreference reference vref 10
 vclock clock_source 0 PULSE(0 {vdd} {period/2} 1n 1n {period/2-1n} {period})
 rclock clock_source clk 50
 
+* Both choppers toggle from the first p1 on, in step, and every measured pattern spans an even
+* number of toggles.
+vpor por_n 0 PWL(0 0 100n 0 101n {vdd})
+
 * copy in test mode, the inputs held at mid-scale
 xclock_test vdd 0 clk p1_t p1b_t p1e_t p1eb_t p2_t p2b_t p2e_t p2eb_t clockgen
 xbias_test vdd 0 ib1_t ib2_t bias
-xtest vdd 0 vref inp_t inn_t p1_t p1b_t p1e_t p1eb_t p2_t p2b_t p2e_t p2eb_t y yb tm apos aneg ib1_t
+xchop_test vdd 0 p1_t por_n vdd ch1_t ch1b_t ch2_t ch2b_t chopclock
+xtest vdd 0 vref inp_t inn_t p1_t p1b_t p1e_t p1eb_t p2_t p2b_t p2e_t p2eb_t ch1_t ch1b_t ch2_t ch2b_t y yb tm apos aneg ib1_t
 + out1p_t out1n_t sum1p_t sum1n_t cmc1_t integ1
 xload_test vdd 0 vref out1p_t out1n_t p1_t p1b_t p1e_t p1eb_t p2_t p2b_t p2e_t p2eb_t y yb ib2_t
 + out2p_t out2n_t sum2p_t sum2n_t cmc2_t integ2
@@ -36,7 +41,8 @@ rinn_t vref inn_t 1k
 * copy in normal mode, its test controls low
 xclock_normal vdd 0 clk p1_n p1b_n p1e_n p1eb_n p2_n p2b_n p2e_n p2eb_n clockgen
 xbias_normal vdd 0 ib1_n ib2_n bias
-xnormal vdd 0 vref inp_n inn_n p1_n p1b_n p1e_n p1eb_n p2_n p2b_n p2e_n p2eb_n y yb 0 0 0 ib1_n
+xchop_normal vdd 0 p1_n por_n vdd ch1_n ch1b_n ch2_n ch2b_n chopclock
+xnormal vdd 0 vref inp_n inn_n p1_n p1b_n p1e_n p1eb_n p2_n p2b_n p2e_n p2eb_n ch1_n ch1b_n ch2_n ch2b_n y yb 0 0 0 ib1_n
 + out1p_n out1n_n sum1p_n sum1n_n cmc1_n integ1
 xload_normal vdd 0 vref out1p_n out1n_n p1_n p1b_n p1e_n p1eb_n p2_n p2b_n p2e_n p2eb_n y yb ib2_n
 + out2p_n out2n_n sum2p_n sum2n_n cmc2_n integ2
