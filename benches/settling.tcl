@@ -77,8 +77,12 @@ proc settling::circuit {start stop} {
     }
     set text "xclock vdd 0 clk p1 p1b p1e p1eb p2 p2b p2e p2eb clockgen
 xbias vdd 0 ib1 ib2 bias
-xdut vdd 0 vref inp inn p1 p1b p1e p1eb p2 p2b p2e p2eb y yb 0 0 0 ib1 out1p out1n sum1p sum1n cmc1 integ1
+xchop vdd 0 p1 por_n vdd ch1 ch1b ch2 ch2b chopclock
+xdut vdd 0 vref inp inn p1 p1b p1e p1eb p2 p2b p2e p2eb ch1 ch1b ch2 ch2b y yb 0 0 0 ib1 out1p out1n sum1p sum1n cmc1 integ1
 xload vdd 0 vref out1p out1n p1 p1b p1e p1eb p2 p2b p2e p2eb y yb ib2 out2p out2n sum2p sum2n cmc2 integ2
+
+* chopper toggling from the first p1, its reset released before it
+vpor por_n 0 [expr {$start > 0 ? "{vdd}" : "PWL(0 0 100n 0 101n {vdd})"}]
 
 * supplies through their source impedances
 vsupply supply 0 {vdd}
@@ -164,7 +168,8 @@ wrnodev $nodes
 [join $initial \n]
 .options reltol=1e-5 abstol=1e-12 vntol=1e-7
 .tran 1n [format %.12e [expr {$settling::stop - $split}]] 0 2n uic
-.save v(out1p) v(out1n) v(sum1p) v(sum1n) v(p1) v(p1e) v(p2) v(p2e) v(vdd)
+.save v(out1p) v(out1n) v(sum1p) v(sum1n) v(p1) v(p1e) v(p2) v(p2e) v(vdd) v(ch1)
+.save v(xdut.drainp) v(xdut.drainn)
 
 .control
 set num_threads=1
@@ -184,9 +189,15 @@ meas tran early_b when v(p2e)=\$&half fall=1 td=\$&rise_b
 let fall_a = early_a - 1n
 let fall_b = early_b - 1n
 
-meas tran start_a find out at=\$&rise_a
+* Each step starts where the output stood as p1 fell, since the chopper's toggle after it kicks the
+* output before p2 rises.
+let before_a = rise_a - 40n
+let before_b = rise_b - 40n
+meas tran p1_off_a when v(p1)=\$&half fall=1 td=\$&before_a
+meas tran p1_off_b when v(p1)=\$&half fall=1 td=\$&before_b
+meas tran start_a find out at=\$&p1_off_a
 meas tran final_a find out at=\$&fall_a
-meas tran start_b find out at=\$&rise_b
+meas tran start_b find out at=\$&p1_off_b
 meas tran final_b find out at=\$&fall_b
 let band_a = 0.001 * abs(final_a - start_a)
 let band_b = 0.001 * abs(final_b - start_b)
@@ -210,6 +221,28 @@ echo \"peak_out_mv = \$&peak_mv\"
 echo \"settle_first_ns = \$&settle_a\"
 echo \"settle_second_ns = \$&settle_b\"
 echo \"settle_ns = \$&settle_ns\"
+
+* Drop across the output chopper, the OTA's own node beyond the output it drives, in state 1 while ch1
+* is high. Its first 5 ns carry Cs1's charge arriving through Ci1 as p2e closes, and the OTA's slew
+* current follows, so the two are read apart.
+let straight = v(ch1) gt half
+let drop_p = straight * abs(v(xdut.drainp) - v(out1p)) + (1 - straight) * abs(v(xdut.drainp) - v(out1n))
+let drop_n = straight * abs(v(xdut.drainn) - v(out1n)) + (1 - straight) * abs(v(xdut.drainn) - v(out1p))
+let drop = (drop_p + drop_n + abs(drop_p - drop_n)) / 2
+let slew_a = rise_a + 5n
+let slew_b = rise_b + 5n
+meas tran kick_a max drop from=\$&rise_a to=\$&slew_a
+meas tran kick_b max drop from=\$&rise_b to=\$&slew_b
+meas tran drop_a max drop from=\$&slew_a to=\$&fall_a
+meas tran drop_b max drop from=\$&slew_b to=\$&fall_b
+let chop_drop_mv = 1000 * max(drop_a, drop_b)
+let chop_kick_mv = 1000 * max(kick_a, kick_b)
+echo \"chop_kick_mv = \$&chop_kick_mv\"
+meas tran state_a find straight at=\$&rise_a
+meas tran state_b find straight at=\$&rise_b
+let chop_states = state_a + state_b
+echo \"chop_drop_mv = \$&chop_drop_mv\"
+echo \"chop_states = \$&chop_states\"
 
 * common modes at the end of the measured step
 meas tran out_cm_v find out_cm at=\$&fall_a
@@ -237,7 +270,12 @@ echo \"sum_cm_v = \$&sum_cm_v\"
     }
     # The residue prints as p1_error_mv, a name the run's log check would take for an error
     dict set message p1_error_mv [dict get $message p1_residue_mv]
-    foreach name {settle_ns settle_first_ns settle_second_ns step_first_mv step_second_mv peak_out_mv p1_recovery_ns p1_error_mv out_cm_v sum_cm_v} {
+    # The two measured phases must take the two chopper states, one each
+    if {![dict exists $message chop_states] || [dict get $message chop_states] != 1} {
+        puts stderr "settling: the measured phases did not take one chopper state each"
+        exit 1
+    }
+    foreach name {settle_ns settle_first_ns settle_second_ns step_first_mv step_second_mv peak_out_mv p1_recovery_ns p1_error_mv out_cm_v sum_cm_v chop_drop_mv chop_kick_mv} {
         if {![dict exists $message $name]} {
             puts stderr "settling: the measured run printed no $name"
             exit 1
