@@ -59,14 +59,22 @@ vreference reference 0 {vref}
 rreference reference vref 10
 }
 
-# Instance lines of copy NAME
-proc instance {name} {
+# Instance lines of copy NAME, its chopper toggling or held in state 1 or 2
+proc instance {name chopper} {
     set nets {}
     foreach net {p1 p1b p1e p1eb p2 p2b p2e p2eb y yb ib1 out1p out1n sum1p sum1n cmc1 mid} {
         lappend nets ${net}_$name
     }
     set x "x$name clk_$name vdd vref dm_p dm_n cm_1 cm_2 [join $nets] held_copy\n"
-    append x "xinteg1_$name vdd 0 vref mid_$name mid_$name [join [lrange $nets 0 9]] 0 0 0 ib1_$name"
+    switch $chopper {
+        toggle {
+            set lines "ch1_$name ch1b_$name ch2_$name ch2b_$name"
+            append x "xchop_$name vdd 0 p1_$name por_n vdd $lines chopclock\n"
+        }
+        1 {set lines "vdd 0 0 vdd"}
+        2 {set lines "0 vdd vdd 0"}
+    }
+    append x "xinteg1_$name vdd 0 vref mid_$name mid_$name [join [lrange $nets 0 7]] $lines [join [lrange $nets 8 9]] 0 0 0 ib1_$name"
     append x " [join [lrange $nets 11 15]] integ1\n"
     return $x
 }
@@ -102,7 +110,8 @@ vdm_p dm_p 0 0
 vdm_n dm_n 0 0
 vcm_1 cm_1 0 0
 vcm_2 cm_2 0 0
-[instance a]
+vpor por_n 0 PWL(0 0 2u 0 2.001u {vdd})
+[instance a toggle]
 .options $options
 .tran 1n [format %.9e $hold] 0 2n
 [saves a]
@@ -137,11 +146,14 @@ if {[catch {blocks::node_voltages $nodes 100} voltages]} {
 }
 set initial {}
 foreach {node value} $voltages {
+    if {[regexp {^(xchop_a\.|ch1_a$|ch1b_a$|ch2_a$|ch2b_a$|por_n$)} $node]} continue
     lappend initial ".ic v($node)=$value"
-    if {[regexp {^(xa|xinteg1_a)\.(.*)$} $node -> top rest]} {
-        lappend initial ".ic v([string range $top 0 end-1]b.$rest)=$value"
-    } elseif {[regexp {^(\w+)_a$} $node -> base]} {
-        lappend initial ".ic v(${base}_b)=$value"
+    foreach letter {b c d} {
+        if {[regexp {^(xa|xinteg1_a)\.(.*)$} $node -> top rest]} {
+            lappend initial ".ic v([string range $top 0 end-1]$letter.$rest)=$value"
+        } elseif {[regexp {^(\w+)_a$} $node -> base]} {
+            lappend initial ".ic v(${base}_$letter)=$value"
+        }
     }
 }
 set initial [join $initial \n]
@@ -158,45 +170,52 @@ $copy
 vsupply supply 0 {vdd}
 rsupply supply vdd 1
 
-* clock stopped high in copy a (p1) and low in copy b (p2)
+* clock stopped high in copies a and c (p1) and low in copies b and d (p2), the chopper held in
+* state 1 in copies a and b and in state 2 in copies c and d
 vclock_a clock_a 0 PWL(0 0 1n {vdd})
 rclock_a clock_a clk_a 50
+rclock_c clock_a clk_c 50
 vclock_b clock_b 0 0
 rclock_b clock_b clk_b 50
+rclock_d clock_b clk_d 50
 
-* step sources shared by both copies
+* step sources shared by every copy
 vdm_p dm_p 0 PWL(0 0 [format %.9e $at_dm1] 0 [format %.9e [expr {$at_dm1 + 1e-9}]] 0.25 [format %.9e $at_dm2] 0.25 [format %.9e [expr {$at_dm2 + 1e-9}]] 0.5)
 vdm_n dm_n 0 PWL(0 0 [format %.9e $at_dm1] 0 [format %.9e [expr {$at_dm1 + 1e-9}]] -0.25 [format %.9e $at_dm2] -0.25 [format %.9e [expr {$at_dm2 + 1e-9}]] -0.5)
 vcm_1 cm_1 0 PWL([step $at_cm1 0.25])
 vcm_2 cm_2 0 PWL([step $at_cm2 0.25])
-[instance a]
-[instance b]
+[instance a 1]
+[instance b 1]
+[instance c 2]
+[instance d 2]
 $initial
 .options $options
 .tran 1n [format %.9e $stop] 0 2n uic
 .save v(vdd)
 [saves a]
 [saves b]
+[saves c]
+[saves d]
 .control
 set num_threads=1
 run
-let dm1_a = v(out1p_a) - v(out1n_a)
-let dm2_a = v(xa.out2p) - v(xa.out2n)
-let dm1_b = v(out1p_b) - v(out1n_b)
-let dm2_b = v(xb.out2p) - v(xb.out2n)
-let cm1_a = (v(out1p_a) + v(out1n_a)) / 2
-let cm2_a = (v(xa.out2p) + v(xa.out2n)) / 2
-let cm1_b = (v(out1p_b) + v(out1n_b)) / 2
-let cm2_b = (v(xb.out2p) + v(xb.out2n)) / 2
-let tail_a = v(vdd) - v(xinteg1_a.$tail)
-let tail_b = v(vdd) - v(xinteg1_b.$tail)
-[modes a]
-[modes b]
-foreach name tail_a tail_b sum1_cm_a sum1_cm_b out1_cm_a out1_cm_b sum2_cm_a sum2_cm_b out2_cm_a out2_cm_b
+"
+foreach letter {a b c d} {
+    append held "let dm1_$letter = v(out1p_$letter) - v(out1n_$letter)
+let dm2_$letter = v(x$letter.out2p) - v(x$letter.out2n)
+let cm1_$letter = (v(out1p_$letter) + v(out1n_$letter)) / 2
+let cm2_$letter = (v(x$letter.out2p) + v(x$letter.out2n)) / 2
+let tail_$letter = v(vdd) - v(xinteg1_$letter.$tail)
+[modes $letter]
+foreach name tail_$letter sum1_cm_$letter out1_cm_$letter sum2_cm_$letter out2_cm_$letter
   meas tran held_\$name find \$name at=[format %.9e $held_at]
 end
-echo \"tail_a = \$&held_tail_a\"
+"
+}
+append held "echo \"tail_a = \$&held_tail_a\"
 echo \"tail_b = \$&held_tail_b\"
+echo \"tail_c = \$&held_tail_c\"
+echo \"tail_d = \$&held_tail_d\"
 echo \"int1_sum_cm_p1_v = \$&held_sum1_cm_a\"
 echo \"int1_sum_cm_p2_v = \$&held_sum1_cm_b\"
 echo \"int1_out_cm_p1_v = \$&held_out1_cm_a\"
@@ -209,7 +228,7 @@ echo \"int2_out_cm_p2_v = \$&held_out2_cm_b\"
 # Measure each step: overshoot past the final level of a differential step, or the swing back past
 # it of a common-mode kick, as a share of the step
 foreach {kind at} $steps {
-    foreach name [list ${kind}_a ${kind}_b] {
+    foreach name [list ${kind}_a ${kind}_b ${kind}_c ${kind}_d] {
         set begin [format %.9e $at]
         set until [format %.9e [expr {$at + $window}]]
         set after_begin [format %.9e [expr {$at + 2e-9}]]
@@ -244,7 +263,7 @@ append held "rusage totiter tranpoints
 .endc
 .end"
 
-puts "stability: holding copy a in p1 and copy b in p2 from [expr {[llength $voltages] / 2}] prelude nodes"
+puts "stability: holding copies a and c in p1 and copies b and d in p2, chopper states 1 and 2, from [expr {[llength $voltages] / 2}] prelude nodes"
 if {[catch {blocks::simulate $dir held $held} message]} {
     puts stderr "stability: $message"
     exit 1
@@ -258,15 +277,19 @@ foreach {name key} {int1_sum_cm sum1 int1_out_cm out1 int2_sum_cm sum2 int2_out_
         puts [format "%s_%s_v = %.4f" $name $phase [dict get $values ${name}_${phase}_v]]
     }
 }
-puts [format "tail_vsd_v = %.4f" [expr {min([dict get $values tail_a], [dict get $values tail_b])}]]
+puts [format "tail_vsd_v = %.4f" [tcl::mathfunc::min {*}[lmap letter {a b c d} {dict get $values tail_$letter}]]]
 
-# Report each phase, then the worse of the two
+# Report each phase in each chopper state, then the worst of the four
 foreach {row kind} {int1_dm dm1 int1_cm cm1 int2_dm dm2 int2_cm cm2} {
     set p1 [dict get $values over_${kind}_a]
     set p2 [dict get $values over_${kind}_b]
+    set p1_crossed [dict get $values over_${kind}_c]
+    set p2_crossed [dict get $values over_${kind}_d]
     puts [format "%s_p1_pct = %.5g" $row $p1]
     puts [format "%s_p2_pct = %.5g" $row $p2]
-    puts [format "%s_overshoot_pct = %.5g" $row [expr {max($p1, $p2)}]]
+    puts [format "%s_p1_crossed_pct = %.5g" $row $p1_crossed]
+    puts [format "%s_p2_crossed_pct = %.5g" $row $p2_crossed]
+    puts [format "%s_overshoot_pct = %.5g" $row [expr {max($p1, $p2, $p1_crossed, $p2_crossed)}]]
 }
 foreach {row kind} {int1_dm_step_mv dm1_b int2_dm_step_mv dm2_b} {
     puts [format "%s = %.2f" $row [expr {1000 * [dict get $values ${kind}_step_v]}]]
