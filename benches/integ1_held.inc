@@ -1,5 +1,5 @@
 * first integrator held in p2 with its small-signal scaffold
-xdut vdd 0 vref inp inn p1 p1b p1e p1eb p2 p2b p2e p2eb y yb 0 0 0 ib1 outp outn sump sumn cmc integ1
+xdut vdd 0 vref inp inn p1 p1b p1e p1eb p2 p2b p2e p2eb ch1 ch1b ch2 ch2b y yb 0 0 0 ib1 outp outn sump sumn cmc integ1
 xbias vdd 0 ib1 ib2 bias
 
 * supplies through their source impedances, both able to carry an ac signal
@@ -22,6 +22,17 @@ ry vdd y 50
 vyb yb 0 0
 rinp vref inp 1k
 rinn vref inn 1k
+
+* chopper held in the deck's chop_state, 1 straight and 2 crossed
+* Each line is a copy of vdd or of 0 behind 50 ohm, so a deck can alter the gains to take the other state.
+ech1 ch1_drive 0 vdd 0 {chop_state == 1 ? 1 : 0}
+rch1 ch1_drive ch1 50
+ech1b ch1b_drive 0 vdd 0 {chop_state == 1 ? 0 : 1}
+rch1b ch1b_drive ch1b 50
+ech2 ch2_drive 0 vdd 0 {chop_state == 1 ? 0 : 1}
+rch2 ch2_drive ch2 50
+ech2b ch2b_drive 0 vdd 0 {chop_state == 1 ? 1 : 0}
+rch2b ch2b_drive ch2b 50
 
 * second integrator held beside it, loading ib2 and the first outputs as on the chip
 xload vdd 0 vref outp outn p1 p1b p1e p1eb p2 p2b p2e p2eb y yb ib2 out2p out2n sum2p sum2n cmc2 integ2

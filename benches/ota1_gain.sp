@@ -1,6 +1,6 @@
 first OTA dc gain in the first integrator
 .param ac_vdd=0 ac_vref=0 ac_sum=1 ac_sum2=0
-.param cmc_rest=0.9 cmc_sign=1 held_level=0
+.param cmc_rest=0.9 cmc_sign=1 held_level=0 chop_state=1
 
 * Peak differential output of the first integrator: the dc bench's out1_peak_v on the extracted block
 * read 0.675 to 0.707 V over tt, ss_cold and ff_hot in the CI run on commit 7e319c3, and 0.620 to

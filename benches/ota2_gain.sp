@@ -1,6 +1,6 @@
 second OTA dc gain in the second integrator
 .param ac_vdd=0 ac_vref=0 ac_sum=0 ac_sum2=1
-.param cmc_rest=0.9 cmc_sign=1 held_level=0
+.param cmc_rest=0.9 cmc_sign=1 held_level=0 chop_state=1
 
 * Peak differential output of the second integrator: the dc bench's out2_peak_v on the extracted first
 * integrator reads 0.380 to 0.467 V over tt, ss_cold and ff_hot and up to 0.484 V in the tt mismatch
