@@ -107,7 +107,7 @@ picture: build/layout/integ1.gds
 	$(PYTHON_EXE) layout/picture.py build/layout/integ1.gds doc/integ1_layout.png
 
 # Long runs outside CI; their results go into the design notes
-.PHONY: reference selftest-inputs selftest-ss-cold selftest-product dc-slow-ramp
+.PHONY: reference selftest-inputs selftest-ss-cold selftest-product dc-slow-ramp dc-chop-mismatch chopper-residual
 LONG := build/long
 
 # Compare the relaxed simulator settings with reltol 1e-5 at a 1 ns step
@@ -144,7 +144,11 @@ $(LONG)/long.toml: Makefile
 	  '[[bench]]' 'name = "selftest_vdd"' 'deck = "$(LONG)/selftest_vdd.sp"' 'minutes = 90' '' \
 	  '[[bench]]' 'name = "selftest_product"' 'deck = "$(LONG)/selftest_product.sp"' 'minutes = 150' '' \
 	  '[[bench]]' 'name = "dc_slow_ramp"' 'command = "env DC_RAMP=1e-3 tclsh benches/dc.tcl"' \
-	  'cell = ["integ1", "integ2", "comparator", "clockgen", "bias"]' 'minutes = 150' >$@
+	  'cell = ["integ1", "integ2", "comparator", "clockgen", "bias", "chopclock"]' 'minutes = 150' '' \
+	  '[[bench]]' 'name = "dc_unchopped"' 'command = "env DC_CHOP=0 tclsh benches/dc.tcl"' \
+	  'cell = ["integ1", "integ2", "comparator", "clockgen", "bias", "chopclock"]' 'minutes = 150' '' \
+	  '[[bench]]' 'name = "chopper"' 'command = "tclsh scripts/blocks.tcl chopper"' \
+	  'cell = ["integ1", "integ2", "clockgen", "bias", "chopclock"]' 'minutes = 10' >$@
 
 selftest-inputs: all $(LONG)/long.toml $(LONG)/selftest_vss.sp $(LONG)/selftest_vdd.sp
 	signoff sim $(LONG)/long.toml selftest_vss --corner tt --samples 0 --out $(LONG)/vss
@@ -164,3 +168,12 @@ selftest-ss-cold: all
 # dc levels at ss_cold after a 1 ms supply ramp; the hold starts when the ramp ends
 dc-slow-ramp: all $(LONG)/long.toml
 	signoff sim $(LONG)/long.toml dc_slow_ramp --corner ss_cold --samples 0 --out $(LONG)/dc_slow_ramp
+
+# dc levels of the three tt mismatch samples with the chopper toggling and resting, about an hour a run
+dc-chop-mismatch: all $(LONG)/long.toml
+	signoff sim signoff/shelteredsigma.toml dc --corner tt --samples 3 --out $(LONG)/dc_chopped
+	signoff sim $(LONG)/long.toml dc_unchopped --corner tt --samples 3 --out $(LONG)/dc_unchopped
+
+# Chopper's input-referred residual offset at each corner, a few clocked cycles each
+chopper-residual: all $(LONG)/long.toml
+	signoff sim $(LONG)/long.toml chopper --corner tt,ss_cold,ff_hot --samples 0 --out $(LONG)/chopper

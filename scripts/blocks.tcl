@@ -157,7 +157,7 @@ op
 .include $header
 .include $netlist
 .param ac_vdd=0 ac_vref=0 ac_sum=1 ac_sum2=1
-.param cmc_rest=0.9 cmc_sign=1 held_level=0
+.param cmc_rest=0.9 cmc_sign=1 held_level=0 chop_state=1
 .include $root/benches/integ1_held.inc
 
 * one Cs1 unit, and one resistor of the bias's own res_high_po size, alone
@@ -310,7 +310,7 @@ proc blocks::held_by_path {dir header netlist name level} {
 .include $header
 .include $netlist
 .param ac_vdd=0 ac_vref=0 ac_sum=1 ac_sum2=1
-.param cmc_rest=0.9 cmc_sign=1 held_level=0
+.param cmc_rest=0.9 cmc_sign=1 held_level=0 chop_state=1
 .include $root/benches/integ1_held.inc
 .control
 set num_threads=1
@@ -324,7 +324,7 @@ wrnodev $nodes
 .include $header
 .include $netlist
 .param ac_vdd=0 ac_vref=0 ac_sum=1 ac_sum2=1
-.param cmc_rest=0.9 cmc_sign=1 held_level=$level
+.param cmc_rest=0.9 cmc_sign=1 held_level=$level chop_state=1
 .include $root/benches/integ1_held.inc
 [join $guesses \n]
 .control
@@ -644,6 +644,7 @@ proc blocks::parameters {dir header netlist temp_c {clocked 1}} {
     variable fs
     variable band
     set held [held $dir $header $netlist]
+    set chopper [chopper $dir $header $netlist]
     if {$clocked} {
         set settling [settling $dir $header $netlist]
         set comparator [comparator $dir $header $netlist]
@@ -708,6 +709,8 @@ proc blocks::parameters {dir header netlist temp_c {clocked 1}} {
         feedback [dict get $held feedback] \
         psrr_input_db $psrr_input \
         comparator_offset_mv [dict get $comparator comparator_offset_mv] \
+        chopper_offset_uv [dict get $chopper chopper_offset_uv] \
+        chopper_rest_offset_uv [dict get $chopper chopper_rest_offset_uv] \
         offset1_mv [dict get $held out_diff_mv] \
         out_diff_mv [dict get $held out_diff_mv] \
         out2_diff_mv [dict get $held out2_diff_mv] \
@@ -756,4 +759,199 @@ proc blocks::supply_rejection {vref_gain supply_gain} {
         }
     }
     return [expr {20.0 * log10($vref_gain / $supply_gain)}]
+}
+
+# Chopper's residual offset from a short clocked run of the first integrator, inputs at mid-scale
+# One integrator is clocked through three windows of four cycles: resting in state 1, chopping,
+# then resting in state 2. A window's drift per cycle less the mean of the two resting windows'
+# is what chopping adds, since the resting states carry the OTA's offset with opposite signs and
+# every other error alike. Decisions run low, high, high, low, so that the reference steps cancel
+# in each window, owe nothing to the chopper's fs/2 pattern, and leave the output at 0, +s, 0, -s in
+# turn. Each toggle also moves the output by a share of itself (the OTA's own output node swaps
+# sides). That share is read apart as the leak, and its part of the chopping drift, at the window's
+# mean output, is taken out of the offset.
+namespace eval blocks {
+    variable chopper_prelude 4
+}
+proc blocks::chopper_plan {} {
+    variable chopper_prelude
+    set period $settling::period
+    set first $chopper_prelude
+    return [dict create period $period \
+        rest1 [list $first [expr {$first + 4}]] \
+        chopping [list [expr {$first + 4}] [expr {$first + 8}]] \
+        rest2 [list [expr {$first + 9}] [expr {$first + 13}]] \
+        enable_at [expr {($first + 4.25) * $period}] \
+        freeze_at [expr {($first + 9.25) * $period}] \
+        stop [expr {($first + 13.5) * $period}]]
+}
+
+# Time at which the integrating phase of cycle INDEX - 1 is read, 20 ns before p1 of cycle INDEX
+proc blocks::chopper_reading {period index} {
+    return [expr {($index + 0.5) * $period - 20e-9}]
+}
+
+proc blocks::chopper {dir header netlist} {
+    set plan [chopper_plan]
+    set period [dict get $plan period]
+    set stop [dict get $plan stop]
+    set text "model block runs: chopper residual
+.include $header
+.include $netlist
+xclock vdd 0 clk p1 p1b p1e p1eb p2 p2b p2e p2eb clockgen
+xbias vdd 0 ib1 ib2 bias
+xchop vdd 0 p1_chop vdd chop_en ch1 ch1b ch2 ch2b chopclock
+xdut vdd 0 vref inp inn p1 p1b p1e p1eb p2 p2b p2e p2eb ch1 ch1b ch2 ch2b y yb 0 0 0 ib1 out1p out1n sum1p sum1n cmc1 integ1
+xload vdd 0 vref out1p out1n p1 p1b p1e p1eb p2 p2b p2e p2eb y yb ib2 out2p out2n sum2p sum2n cmc2 integ2
+
+* supplies through their source impedances, inputs at mid-scale through 1 kohm
+vsupply supply 0 {vdd}
+rsupply supply vdd 1
+vreference reference 0 {vref}
+rreference reference vref 10
+rinp vref inp 1k
+rinn vref inn 1k
+
+* clock through 50 ohm, p1 of cycle k from (k + 0.5) periods
+vclock clock_source 0 PULSE(0 {vdd} [format %.9e [expr {$period / 2}]] 1n 1n [format %.9e [expr {$period / 2 - 1e-9}]] [format %.9e $period])
+rclock clock_source clk 50
+
+* decisions high in cycles 1 and 2 of every four, changed early in p1
+vy y_source 0 PULSE(0 {vdd} [format %.9e [expr {1.5 * $period + 15e-9}]] 1n 1n [format %.9e [expr {2 * $period - 1e-9}]] [format %.9e [expr {4 * $period}]])
+ry y_source y 50
+vyb yb_source 0 PULSE({vdd} 0 [format %.9e [expr {1.5 * $period + 15e-9}]] 1n 1n [format %.9e [expr {2 * $period - 1e-9}]] [format %.9e [expr {4 * $period}]])
+ryb yb_source yb 50
+
+* Chopping starts when chop_en rises, and the toggle's clock is cut after the p1 that enters state 2,
+* so the clock generator itself never sees the gate.
+vchop_en chop_en 0 PWL(0 0 [format %.9e [dict get $plan enable_at]] 0 [format %.9e [expr {[dict get $plan enable_at] + 1e-9}]] {vdd})
+vgate gate 0 PWL(0 1 [format %.9e [dict get $plan freeze_at]] 1 [format %.9e [expr {[dict get $plan freeze_at] + 1e-9}]] 0)
+bclock_chop p1_chop 0 v = v(p1) * v(gate)
+
+.options reltol=1e-4
+.tran 1n [format %.9e $stop] 0 2n
+.save v(out1p) v(out1n) v(ch1) v(ch2)
+
+.control
+set num_threads=1
+run
+let out1 = v(out1p) - v(out1n)
+wrdata $dir/chopper_waves.txt out1 v(ch1) v(ch2)
+.endc
+.end"
+    simulate $dir chopper $text
+    return [chopper_file [file join $dir chopper_waves.txt] $plan [corner_parameter vref] [expr {0.5 * $::env(SIGNOFF_VDD)}]]
+}
+
+# A parameter of the corner, as signoff sets it in the environment
+proc blocks::corner_parameter {name} {
+    foreach key [list SIGNOFF_[string toupper $name] SIGNOFF_$name] {
+        if {[info exists ::env($key)] && [string is double -strict $::env($key)]} {
+            return $::env($key)
+        }
+    }
+    error "blocks: the corner's $name is not set in the environment"
+}
+
+# The residual from a waveform file that the chopper run wrote
+proc blocks::chopper_file {file plan vref {half ""}} {
+    if {![file readable $file]} {
+        error "blocks: cannot read the chopper waveform $file"
+    }
+    return [chopper_residual [read_columns $file] $plan $vref $half]
+}
+
+# Decision of cycle INDEX in the chopper run
+proc blocks::chopper_high {index} {
+    return [expr {$index % 4 == 1 || $index % 4 == 2}]
+}
+
+# Input-referred residual offset (V) from the run's waveform rows: time, out1, then optionally
+# ch1 and ch2 with their own time columns as wrdata writes them
+# The reference step a1 vref is read from the resting windows, as half the difference of the
+# mean steps under high and under low decisions. The leak is the chopping window's extra step per
+# volt of the output it starts from, against the resting steps of the same decision.
+proc blocks::chopper_residual {rows plan vref {half ""}} {
+    set period [dict get $plan period]
+    if {![string is double -strict $vref] || $vref <= 0.0} {
+        error "blocks: the reference '$vref' is not a positive number"
+    }
+    set drifts [dict create]
+    set high {}
+    set low {}
+    set chopped {}
+    foreach window {rest1 chopping rest2} {
+        lassign [dict get $plan $window] first last
+        set readings {}
+        for {set index $first} {$index <= $last} {incr index} {
+            lappend readings [sample $rows [chopper_reading $period $index] 1]
+        }
+        dict set drifts $window [expr {([lindex $readings end] - [lindex $readings 0]) / ($last - $first)}]
+        for {set index $first} {$index < $last} {incr index} {
+            set start [lindex $readings [expr {$index - $first}]]
+            set step [expr {[lindex $readings [expr {$index - $first + 1}]] - $start}]
+            if {$window eq "chopping"} {
+                lappend chopped [list [chopper_high $index] $start $step]
+            } elseif {[chopper_high $index]} {
+                lappend high $step
+            } else {
+                lappend low $step
+            }
+        }
+    }
+    set high_mean [expr {[tcl::mathop::+ {*}$high] / [llength $high]}]
+    set low_mean [expr {[tcl::mathop::+ {*}$low] / [llength $low]}]
+    set unit [expr {abs(($high_mean - $low_mean) / 2.0)}]
+    if {$unit < 0.01} {
+        error [format "blocks: the chopper run's reference step is %.3g V, so the integrator did not integrate" $unit]
+    }
+    set level [expr {[tcl::mathop::+ {*}[lmap item $chopped {lindex $item 1}]] / [llength $chopped]}]
+    set moment 0.0
+    set spread 0.0
+    foreach item $chopped {
+        lassign $item is_high start step
+        set moment [expr {$moment + ($start - $level) * ($step - ($is_high ? $high_mean : $low_mean))}]
+        set spread [expr {$spread + ($start - $level) ** 2}]
+    }
+    set leak [expr {$spread > 0.0 ? $moment / $spread : 0.0}]
+    dict set drifts chopping [expr {[dict get $drifts chopping] - $leak * $level}]
+
+    # The state in each window, where the run wrote the chopper lines: ch1 high at rest 1, ch2 at rest 2
+    if {$half ne "" && [llength [lindex $rows 0]] >= 6} {
+        foreach {window column} {rest1 3 rest2 5} {
+            lassign [dict get $plan $window] first last
+            for {set index $first} {$index < $last} {incr index} {
+                if {[sample $rows [chopper_reading $period [expr {$index + 1}]] $column] < $half} {
+                    error "blocks: the chopper run left state [string index $window end] in cycle $index"
+                }
+            }
+        }
+    }
+
+    set rest [expr {([dict get $drifts rest1] + [dict get $drifts rest2]) / 2.0}]
+    set scale [expr {$vref / $unit}]
+    return [dict create \
+        chopper_offset_uv [expr {1e6 * ([dict get $drifts chopping] - $rest) * $scale}] \
+        chopper_rest_offset_uv [expr {1e6 * ([dict get $drifts rest1] - [dict get $drifts rest2]) / 2.0 * $scale}] \
+        chopper_common_uv [expr {1e6 * $rest * $scale}] \
+        chopper_leak_ppm [expr {1e6 * $leak}] \
+        chopper_unit_v $unit]
+}
+
+# Run the chopper's block run alone when called as a command with the argument chopper
+if {[info exists argv0] && [file tail $argv0] eq "blocks.tcl" && [lindex $argv 0] eq "chopper"} {
+    foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD} {
+        if {![info exists env($name)]} {
+            puts stderr "blocks: $name is not set"
+            exit 2
+        }
+    }
+    file mkdir $env(SIGNOFF_DIR)
+    if {[catch {blocks::chopper $env(SIGNOFF_DIR) $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST)} figures]} {
+        puts stderr $figures
+        exit 1
+    }
+    dict for {name value} $figures {
+        puts [format "%s = %.6g" $name $value]
+    }
 }

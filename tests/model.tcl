@@ -147,6 +147,46 @@ result "negative white noise stops the ideal run" [expr {$status != 0 && [string
 set status [catch {exec tclsh $ideal 2>@1} output]
 result "no folder stops the ideal run" [expr {$status != 0 && [string match "usage:*" $output]}] $output
 
+puts "chopper residual"
+
+# Write a made-up chopper run: time and out1, then ch1 and ch2 with their own time columns, read at
+# the plan's reading times. Each step is the reference step against the decision, plus the window's
+# drift: 20 uV a cycle at rest 1, 60 uV chopping and 40 uV at rest 2, with a toggle kick between,
+# and a leak of LEAK times the output while chopping.
+proc chopper_rows {plan {flip ""} {leak 0.0}} {
+    set period [dict get $plan period]
+    lassign [dict get $plan rest1] first1 last1
+    lassign [dict get $plan chopping] first2 last2
+    lassign [dict get $plan rest2] first3 last3
+    set out 0.0
+    set lines {}
+    for {set index 0} {$index <= $last3 + 1} {incr index} {
+        set time [blocks::chopper_reading $period $index]
+        set state [expr {$index <= $first2 ? 1 : ($index <= $last2 ? 2 - ($index - $first2) % 2 : 2)}]
+        if {$index == $flip} {set state [expr {3 - $state}]}
+        set ch1 [expr {$state == 1 ? 1.8 : 0.0}]
+        lappend lines [format "%.12e %.9f %.12e %.3f %.12e %.3f" $time $out $time $ch1 $time [expr {1.8 - $ch1}]]
+        set drift [expr {$index < $first2 ? 20e-6 : ($index < $last2 ? 60e-6 : ($index < $first3 ? 1e-3 : 40e-6))}]
+        if {$index >= $first2 && $index < $last2} {set drift [expr {$drift + $leak * $out}]}
+        set out [expr {$out + ([blocks::chopper_high $index] ? -0.225 : 0.225) + $drift}]
+    }
+    return "[join $lines \n]\n"
+}
+set plan [blocks::chopper_plan]
+set figures [blocks::chopper_file [scratch chopper.txt [chopper_rows $plan]] $plan 0.9 0.9]
+result "chopper residual, known drifts" [near [dict get $figures chopper_offset_uv] [expr {(60.0 - 30.0) * 0.9 / 0.225}] 1e-6] $figures
+result "chopper resting offset" [near [dict get $figures chopper_rest_offset_uv] [expr {(20.0 - 40.0) / 2 * 0.9 / 0.225}] 1e-6] $figures
+result "chopper reference step" [near [dict get $figures chopper_unit_v] 0.225 1e-9] $figures
+set figures [blocks::chopper_file [scratch chopper_leak.txt [chopper_rows $plan "" 0.004]] $plan 0.9]
+result "chopper leak read apart" [near [dict get $figures chopper_leak_ppm] 4000.0 40.0] $figures
+result "chopper residual beside a leak" [near [dict get $figures chopper_offset_uv] 120.0 5.0] $figures
+fails_with "chopper run missing" [list blocks::chopper_file [file join $scratch no_such_waves.txt] $plan 0.9] "cannot read"
+fails_with "chopper run garbled" [list blocks::chopper_file [scratch chopper_garbled.txt [string map {"e-07 " "e-O7 "} [chopper_rows $plan]]] $plan 0.9] "unreadable"
+fails_with "chopper run too short" [list blocks::chopper_file [scratch chopper_short.txt [join [lrange [split [chopper_rows $plan] \n] 0 5] \n]] $plan 0.9] "beyond the waveform"
+fails_with "chopper run that did not integrate" [list blocks::chopper_file [scratch chopper_flat.txt [regsub -all -line {^(\S+) \S+} [chopper_rows $plan] {\1 0.1}]] $plan 0.9] "did not integrate"
+fails_with "chopper run in the wrong state" [list blocks::chopper_file [scratch chopper_state.txt [chopper_rows $plan 15]] $plan 0.9 0.9] "left state 2"
+fails_with "chopper run without a reference" [list blocks::chopper_residual {} $plan x] "not a positive"
+
 puts "tones and the worst record"
 result "bins near 5 kHz" [expr {[model::tone_bins 5000 3] eq {157 159 161}}] [model::tone_bins 5000 3]
 result "bins near 1 kHz, tie to the lower" [expr {[model::tone_bins 1000 3] eq {29 31 33}}] [model::tone_bins 1000 3]
