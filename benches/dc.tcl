@@ -4,6 +4,7 @@ set root [pwd]
 source [file join $root scripts dcest.tcl]
 source [file join $root scripts blocks.tcl]
 source [file join $root scripts model.tcl]
+source [file join $root scripts ngspice.tcl]
 
 # Read the corner
 foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER} {
@@ -24,7 +25,7 @@ proc setting {name default} {
 }
 
 # Simulator settings, relaxed unless a reference run asks for tight ones
-set options [setting DC_OPTIONS "reltol=1e-4 klu"]
+set options [setting DC_OPTIONS "reltol=1e-4 klu trtol=30"]
 set max_step [setting DC_MAX_STEP 20n]
 set ramp [setting DC_RAMP 1e-6]
 set chop [setting DC_CHOP 1]
@@ -110,16 +111,25 @@ echo \"idd_ma = \$&idd_ma\"
 echo \"out1_peak_v = \$&out1_peak_v\"
 echo \"out2_peak_v = \$&out2_peak_v\"
 rusage totiter traniter tranpoints tranaccepts tranrejects trancuriters
+quit
 .endc
 .end"
 close $handle
 
-# Run ngspice
+# Run ngspice, reporting each level as the transient starts and ends it
 puts "dc: simulating $cycles cycles at $env(SIGNOFF_CORNER) ($options, $max_step maximum step, chopper [expr {$chop ? "toggling" : "resting"}])"
+set marks [list [expr {$first_edge + $hold * $period}] "dc: hold of $hold cycles ended"]
+set index 0
+foreach level $levels {
+    set start [expr {$first_edge + ($hold + $segment * $index) * $period}]
+    incr index
+    lappend marks $start "dc: level $level started ($index of [llength $levels])"
+    lappend marks [expr {$start + $segment * $period}] "dc: level $level finished"
+}
 set log [file join $dir dc.log]
 set started [clock milliseconds]
-if {[catch {exec ngspice -b $deck >& $log} message]} {
-    puts stderr "dc: ngspice failed: $message (see $log)"
+if {[catch {ngspice::run $deck $log $marks} message]} {
+    puts stderr "dc: $message"
     exit 1
 }
 set wall_s [expr {([clock milliseconds] - $started) / 1000.0}]
