@@ -4,7 +4,6 @@ set root [pwd]
 source [file join $root scripts dcest.tcl]
 source [file join $root scripts blocks.tcl]
 source [file join $root scripts model.tcl]
-source [file join $root scripts ngspice.tcl]
 
 # Read the corner
 foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER} {
@@ -111,25 +110,16 @@ echo \"idd_ma = \$&idd_ma\"
 echo \"out1_peak_v = \$&out1_peak_v\"
 echo \"out2_peak_v = \$&out2_peak_v\"
 rusage totiter traniter tranpoints tranaccepts tranrejects trancuriters
-quit
 .endc
 .end"
 close $handle
 
-# Run ngspice, reporting each level as the transient starts and ends it
+# Run ngspice
 puts "dc: simulating $cycles cycles at $env(SIGNOFF_CORNER) ($options, $max_step maximum step, chopper [expr {$chop ? "toggling" : "resting"}])"
-set marks [list [expr {$first_edge + $hold * $period}] "dc: hold of $hold cycles ended"]
-set index 0
-foreach level $levels {
-    set start [expr {$first_edge + ($hold + $segment * $index) * $period}]
-    incr index
-    lappend marks $start "dc: level $level started ($index of [llength $levels])"
-    lappend marks [expr {$start + $segment * $period}] "dc: level $level finished"
-}
 set log [file join $dir dc.log]
 set started [clock milliseconds]
-if {[catch {ngspice::run $deck $log $marks} message]} {
-    puts stderr "dc: $message"
+if {[catch {exec ngspice -b $deck >& $log} message]} {
+    puts stderr "dc: ngspice failed: $message (see $log)"
     exit 1
 }
 set wall_s [expr {([clock milliseconds] - $started) / 1000.0}]
