@@ -23,11 +23,11 @@ close $handle
 # SNDR takes the three odd bins nearest 5 kHz and nearest 1 kHz, where the second to eighth
 # harmonics fall in band, each from rest and from half a reference on each integrator with
 # opposite signs. The supply tone sits at 5 kHz beside a -6 dBFS input at bin 131. The 4 kHz
-# band takes the 1 kHz set. Each record runs 256 cycles ahead of its 65536, so that the
+# band takes the 1 kHz set. Each record runs model::lead cycles ahead of its 65536, so that the
 # decimator's invalid samples and its filter's start fall before the measured span.
 set tone_sets [list 5k [model::tone_bins 5000 3] 1k [model::tone_bins 1000 3]]
 set band_sets {8k {5k 1k} 4k {1k}}
-set lead 256
+set lead $model::lead
 set starts {{0.0 0.0} {0.5 -0.5}}
 set supply_bin 160
 set spur_signal_bin 131

@@ -29,10 +29,11 @@ foreach bin [concat [model::tone_bins 5000 3] [model::tone_bins 1000 3]] {
         set name ideal_${bin}_$index
         set parameters [dict create SEED $index START1 [lindex $start 0] START2 [lindex $start 1] \
             NOISE_WHITE_V $white]
-        set plan [list cycles=$model::cycles signal_bin=$bin amplitude=0.5 vdd=1.8]
+        set plan [list cycles=$model::cycles signal_bin=$bin amplitude=0.5 vdd=1.8 lead=$model::lead]
         if {[catch {
             set file [model::record $dir $name $parameters $plan]
-            set result [spectrum::measure [spectrum::read_samples $file] $bin $model::band_bins]
+            set bits [lrange [spectrum::read_samples $file] $model::lead end]
+            set result [spectrum::measure $bits $bin $model::band_bins]
         } message]} {
             puts stderr "ideal_sndr: $message"
             exit 1

@@ -3,6 +3,7 @@
 namespace eval model {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable cycles 65536
+    variable lead 256
     variable band_bins 256
     variable fs 2.048e6
 }
