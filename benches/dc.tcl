@@ -130,6 +130,7 @@ foreach name {out1_peak_v out2_peak_v} {
 if {![regexp -line {^Total analysis time \(seconds\) = ([0-9.]+)} $text -> cpu_s]} {
     set cpu_s $wall_s
 }
+puts [format "dc: %d cycles took %.1f s of analysis, %.1f s of wall time" $cycles $cpu_s $wall_s]
 if {[regexp -line {^.*(Error|[Ss]imulation interrupted|doAnalyses).*$} $text line]} {
     puts stderr "dc: ngspice reported '$line' (see $log)"
     exit 1
@@ -216,4 +217,3 @@ puts [format "idd_ma = %.5f" $idd_ma]
 puts [format "out1_peak_v = %.4f" $out1_peak_v]
 puts [format "out2_peak_v = %.4f" $out2_peak_v]
 puts [format "cpu_s = %.1f" $cpu_s]
-puts [format "dc: %d cycles took %.1f s of analysis, %.1f s of wall time" $cycles $cpu_s $wall_s]

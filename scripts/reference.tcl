@@ -88,12 +88,17 @@ proc result {job} {
         set log [read $handle]
         close $handle
     }
-    if {$rc eq "" || [llength $files] != 1 || [lindex $files 0] eq "" || ![regexp {took [0-9.]+ s of analysis} $log]} {
+    if {$rc eq "" || [llength $files] != 1 || [lindex $files 0] eq "" || ![regexp -line {^level_} $log]} {
         error "reference: run [lrange $job 0 2] failed (see $out/sim.log)"
     }
     set bits [dcest::read_bits [lindex $files 0]]
+
+    # Take the analysis time the bench printed, or else the wall time from its deck to its bits
     set seconds ""
-    regexp {took ([0-9.]+) s of analysis} $log -> seconds
+    if {![regexp {took ([0-9.]+) s of analysis} $log -> seconds]} {
+        set folder [file dirname [lindex $files 0]]
+        set seconds [expr {[file mtime [lindex $files 0]] - [file mtime [file join $folder dc.sp]]}]
+    }
     set count [expr {$::settle + $::length}]
     return [list [lrange $bits end-[expr {$count - 1}] end] $seconds]
 }
