@@ -29,6 +29,10 @@ array set size {
     cmfb_rn     {nfet_01v8     4    2    1}
     cmfb_n      {nfet_01v8_lvt 0.5  0.15 1}
     cmfb_p      {pfet_01v8_lvt 1    0.35 1}
+    chop_in_n   {nfet_01v8_lvt 4    0.15 1}
+    chop_in_p   {pfet_01v8_lvt 4    0.35 1}
+    chop_out_n  {nfet_01v8_lvt 12   0.15 1}
+    chop_out_p  {pfet_01v8_lvt 24   0.35 2}
     unit        11.03
     refresh     6.92
 }
@@ -72,20 +76,21 @@ array set unit_nets {
 }
 
 # Ports in subcircuit order, then the ota1 and cmfb nets that benches probe
-set ports {vdd vss vref inp inn p1 p1b p1e p1eb p2 p2b p2e p2eb y yb tm apos aneg ib
-    outp outn sump sumn cmc}
-set probes {xota_tail xota_foldp xota_foldn xota_topp xota_topn xota_vbpc xota_vbnc
-    xota_vbp xota_vbn xcmfb_vbias}
+set ports {vdd vss vref inp inn p1 p1b p1e p1eb p2 p2b p2e p2eb ch1 ch1b ch2 ch2b y yb tm apos
+    aneg ib outp outn sump sumn cmc}
+set probes {gatep gaten drainp drainn xota_tail xota_foldp xota_foldn xota_topp xota_topn
+    xota_vbpc xota_vbnc xota_vbp xota_vbn xcmfb_vbias}
 
 # Trunks from the left. The nets that follow the supply or carry the input stand left of the plate
 # nets, so that each of their tracks crosses every plate trunk once. The plate, summing-node and
 # output trunks are mirrored about cmc, each between vss shields.
 set trunk_order {
     vdd ib xota_vbp xota_vbpc xota_vbn xota_vbnc xota_tail xota_foldp xota_foldn
-    p1 p1b p1e p1eb p2 p2b p2e p2eb y yb tm tmb apos aposb aneg anegb anyhalf anyhalfb
+    p1 p1b p1e p1eb p2 p2b p2e p2eb ch1 ch1b ch2 ch2b y yb tm tmb apos aposb aneg anegb
+    anyhalf anyhalfb
     xcmfb_vbias xcmfb_refreshtop xcmfb_refreshp xcmfb_refreshn
     inp inn levelap levelan sourceap sourcean sourcebp sourcebn dacp dacn toprefa vref
-    vss outp vss sump vss topap vss botap vss topbp vss botbp vss cmc
+    vss drainp vss drainn vss outp vss sump vss topap vss botap vss topbp vss botbp vss cmc
     vss botbn vss topbn vss botan vss topan vss sumn vss outn vss
 }
 
@@ -129,15 +134,18 @@ proc terminal {net x y kind} {
     lappend terminals [list $net $x $y $kind]
 }
 
-# Place one MOSFET with its lower left corner at x, y; return its right edge
-proc mosfet {name key d g s b x y} {
+# Place one MOSFET with its lower left corner at x, y; return its right edge. A mirrored device
+# takes its body tie, source and drain from the right, as if the cell were flipped.
+proc mosfet {name key d g s b x y {placement normal}} {
     global size
+    set mirrored [expr {$placement eq "mirrored"}]
     lassign $size($key) type width length fingers
     set w [expr {double($width) / $fingers}]
     box [internal [expr {$x + 0.265}]] [internal [expr {$y + 0.265}]] \
         [internal [expr {$x + 0.265}]] [internal [expr {$y + 0.265}]]
+    set contacts [expr {$mirrored ? {viagl 0 viagr 100} : {viagl 100}}]
     magic::gencell sky130::sky130_fd_pr__$type $name w $w l $length nf $fingers \
-        guard 1 viagl 100 topc 1 botc 1
+        guard 1 {*}$contacts topc 1 botc 1
     lassign [box values] x1 y1 x2 y2
     set cx [expr {($x1 + $x2) / 400.0}]
     set cy [expr {($y1 + $y2) / 400.0}]
@@ -145,14 +153,16 @@ proc mosfet {name key d g s b x y} {
     set pitch [expr {$length + 0.29}]
 
     # Tie the guard ring to the body
-    via1 [expr {$cx - $ring}] $cy
-    terminal $b [expr {$cx - $ring}] $cy sd
+    set side [expr {$mirrored ? 1 : -1}]
+    via1 [expr {$cx + $side * $ring}] $cy
+    terminal $b [expr {$cx + $side * $ring}] $cy sd
 
     # Source and drain strips alternate
     for {set k 0} {$k <= $fingers} {incr k} {
         set sx [expr {$cx + ($k - $fingers / 2.0) * $pitch}]
         via1 $sx $cy
-        terminal [expr {$k % 2 ? $d : $s}] $sx $cy sd
+        set strip [expr {$mirrored ? $fingers - $k : $k}]
+        terminal [expr {$strip % 2 ? $d : $s}] $sx $cy sd
     }
 
     # Join the upper gate contacts and lead them up on metal1
@@ -167,7 +177,7 @@ proc mosfet {name key d g s b x y} {
         set gx [expr {$g0 + $k * $pitch}]
         rect m1 [expr {$gx - 0.145}] [expr {$by - 0.31}] [expr {$gx + 0.145}] $by
     }
-    terminal $g $g0 $gy gate
+    terminal $g [expr {$mirrored ? $g1 : $g0}] $gy gate
     return [list [expr {$x2 / 200.0}] [expr {$y2 / 200.0}]]
 }
 
@@ -187,6 +197,8 @@ proc unit {name side top bottom x y} {
 # Track orders from the bottom of each channel up. Every net of a channel has its place, and vss
 # may stand more than once, as a shield. Each plate, summing-node and output track lies between vss
 # shields, beside its twin of the other side, and the next channel of the same kind swaps the twins.
+# The fold tracks lie side by side between shields, because a bias track beside one of them only
+# reaches the output as supply ripple.
 array set order {
     cmfb_caps {vss outp vss xcmfb_refreshp vss cmc vss xcmfb_refreshtop vss xcmfb_refreshn vss outn vss}
     dummy_row {vss}
@@ -203,29 +215,36 @@ array set order {
     logic     {vdd tmb aposb anegb norstack anyhalfb anyhalf vref xcmfb_vbias xcmfb_refreshtop
                xcmfb_refreshp xcmfb_refreshn vss outp vss cmc vss outn vss}
     logic_gates {tm apos aneg anyhalfb ib xcmfb_vbias p1 p1b p2 p2b}
-    ota_n     {vss xota_vbn xota_vbnc xota_vbp xota_vbpc xota_foldp xota_foldn vss outp vss outn vss}
-    ota_n_gates {xota_vbn xota_vbnc cmc}
-    ota_p     {vdd ib xota_vbp xota_vbpc xota_vbn xota_vbnc xota_tail xota_foldp xota_foldn}
-    ota_p_gates {ib xota_vbp xota_vbpc xota_tail vss sump vss sumn vss}
-    ota_top   {vdd xota_topp xota_topn vss outp vss outn vss}
+    ota_n     {vss xota_vbn xota_vbnc xota_vbp xota_vbpc vss xota_foldp xota_foldn vss drainp vss
+               drainn vss outp vss outn vss vdd vss}
+    ota_n_gates {ch1 ch1b ch2 ch2b vss xota_vbn xota_vbnc cmc}
+    ota_p     {vdd ib xota_vbp xota_vbpc xota_vbn xota_vbnc xota_tail vss xota_foldp xota_foldn vss
+               sump vss sumn vss gatep vss gaten vss}
+    ota_p_gates {xota_tail ib xota_vbp xota_vbpc vss ch1 ch1b ch2 ch2b}
+    ota_top   {vdd xota_topp xota_topn vss drainp vss drainn vss}
     ota_top_gates {xota_vbp xota_vbpc}
 }
+
+# The input pair's gates join the chopper's gatep and gaten tracks among the source and drain
+# tracks, so that each of the two nets stays one short track. Their 1 um gates leave 0.4 um of
+# metal2 between each gate's via and the strips beside it.
+set gate_on_sd {gatep gaten}
 
 # Twins run equally far, so that both cross the same wires
 set twins {sump sumn topap topan topbp topbn botap botan botbp botbn outp outn dacp dacn
     sourceap sourcean sourcebp sourcebn levelap levelan inp inn xota_foldp xota_foldn
-    xota_topp xota_topn xcmfb_refreshp xcmfb_refreshn}
+    xota_topp xota_topn xcmfb_refreshp xcmfb_refreshn gatep gaten drainp drainn}
 
 # Lay out one channel of tracks above base in the given orders and wire every terminal to it
-proc channel {base sd_order {gate_order {}}} {
-    global terminals tracks track_pitch twins
+proc channel {base sd_order {gate_order {}} {even {}}} {
+    global terminals tracks track_pitch twins gate_on_sd
 
     # Check that the orders hold exactly the channel's nets
     set nets(sd) {}
     set nets(gate) {}
     foreach t $terminals {
         lassign $t net x y kind
-        set k [expr {$kind eq "gate" ? "gate" : "sd"}]
+        set k [expr {$kind eq "gate" && $net ni $gate_on_sd ? "gate" : "sd"}]
         if {$net ni $nets($k)} {lappend nets($k) $net}
     }
     foreach k {sd gate} wanted [list $sd_order $gate_order] {
@@ -252,11 +271,26 @@ proc channel {base sd_order {gate_order {}}} {
         }
     }
 
+    # Give the twins listed in even one stub height, the higher of the pair's two slots. Each stub
+    # runs beside its device's own gate stub, so a longer stub picks up more of that gate's line.
+    array set reach {}
+    foreach {p n} $twins {
+        if {$p ni $even} continue
+        set levels {}
+        foreach slot $slots {
+            lassign $slot sk sn sy
+            if {$sk eq "sd" && $sn in [list $p $n]} {lappend levels $sy}
+        }
+        if {[llength $levels] != 2} {error "channel at $base: twins $p and $n need one slot each"}
+        set reach($p) [tcl::mathfunc::max {*}$levels]
+        set reach($n) $reach($p)
+    }
+
     # Wire each terminal to its own slot, vss to the nearest vss slot
     array set span {}
     foreach t $terminals {
         lassign $t net x ty kind
-        set k [expr {$kind eq "gate" ? "gate" : "sd"}]
+        set k [expr {$kind eq "gate" && $net ni $gate_on_sd ? "gate" : "sd"}]
         set best -1
         set index 0
         foreach slot $slots {
@@ -267,13 +301,14 @@ proc channel {base sd_order {gate_order {}}} {
             incr index
         }
         set ly [lindex $slots $best 2]
+        set top [expr {[info exists reach($net)] ? $reach($net) : $ly}]
         switch $kind {
             sd {
-                rect m2 [expr {$x - 0.1}] $ty [expr {$x + 0.1}] $ly
+                rect m2 [expr {$x - 0.1}] $ty [expr {$x + 0.1}] $top
                 via2 $x $ly
             }
             gate {
-                rect m1 [expr {$x - 0.115}] $ty [expr {$x + 0.115}] $ly
+                rect m1 [expr {$x - 0.115}] $ty [expr {$x + 0.115}] $top
                 via1 $x $ly
                 via2 $x $ly
             }
@@ -345,7 +380,7 @@ proc row {devices x0 base} {
     set x $x0
     set top $base
     foreach device $devices {
-        lassign [mosfet {*}$device $x $base] right high
+        lassign [mosfet {*}[lrange $device 0 5] $x $base {*}[lrange $device 6 end]] right high
         set x [expr {$right + $device_gap}]
         set top [expr {max($top, $high)}]
     }
@@ -457,10 +492,19 @@ set logic {
     {xcmfb_mp6 cmfb_p xcmfb_refreshtop p2b cmc vdd}
 }
 
-# ota1 n devices; its inputs are sumn (inp) and sump (inn)
+# ota1 n devices, its outputs drainp and drainn, with the output chopper between the two cascodes,
+# mirrored like the input chopper
 set ota_n {
-    {xota_mcp ota_ncas outp xota_vbnc xota_foldp vss}
-    {xota_mcn ota_ncas outn xota_vbnc xota_foldn vss}
+    {xota_mcp ota_ncas drainp xota_vbnc xota_foldp vss}
+    {xmcop1n chop_out_n drainp ch1 outp vss}
+    {xmcop1p chop_out_p drainp ch1b outp vdd}
+    {xmcop2n chop_out_n drainp ch2 outn vss}
+    {xmcop2p chop_out_p drainp ch2b outn vdd}
+    {xmcon2p chop_out_p drainn ch2b outp vdd mirrored}
+    {xmcon2n chop_out_n drainn ch2 outp vss mirrored}
+    {xmcon1p chop_out_p drainn ch1b outn vdd mirrored}
+    {xmcon1n chop_out_n drainn ch1 outn vss mirrored}
+    {xota_mcn ota_ncas drainn xota_vbnc xota_foldn vss}
     {xota_msp ota_sink xota_foldp xota_vbn vss vss}
     {xota_msn ota_sink xota_foldn xota_vbn vss vss}
     {xota_mkp ota_control xota_foldp cmc vss vss}
@@ -471,15 +515,27 @@ set ota_n {
     {xota_mnpc ota_npc xota_vbpc xota_vbn vss vss}
 }
 
-# ota1 p devices, the input pair as ABBA halves between dummies
+# ota1 p devices, the input pair as ABBA halves between dummies, with the input chopper at the
+# pair's centre, each switch mirrored opposite its twin of the other side. The inner dummies keep
+# the chopper's lines as far from gaten's inner halves as from gatep's outer ones.
 set ota_p {
     {xota_mpb ota_pb ib ib vdd vdd}
     {xota_mpt ota_pt xota_tail ib vdd vdd}
     {xota_dummy1 ota_dummy xota_tail xota_tail xota_tail xota_tail}
-    {xota_mip1 ota_input xota_foldn sumn xota_tail xota_tail}
-    {xota_min1 ota_input xota_foldp sump xota_tail xota_tail}
-    {xota_min2 ota_input xota_foldp sump xota_tail xota_tail}
-    {xota_mip2 ota_input xota_foldn sumn xota_tail xota_tail}
+    {xota_mip1 ota_input xota_foldn gatep xota_tail xota_tail}
+    {xota_min1 ota_input xota_foldp gaten xota_tail xota_tail}
+    {xota_dummy3 ota_dummy xota_tail xota_tail xota_tail xota_tail}
+    {xmcin1p chop_in_p gatep ch1b sumn vdd}
+    {xmcin1n chop_in_n gatep ch1 sumn vss}
+    {xmcin2p chop_in_p gaten ch2b sumn vdd}
+    {xmcin2n chop_in_n gaten ch2 sumn vss}
+    {xmcip2n chop_in_n gatep ch2 sump vss mirrored}
+    {xmcip2p chop_in_p gatep ch2b sump vdd mirrored}
+    {xmcip1n chop_in_n gaten ch1 sump vss mirrored}
+    {xmcip1p chop_in_p gaten ch1b sump vdd mirrored}
+    {xota_dummy4 ota_dummy xota_tail xota_tail xota_tail xota_tail}
+    {xota_min2 ota_input xota_foldp gaten xota_tail xota_tail}
+    {xota_mip2 ota_input xota_foldn gatep xota_tail xota_tail}
     {xota_dummy2 ota_dummy xota_tail xota_tail xota_tail xota_tail}
     {xota_mpn ota_pn xota_vbn ib vdd vdd}
     {xota_mpnc ota_pnc xota_vbnc ib vdd vdd}
@@ -490,8 +546,8 @@ set ota_p {
 # ota1 output p devices, each top source beside its cascode
 set ota_top {
     {xota_mtp ota_top xota_topp xota_vbp vdd vdd}
-    {xota_mqp ota_pcas outp xota_vbpc xota_topp vdd}
-    {xota_mqn ota_pcas outn xota_vbpc xota_topn vdd}
+    {xota_mqp ota_pcas drainp xota_vbpc xota_topp vdd}
+    {xota_mqn ota_pcas drainn xota_vbpc xota_topn vdd}
     {xota_mtn ota_top xota_topn xota_vbp vdd vdd}
 }
 
@@ -502,7 +558,8 @@ set size(ota_input) [list $type [expr {$width / 2.0}] $length [expr {$fingers / 
 # Place the switch rows, each with its channel above
 foreach devices [list $nrow $prow] kind {nrow prow} {
     set top [lindex [row $devices $x0 [expr {$y + 0.6}]] 0]
-    set y [channel [expr {$top + 0.4}] $order($kind) $order(switch_gates)]
+    set y [channel [expr {$top + 0.4}] $order($kind) $order(switch_gates) \
+        {sump sumn topap topan topbp topbn}]
 }
 
 # Place the decode and CMFB row inside its guard ring
@@ -514,14 +571,14 @@ set y [channel [expr {$top + 0.4}] $order(logic) $order(logic_gates)]
 # Place the three ota1 rows inside one guard ring
 set base [expr {$y + 2.0}]
 lassign [row $ota_n $x0 $base] top right_n
-set y [channel [expr {$top + 0.4}] $order(ota_n) $order(ota_n_gates)]
+set y [channel [expr {$top + 0.4}] $order(ota_n) $order(ota_n_gates) {drainp drainn outp outn}]
 lassign [row $ota_p $x0 [expr {$y + 0.6}]] top right_p
-set y [channel [expr {$top + 0.4}] $order(ota_p) $order(ota_p_gates)]
+set y [channel [expr {$top + 0.4}] $order(ota_p) $order(ota_p_gates) {sump sumn gatep gaten}]
 lassign [row $ota_top $x0 [expr {$y + 0.6}]] top right_top
 puts "ota1 rows end at $right_n, $right_p and $right_top um"
 ring [expr {$x0 - 1.1}] [expr {$base - 1.1}] [expr {max($right_n, $right_p, $right_top) + 1.1}] \
     [expr {$top + 0.9}]
-set y [channel [expr {$top + 0.4}] $order(ota_top) $order(ota_top_gates)]
+set y [channel [expr {$top + 0.4}] $order(ota_top) $order(ota_top_gates) {drainp drainn}]
 
 # Join the tracks of each net on its metal4 trunk at the left, and every vss track on each vss trunk
 array set levels {}
