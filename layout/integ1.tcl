@@ -197,8 +197,8 @@ proc unit {name side top bottom x y} {
 # Track orders from the bottom of each channel up. Every net of a channel has its place, and vss
 # may stand more than once, as a shield. Each plate, summing-node and output track lies between vss
 # shields, beside its twin of the other side, and the next channel of the same kind swaps the twins.
-# The fold tracks lie side by side between shields, because a bias track beside one of them only
-# reaches the output as supply ripple.
+# The fold and top-source tracks lie side by side between shields, because a bias or supply track
+# beside one of them alone reaches the output as supply ripple.
 array set order {
     cmfb_caps {vss outp vss xcmfb_refreshp vss cmc vss xcmfb_refreshtop vss xcmfb_refreshn vss outn vss}
     dummy_row {vss}
@@ -221,7 +221,7 @@ array set order {
     ota_p     {vdd ib xota_vbp xota_vbpc xota_vbn xota_vbnc xota_tail vss xota_foldp xota_foldn vss
                sump vss sumn vss gatep vss gaten vss}
     ota_p_gates {xota_tail ib xota_vbp xota_vbpc vss ch1 ch1b ch2 ch2b}
-    ota_top   {vdd xota_topp xota_topn vss drainp vss drainn vss}
+    ota_top   {vdd vss xota_topp xota_topn vss drainp vss drainn vss}
     ota_top_gates {xota_vbp xota_vbpc}
 }
 
