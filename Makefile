@@ -33,7 +33,11 @@ test: all
 # The conversion is judged by its own rows, which must be met
 convert: all
 	@mkdir -p build
-	signoff sim signoff/shelteredsigma.toml dc --corner tt --samples 0 --out build/convert | tee build/convert.log
+	@rm -rf build/convert
+	@echo "convert: the dc bench at tt, about a quarter of an hour on one core; its progress follows"
+	@signoff sim signoff/shelteredsigma.toml dc --corner tt --samples 0 --out build/convert >build/convert.log 2>&1 & \
+	  pid=$$!; tail -n +1 -F --pid=$$pid build/convert/spec/dc/tt/command.log 2>/dev/null; wait $$pid; \
+	  cat build/convert.log
 	grep -q '^row dc_error_typ, met' build/convert.log
 	grep -q '^row idd, met' build/convert.log
 	grep -q '^row model_agreement, met' build/convert.log
@@ -42,7 +46,11 @@ convert: all
 .PHONY: spectrum
 spectrum: all
 	@mkdir -p build
-	signoff sim signoff/shelteredsigma.toml model --corner tt --samples 0 --out build/spectrum_run | tee build/spectrum.log
+	@rm -rf build/spectrum_run
+	@echo "spectrum: the model bench at tt, a few minutes on one core; its progress follows"
+	@signoff sim signoff/shelteredsigma.toml model --corner tt --samples 0 --out build/spectrum_run >build/spectrum.log 2>&1 & \
+	  pid=$$!; tail -n +1 -F --pid=$$pid build/spectrum_run/spec/model/tt/command.log 2>/dev/null; wait $$pid; \
+	  cat build/spectrum.log
 	grep -q '^row sndr, met' build/spectrum.log
 
 # Datasheet plots: the model at tt, its DC sweep, and the levels of the last make convert

@@ -4,6 +4,7 @@ set root [pwd]
 source [file join $root scripts dcest.tcl]
 source [file join $root scripts blocks.tcl]
 source [file join $root scripts model.tcl]
+source [file join $root scripts rawfile.tcl]
 
 # Read the corner
 foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER} {
@@ -61,7 +62,6 @@ for {set index 1} {$index < [llength $levels]} {incr index} {
 
 # Write the deck
 set deck [file join $dir dc.sp]
-set waves [file join $dir dc_waves.txt]
 set handle [open $deck w]
 puts $handle "modulator dc levels
 .include $env(SIGNOFF_HEADER)
@@ -90,35 +90,46 @@ vinn inn_source 0 PWL($inn)
 rinn inn_source inn 1k
 
 * The relaxed settings decode the same levels as reltol 1e-5 at a 1 ns step, as the design notes record.
-.options $options
+* The deck has no control block, so that ngspice writes its raw file as it goes.
+.options $options acct
 .ic v(xmod.y)=0 v(xmod.yb)={vdd}
 .tran 1n [format %.9e $stop] 0 $max_step
 .save v(clk) v(dout) i(vsupply) v(xmod.out1p) v(xmod.out1n) v(xmod.out2p) v(xmod.out2n)
-
-.control
-set num_threads=1
-run
-wrdata $waves v(clk) v(dout)
-meas tran supply_avg avg i(vsupply) from=[format %.9e [expr {$first_edge + $hold * $period}]] to=[format %.9e [expr {$first_edge + $cycles * $period}]]
-let idd_ma = -supply_avg * 1000
-* Take the peak swings over the conversion only, since the outputs rail while the bias starts.
-let out1_swing = abs(v(xmod.out1p) - v(xmod.out1n))
-let out2_swing = abs(v(xmod.out2p) - v(xmod.out2n))
-meas tran out1_peak_v max out1_swing from=[format %.9e [expr {$first_edge + $hold * $period}]] to=[format %.9e [expr {$first_edge + $cycles * $period}]]
-meas tran out2_peak_v max out2_swing from=[format %.9e [expr {$first_edge + $hold * $period}]] to=[format %.9e [expr {$first_edge + $cycles * $period}]]
-echo \"idd_ma = \$&idd_ma\"
-echo \"out1_peak_v = \$&out1_peak_v\"
-echo \"out2_peak_v = \$&out2_peak_v\"
-rusage totiter traniter tranpoints tranaccepts tranrejects trancuriters
-.endc
 .end"
 close $handle
 
-# Run ngspice
+# Run ngspice, reporting each level as the transient starts and ends it
 puts "dc: simulating $cycles cycles at $env(SIGNOFF_CORNER) ($options, $max_step maximum step, chopper [expr {$chop ? "toggling" : "resting"}])"
+set conversion [expr {$first_edge + $hold * $period}]
+set marks [list $conversion "dc: the hold of $hold cycles has ended"]
+set index 0
+foreach level $levels {
+    set start [expr {$conversion + $segment * $index * $period}]
+    incr index
+    lappend marks $start "dc: level $level has started ($index of [llength $levels])"
+    lappend marks [expr {$start + $segment * $period}] "dc: level $level has ended"
+}
 set log [file join $dir dc.log]
+set raw [file join $dir dc.raw]
+file delete $raw
 set started [clock milliseconds]
-if {[catch {exec ngspice -b $deck >& $log} message]} {
+set output [open $log w]
+set pipe [open |[list ngspice -b -r $raw $deck 2>@1] r]
+fconfigure $pipe -blocking 0
+while {1} {
+    puts -nonewline $output [read $pipe]
+    if {[eof $pipe]} break
+    after 5000
+    set reached [rawfile::last_time $raw]
+    while {[llength $marks] > 0 && $reached >= [lindex $marks 0]} {
+        puts [lindex $marks 1]
+        flush stdout
+        set marks [lrange $marks 2 end]
+    }
+}
+close $output
+fconfigure $pipe -blocking 1
+if {[catch {close $pipe} message]} {
     puts stderr "dc: ngspice failed: $message (see $log)"
     exit 1
 }
@@ -126,16 +137,6 @@ set wall_s [expr {([clock milliseconds] - $started) / 1000.0}]
 set handle [open $log r]
 set text [read $handle]
 close $handle
-if {![regexp -line {^idd_ma = ([-0-9.eE+]+)} $text -> idd_ma]} {
-    puts stderr "dc: no supply current in $log"
-    exit 1
-}
-foreach name {out1_peak_v out2_peak_v} {
-    if {![regexp -line "^$name = (\\S+)" $text -> $name]} {
-        puts stderr "dc: no $name in $log"
-        exit 1
-    }
-}
 if {![regexp -line {^Total analysis time \(seconds\) = ([0-9.]+)} $text -> cpu_s]} {
     set cpu_s $wall_s
 }
@@ -144,27 +145,51 @@ if {[regexp -line {^.*(Error|[Ss]imulation interrupted|doAnalyses).*$} $text lin
     puts stderr "dc: ngspice reported '$line' (see $log)"
     exit 1
 }
+if {[regexp -line {^Transient timepoints = (\d+)} $text -> points]} {
+    puts "tranpoints = $points"
+}
+
+# Read the saved waves
+if {[catch {
+    set waves [rawfile::columns $raw {time v(clk) v(dout) i(vsupply) v(xmod.out1p) v(xmod.out1n) v(xmod.out2p) v(xmod.out2n)}]
+} message]} {
+    puts stderr "dc: $message"
+    exit 1
+}
+set times [dict get $waves time]
+
+# Average the supply current and take the peak swings over the conversion only, since the
+# outputs rail while the bias starts
+set finish [expr {$first_edge + $cycles * $period}]
+set charge 0.0
+set out1_peak_v 0.0
+set out2_peak_v 0.0
+set previous_time ""
+foreach time $times current [dict get $waves i(vsupply)] out1p [dict get $waves v(xmod.out1p)] \
+        out1n [dict get $waves v(xmod.out1n)] out2p [dict get $waves v(xmod.out2p)] out2n [dict get $waves v(xmod.out2n)] {
+    if {$time >= $conversion && $time <= $finish} {
+        set out1_peak_v [expr {max($out1_peak_v, abs($out1p - $out1n))}]
+        set out2_peak_v [expr {max($out2_peak_v, abs($out2p - $out2n))}]
+        if {$previous_time ne "" && $previous_time >= $conversion} {
+            set charge [expr {$charge + 0.5 * ($current + $previous_current) * ($time - $previous_time)}]
+        }
+    }
+    set previous_time $time
+    set previous_current $current
+}
+set idd_ma [expr {-1000.0 * $charge / ($finish - $conversion)}]
+file delete $raw
 
 # Sample dout on each falling clock edge
-set handle [open $waves r]
 set bits {}
 set previous_clock ""
-set threshold -1
-while {[gets $handle line] >= 0} {
-    set fields [regexp -all -inline {\S+} $line]
-    if {[llength $fields] < 4} continue
-    lassign $fields time clock - data
-    if {![string is double -strict $time] || ![string is double -strict $clock] || ![string is double -strict $data]} {
-        puts stderr "dc: unreadable line in $waves: $line"
-        exit 1
-    }
-    if {$threshold < 0} {set threshold [expr {0.5 * $env(SIGNOFF_VDD)}]}
+set threshold [expr {0.5 * $env(SIGNOFF_VDD)}]
+foreach time $times clock [dict get $waves v(clk)] data [dict get $waves v(dout)] {
     if {$previous_clock ne "" && $previous_clock >= $threshold && $clock < $threshold && $time > $first_edge} {
         lappend bits [expr {$data >= $threshold ? 1 : 0}]
     }
     set previous_clock $clock
 }
-close $handle
 if {[llength $bits] < $cycles} {
     puts stderr "dc: [llength $bits] clock edges found, $cycles expected"
     exit 1

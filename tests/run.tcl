@@ -78,6 +78,7 @@ result "finger merge on a missing file" [expr {$status != 0}] $output
 run_suite "spectral measurement" [file join $root tests spectrum.tcl]
 run_suite "self-test logic and decimator" [file join $root tests logic run.tcl]
 run_suite "decimation tool" [file join $root tests decimate.tcl]
+run_suite "raw file reader" [file join $root tests rawfile.tcl]
 run_suite "model parameters" [file join $root tests model.tcl]
 
 puts "$passed passed, $failed failed"
