@@ -67,7 +67,7 @@ proc measure {name plan signal_bin seed start} {
 # SNDR of one record in one band, from its bits and from the decimator's samples
 # The decimated span is the last of the record's valid samples, as many as its cycles give.
 proc decimated {name file bits signal_bin band} {
-    global lead
+    global lead dir
     set band_4k [expr {$band eq "4k"}]
     set ratio [expr {$band_4k ? 64 : 32}]
     set band_bins [expr {$band_4k ? $model::band_bins / 2 : $model::band_bins}]
