@@ -73,7 +73,7 @@ proc decimated {name file bits signal_bin band} {
     set band_bins [expr {$band_4k ? $model::band_bins / 2 : $model::band_bins}]
     set count [expr {$model::cycles / $ratio}]
     set direct [dict get [spectrum::measure [lrange $bits $lead end] $signal_bin $band_bins] sndr_db]
-    set samples [decimate::run $file $band_4k "" $dir]
+    set samples [decimate::run $file $band_4k [file join $dir $name.$band.samples] $dir]
     if {[llength $samples] < $count} {
         error "model: record $name gave [llength $samples] valid samples at R = $ratio, $count needed"
     }
