@@ -11,6 +11,7 @@ import numpy as np
 
 FS = 2.048e6
 BAND = 8000.0
+RECORD = 2 ** 16
 WINDOW = (0.35875, 0.48829, 0.14128, 0.01168)
 
 
@@ -20,7 +21,8 @@ def bits(path):
 
 
 def spectrum_plot(record, signal_bin, sndr_db, out):
-    samples = bits(record)
+    # The record's lead cycles come before its measured span
+    samples = bits(record)[-RECORD:]
     n = len(samples)
     k = np.arange(n)
     window = sum(c * (-1) ** i * np.cos(2 * np.pi * i * k / n) for i, c in enumerate(WINDOW))
@@ -40,6 +42,37 @@ def spectrum_plot(record, signal_bin, sndr_db, out):
     axes.set_ylabel("power per bin (dBFS)")
     axes.set_title(f"Model at tt, -6 dBFS at {signal_bin * FS / n:.0f} Hz, 2^16 samples, Blackman-Harris: SNDR {sndr_db:.1f} dB",
                    fontsize=9)
+    axes.grid(True, which="both", linewidth=0.3)
+    axes.legend(loc="lower right", fontsize=8)
+    figure.tight_layout()
+    figure.savefig(out)
+    print(f"wrote {out}")
+
+
+def decimated_plot(record, ratio, band, signal_bin, sndr_db, out):
+    # Take the samples the bench measured, the last 2^16 / R, in units of full scale (R^3)
+    values = [int(line) for line in record.read_text().split()]
+    n = RECORD // ratio
+    if len(values) < n:
+        sys.exit(f"plots: {record} holds {len(values)} samples, {n} needed")
+    samples = np.array(values[-n:], dtype=float) / ratio ** 3
+    k = np.arange(n)
+    window = sum(c * (-1) ** i * np.cos(2 * np.pi * i * k / n) for i, c in enumerate(WINDOW))
+    power = np.abs(np.fft.rfft(samples * window)) ** 2
+    full_scale = (n * WINDOW[0] / 2) ** 2
+    power_dbfs = 10 * np.log10(power / full_scale + 1e-30)
+    rate = FS / ratio
+    frequency = np.arange(len(power)) * rate / n
+
+    figure, axes = plt.subplots(figsize=(7, 3.4), dpi=100)
+    axes.semilogx(frequency[1:], power_dbfs[1:], linewidth=0.6, color="#1f4e79")
+    axes.axvspan(frequency[1], band, color="#f4cccc", alpha=0.4, label=f"{band / 1000:.0f} kHz band")
+    axes.set_xlim(frequency[1], rate / 2)
+    axes.set_ylim(-160, 5)
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("power per bin (dBFS)")
+    axes.set_title(f"sinc3 output at R = {ratio} ({rate / 1000:.0f} kS/s), model at tt, -6 dBFS at "
+                   f"{signal_bin * FS / RECORD:.0f} Hz, {n} samples: SNDR {sndr_db:.1f} dB", fontsize=9)
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(loc="lower right", fontsize=8)
     figure.tight_layout()
@@ -102,6 +135,14 @@ def main():
     if not match:
         sys.exit(f"plots: no SNDR of record sndr_161_5 in {run / 'command.log'}")
     spectrum_plot(run / "sndr_161_5.txt", 161, float(match.group(1)), doc / "model_spectrum.png")
+
+    for name, signal_bin, band, ratio, out in (("sndr_161_5", 161, "8k", 32, "decimated_8k.png"),
+                                               ("sndr_31_9", 31, "4k", 64, "decimated_4k.png")):
+        found = re.search(rf"model: {name} in the {band} band reads [-0-9.]+ dB from its bits, ([-0-9.]+) dB decimated", log)
+        if not found:
+            sys.exit(f"plots: no decimated SNDR of record {name} in the {band} band in {run / 'command.log'}")
+        decimated_plot(run / f"{name}.{band}.samples", ratio, 1000.0 * int(band[:-1]), signal_bin,
+                       float(found.group(1)), doc / out)
 
     levels = []
     text = dc_log.read_text()
