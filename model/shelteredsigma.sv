@@ -47,6 +47,13 @@ module shelteredsigma #(
     parameter real LEVEL_ERROR_ZERO = 0.0,
     parameter real LEVEL_ERROR_POS = 0.0,
 
+    // differential output limits of each integrator (V), where its OTA saturates; the defaults
+    // never clip
+    parameter real CLIP1_LOW_V = -1000.0,
+    parameter real CLIP1_HIGH_V = 1000.0,
+    parameter real CLIP2_LOW_V = -1000.0,
+    parameter real CLIP2_HIGH_V = 1000.0,
+
     // integrator states at time zero, in units of vref
     parameter real START1 = 0.0,
     parameter real START2 = 0.0,
@@ -125,6 +132,22 @@ module shelteredsigma #(
         end
     end
 
+    // Each integrator's limits must rise
+    initial begin
+        if (!(CLIP1_LOW_V < CLIP1_HIGH_V && CLIP2_LOW_V < CLIP2_HIGH_V)) begin
+            $display("shelteredsigma: the integrators' limits %f to %f V and %f to %f V do not rise",
+                     CLIP1_LOW_V, CLIP1_HIGH_V, CLIP2_LOW_V, CLIP2_HIGH_V);
+            $fatal(1);
+        end
+    end
+
+    // Hold a state, in units of vref, inside limits given in volts
+    function automatic real clip(real v, real low_v, real high_v, real reference);
+        if (v * reference > high_v) return high_v / reference;
+        if (v * reference < low_v) return low_v / reference;
+        return v;
+    endfunction
+
     // Summing-node error of the first integrator, in units of vref: its output over the gain
     function automatic real residue1(real v, real reference);
         return v / gain1_at(v * reference);
@@ -199,6 +222,11 @@ module shelteredsigma #(
         drive = v1 + residue1(v1, vref) + (1.0 - SETTLE1_ERROR) * A1 * (x - y);
         v1 = drive;
         for (int step = 0; step < 4; step++) v1 = drive - (1.0 + A1) * residue1(v1, vref);
+
+        // A saturated OTA leaves the rest of the sampled charge on the input capacitors, which
+        // the next sampling phase clears, so the state stops at its limit.
+        v1 = clip(v1, CLIP1_LOW_V, CLIP1_HIGH_V, vref);
+        v2 = clip(v2, CLIP2_LOW_V, CLIP2_HIGH_V, vref);
 
         dout <= #(DOUT_DELAY_NS) (y > 0.0);
     end
