@@ -22,13 +22,16 @@ module model_record;
     int chop_change = -1;
     int reset_cycles = 0;
     int lead = 0;
+    real lead_level = 0.0;
+    int lead_cycles = 0;
+    string states_name = "";
 
     real vdd_nominal = 1.8;
     real vref_level = 0.9;
     real vdd_v, vss_v, vref_v, inp_v, inn_v;
     logic clk = 1'b0, tm = 1'b0, apos = 1'b0, aneg = 1'b0, por_n = 1'b0, chop_en = 1'b1;
     logic dout;
-    integer out_file;
+    integer out_file, states_file = 0;
     real x;
 
     shelteredsigma dut (
@@ -58,22 +61,35 @@ module model_record;
         void'($value$plusargs("chop_change=%d", chop_change));
         void'($value$plusargs("reset_cycles=%d", reset_cycles));
         void'($value$plusargs("lead=%d", lead));
+        void'($value$plusargs("lead_level=%f", lead_level));
+        void'($value$plusargs("lead_cycles=%d", lead_cycles));
+        void'($value$plusargs("states=%s", states_name));
 
         out_file = $fopen(out_name, "w");
         if (out_file == 0) begin
             $display("model_record: cannot write %s", out_name);
             $finish(1);
         end
+        if (states_name != "") begin
+            states_file = $fopen(states_name, "w");
+            if (states_file == 0) begin
+                $display("model_record: cannot write %s", states_name);
+                $finish(1);
+            end
+        end
         vss_v = 0.0;
         vref_v = vref_level;
 
         // Run the lead cycles ahead of cycle 0 on the same tone, and flip chop_en at cycle
         // chop_change when one is given
+        // A lead segment of lead_cycles at lead_level follows the hold, and the dc levels follow it.
         for (int n = -lead; n < cycles; n++) begin
             por_n = (n + lead >= reset_cycles);
             chop_en = ((n >= chop_change && chop_change >= 0) ? !chop : chop) != 0;
             if (segment > 0) begin
-                dc_level = (n < hold + segment) ? level0 : (n < hold + 2 * segment) ? level1 : level2;
+                dc_level = (n < hold + lead_cycles + segment) ? level0
+                         : (n < hold + lead_cycles + 2 * segment) ? level1 : level2;
+                if (n >= hold && n < hold + lead_cycles) dc_level = lead_level;
             end
             x = dc_level + amplitude * $sin(2.0 * PI * signal_bin * n / cycles);
             inp_v = vref_level + 0.5 * vref_level * x;
@@ -82,9 +98,11 @@ module model_record;
             #(0.25 * PERIOD_NS) clk = 1'b1;
             #(0.5 * PERIOD_NS) clk = 1'b0;
             $fdisplay(out_file, "%0d", dout);
+            if (states_file != 0) $fdisplay(states_file, "%.6f %.6f", dut.v1 * vref_level, dut.v2 * vref_level);
             #(0.25 * PERIOD_NS);
         end
         $fclose(out_file);
+        if (states_file != 0) $fclose(states_file);
         $display("model_record: wrote %0d bits to %s", lead + cycles, out_name);
         $finish;
     end
