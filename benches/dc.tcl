@@ -5,6 +5,7 @@ source [file join $root scripts dcest.tcl]
 source [file join $root scripts blocks.tcl]
 source [file join $root scripts model.tcl]
 source [file join $root scripts ngspice.tcl]
+source [file join $root scripts overload.tcl]
 
 # Read the corner
 foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER} {
@@ -45,16 +46,33 @@ set settle 32
 set length 128
 set levels [setting DC_LEVELS {-0.5 0.0 0.5}]
 set segment [expr {$settle + $length}]
-set cycles [expr {$hold + $segment * [llength $levels]}]
+
+# A lead segment ("LEVEL CYCLES") between the hold and the first level is driven but not decoded.
+if {[catch {overload::lead [setting DC_LEAD ""]} lead]} {
+    puts stderr "dc: DC_LEAD: $lead"
+    exit 2
+}
+lassign [concat $lead 0 0] lead_level lead_cycles
+set first_level [expr {$hold + $lead_cycles}]
+set cycles [expr {$first_level + $segment * [llength $levels]}]
 set stop [expr {($cycles + 0.75) * $period}]
 set first_edge [expr {0.5 * $period}]
 
 # Build the input steps, one level a segment
 set inp "0 [expr {0.9 + 0.45 * [lindex $levels 0]}]"
 set inn "0 [expr {0.9 - 0.45 * [lindex $levels 0]}]"
+if {$lead_cycles > 0} {
+    set from [lindex $levels 0]
+    foreach cycle [list $hold $first_level] to [list $lead_level [lindex $levels 0]] {
+        set start [expr {$first_edge + ($cycle - 0.25) * $period}]
+        append inp [format " %.9e %.6f %.9e %.6f" $start [expr {0.9 + 0.45 * $from}] [expr {$start + 10e-9}] [expr {0.9 + 0.45 * $to}]]
+        append inn [format " %.9e %.6f %.9e %.6f" $start [expr {0.9 - 0.45 * $from}] [expr {$start + 10e-9}] [expr {0.9 - 0.45 * $to}]]
+        set from $to
+    }
+}
 for {set index 1} {$index < [llength $levels]} {incr index} {
     set level [lindex $levels $index]
-    set start [expr {$first_edge + ($hold + $segment * $index) * $period - 0.25 * $period}]
+    set start [expr {$first_edge + ($first_level + $segment * $index) * $period - 0.25 * $period}]
     set previous [lindex $levels [expr {$index - 1}]]
     append inp [format " %.9e %.6f %.9e %.6f" $start [expr {0.9 + 0.45 * $previous}] [expr {$start + 10e-9}] [expr {0.9 + 0.45 * $level}]]
     append inn [format " %.9e %.6f %.9e %.6f" $start [expr {0.9 - 0.45 * $previous}] [expr {$start + 10e-9}] [expr {0.9 - 0.45 * $level}]]
@@ -63,6 +81,7 @@ for {set index 1} {$index < [llength $levels]} {incr index} {
 # Write the deck
 set deck [file join $dir dc.sp]
 set waves [file join $dir dc_waves.txt]
+set outputs [file join $dir dc_outputs.txt]
 set handle [open $deck w]
 puts $handle "modulator dc levels
 .include $env(SIGNOFF_HEADER)
@@ -100,6 +119,7 @@ rinn inn_source inn 1k
 set num_threads=1
 run
 wrdata $waves v(clk) v(dout)
+[expr {$lead_cycles > 0 ? "wrdata $outputs v(xmod.out1p) v(xmod.out1n) v(xmod.out2p) v(xmod.out2n)" : ""}]
 meas tran supply_avg avg i(vsupply) from=[format %.9e [expr {$first_edge + $hold * $period}]] to=[format %.9e [expr {$first_edge + $cycles * $period}]]
 let idd_ma = -supply_avg * 1000
 * Take the peak swings over the conversion only, since the outputs rail while the bias starts.
@@ -119,9 +139,12 @@ close $handle
 # Run ngspice, reporting each level as the transient starts and ends it
 puts "dc: simulating $cycles cycles at $env(SIGNOFF_CORNER) ($options, $max_step maximum step, chopper [expr {$chop ? "toggling" : "resting"}])"
 set marks [list [expr {$first_edge + $hold * $period}] "dc: hold of $hold cycles ended"]
+if {$lead_cycles > 0} {
+    lappend marks [expr {$first_edge + $first_level * $period}] "dc: lead at $lead_level finished"
+}
 set index 0
 foreach level $levels {
-    set start [expr {$first_edge + ($hold + $segment * $index) * $period}]
+    set start [expr {$first_edge + ($first_level + $segment * $index) * $period}]
     incr index
     lappend marks $start "dc: level $level started ($index of [llength $levels])"
     lappend marks [expr {$start + $segment * $period}] "dc: level $level finished"
@@ -189,7 +212,7 @@ set decoded {}
 set names {}
 set index 0
 foreach level $levels {
-    set start [expr {$hold + $segment * $index}]
+    set start [expr {$first_level + $segment * $index}]
     incr index
     set value [dcest::level [lrange $bits $start [expr {$start + $segment - 1}]] $settle $length]
     lappend decoded $value
@@ -198,21 +221,45 @@ foreach level $levels {
 lassign [dcest::worst_error $decoded $levels] error_pct worst_level
 puts [format "error_pct = %.4f" $error_pct]
 
+# Print the integrators' swings and common modes through the lead and after it
+if {$lead_cycles > 0} {
+    if {[catch {
+        set overload [overload::figures [overload::read_outputs $outputs] $first_edge $period $cycles $hold $first_level $settle]
+    } message]} {
+        puts stderr "dc: $message"
+        exit 1
+    }
+    dict for {key value} $overload {
+        if {$key ne "states"} {puts [format "%s = %.4f" $key $value]}
+    }
+}
+
 # Convert the same plan with the model at this corner, from its own block runs
 # Mismatch samples skip it, since the model takes no mismatch of its own at the levels.
 set handle [open $env(SIGNOFF_HEADER) r]
 set mismatch [regexp -line {^\.param MC_MM_SWITCH=1} [read $handle]]
 close $handle
 if {!$mismatch} {
-    if {[llength $levels] != 3} {
-        puts stderr "dc: the model converts three levels, [llength $levels] were asked for"
+    if {[llength $levels] > 3} {
+        puts stderr "dc: the model converts up to three levels, [llength $levels] were asked for"
         exit 1
     }
     if {[catch {
         set figures [blocks::parameters $dir $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $env(SIGNOFF_TEMP)]
         set parameters [dict merge [model::parameters $figures $env(SIGNOFF_VDD)] {SEED 1 START1 0.0 START2 0.0}]
-        set plan [list cycles=$cycles hold=$hold segment=$segment vdd=$env(SIGNOFF_VDD) \
-            level0=[lindex $levels 0] level1=[lindex $levels 1] level2=[lindex $levels 2]]
+        set plan [list cycles=$cycles hold=$hold segment=$segment vdd=$env(SIGNOFF_VDD)]
+        for {set index 0} {$index < [llength $levels]} {incr index} {
+            lappend plan level$index=[lindex $levels $index]
+        }
+
+        # Limit the model's integrators at the saturated states, and keep an unlimited record beside it
+        if {$lead_cycles > 0} {
+            lappend plan lead_level=$lead_level lead_cycles=$lead_cycles reset_cycles=$hold
+            set unlimited_bits [dcest::read_bits [model::record $dir dc_model_unlimited $parameters \
+                [concat $plan [list states=[file join $dir dc_model_unlimited_states.txt]]]]]
+            set parameters [dict merge $parameters [overload::clip_parameters $overload]]
+            lappend plan states=[file join $dir dc_model_states.txt]
+        }
         set model_bits [dcest::read_bits [model::record $dir dc_model $parameters $plan]]
     } message]} {
         puts stderr "dc: $message"
@@ -222,7 +269,7 @@ if {!$mismatch} {
     set agree_pct 0.0
     set index 0
     foreach level $levels transistor_level $decoded {
-        set start [expr {$hold + $segment * $index}]
+        set start [expr {$first_level + $segment * $index}]
         incr index
         set value [dcest::level [lrange $model_bits $start [expr {$start + $segment - 1}]] $settle $length]
         lappend model_decoded $value
@@ -230,6 +277,25 @@ if {!$mismatch} {
         set agree_pct [expr {max($agree_pct, 100.0 * abs($value - $transistor_level))}]
     }
     puts [format "model_agree_pct = %.4f" $agree_pct]
+
+    # Compare the model's states with the transistors', limited and not
+    if {$lead_cycles > 0} {
+        set index [expr {$first_level}]
+        set unlimited [dcest::level [lrange $unlimited_bits $index [expr {$index + $segment - 1}]] $settle $length]
+        puts [format "model_unlimited_level_%s = %.5f" [string map {- minus . p} [lindex $levels 0]] $unlimited]
+        foreach {prefix name} {model dc_model_states model_unlimited dc_model_unlimited_states} {
+            if {[catch {
+                set states [overload::read_states [file join $dir $name.txt]]
+                set model_overload [overload::state_figures $states $hold $first_level $settle]
+            } message]} {
+                puts stderr "dc: $message"
+                exit 1
+            }
+            dict for {key value} $model_overload {
+                puts [format "%s_%s = %.4f" $prefix $key $value]
+            }
+        }
+    }
 }
 puts [format "idd_ma = %.5f" $idd_ma]
 puts [format "out1_peak_v = %.4f" $out1_peak_v]
