@@ -1,4 +1,4 @@
-// Model parts: first OTA gain against the swing, comparator offset, chopper
+// Model parts: first OTA gain against the swing, comparator offset, chopper, limits
 
 `timescale 1ns / 1ps
 
@@ -52,6 +52,24 @@ module parts_tb;
         .clk(chop_clk), .por_n(1'b1), .chop_en(chop_on), .tm(tm), .apos(apos), .aneg(aneg), .dout(residual_out)
     );
 
+    // Two models with unequal limits on either side, their inputs at the rails (twice full scale)
+    logic clip_clk = 1'b0, rail_high_out, rail_low_out;
+    real rail = 1.8, ground = 0.0;
+    shelteredsigma #(.CLIP1_LOW_V(-0.5), .CLIP1_HIGH_V(0.6), .CLIP2_LOW_V(-0.4), .CLIP2_HIGH_V(0.7)) rail_high (
+        .vdd(vdd), .vss(vss), .vref(vref), .inp(rail), .inn(ground),
+        .clk(clip_clk), .por_n(1'b1), .chop_en(1'b0), .tm(tm), .apos(apos), .aneg(aneg), .dout(rail_high_out)
+    );
+    shelteredsigma #(.CLIP1_LOW_V(-0.5), .CLIP1_HIGH_V(0.6), .CLIP2_LOW_V(-0.4), .CLIP2_HIGH_V(0.7)) rail_low (
+        .vdd(vdd), .vss(vss), .vref(vref), .inp(ground), .inn(rail),
+        .clk(clip_clk), .por_n(1'b1), .chop_en(1'b0), .tm(tm), .apos(apos), .aneg(aneg), .dout(rail_low_out)
+    );
+
+    // Compare a voltage with its known value
+    task automatic expect_volts(input real got, input real want, input string name);
+        if (got > want - 1e-9 && got < want + 1e-9) $display("pass  %s", name);
+        else $display("FAIL  %s: %.6f V, %.6f V expected", name, got, want);
+    endtask
+
     // Compare a mean of y with a level, in units of full scale
     task automatic expect_level(input real got, input real level, input string name);
         if (got > level - 0.002 && got < level + 0.002) $display("pass  %s", name);
@@ -100,6 +118,25 @@ module parts_tb;
             expect_level(resting_sum / 4096.0, 0.01, "a resting chopper leaves the offset in the level");
             expect_level(chopped_sum / 4096.0, 0.0, "the chopper takes the offset out of the level");
             expect_level(residual_sum / 4096.0, 0.01, "the chopper's residual stays in the level");
+        end
+        // Drive two limited models to either rail for 16 cycles; each state must stop exactly at
+        // its own limit, never beyond it
+        begin
+            real high1 = -1.0, high2 = -1.0, low1 = 1.0, low2 = 1.0;
+            for (int n = 0; n < 16; n++) begin
+                #100 clip_clk = 1'b1;
+                #100 clip_clk = 1'b0;
+                high1 = (rail_high.v1 * vref > high1) ? rail_high.v1 * vref : high1;
+                high2 = (rail_high.v2 * vref > high2) ? rail_high.v2 * vref : high2;
+                low1 = (rail_low.v1 * vref < low1) ? rail_low.v1 * vref : low1;
+                low2 = (rail_low.v2 * vref < low2) ? rail_low.v2 * vref : low2;
+            end
+            expect_volts(high1, 0.6, "first integrator stops at its high limit");
+            expect_volts(high2, 0.7, "second integrator stops at its high limit");
+            expect_volts(low1, -0.5, "first integrator stops at its low limit");
+            expect_volts(low2, -0.4, "second integrator stops at its low limit");
+            expect_volts(rail_high.v1 * vref, 0.6, "first integrator held at its high limit");
+            expect_volts(rail_low.v2 * vref, -0.4, "second integrator held at its low limit");
         end
         $display("done");
         $finish;
