@@ -177,3 +177,19 @@ dc-chop-mismatch: all $(LONG)/long.toml
 # Chopper's input-referred residual offset at each corner, a few clocked cycles each
 chopper-residual: all $(LONG)/long.toml
 	signoff sim $(LONG)/long.toml chopper --corner tt,ss_cold,ff_hot --samples 0 --out $(LONG)/chopper
+
+# Overload: inp and inn at the rails (twice full scale) for 64 cycles with the chopper toggling, then
+# -0.5 FS decoded as in the dc bench, at tt and ss_cold side by side, outside CI. integ1's layout
+# predates its chopper, so every block is simulated from its schematic.
+.PHONY: overload
+OVERLOAD_FLAGS ?= --schematic
+
+$(LONG)/overload.toml: Makefile
+	@mkdir -p $(LONG)
+	printf '%s\n' 'include = "signoff/shelteredsigma.toml"' '' \
+	  '[[bench]]' 'name = "dc_overload"' "command = \"env DC_LEAD='2.0 64' DC_LEVELS=-0.5 tclsh benches/dc.tcl\"" \
+	  'cell = ["integ1", "integ2", "comparator", "clockgen", "bias", "chopclock"]' 'minutes = 60' >$@
+
+overload: netlist rtl $(LONG)/overload.toml
+	signoff sim $(LONG)/overload.toml dc_overload --corner tt,ss_cold -j 2 --samples 0 $(OVERLOAD_FLAGS) --out $(LONG)/overload | tee $(LONG)/overload.log
+	tclsh scripts/overload_check.tcl $(LONG)/overload 1.5 tt ss_cold
