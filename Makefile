@@ -188,8 +188,15 @@ $(LONG)/overload.toml: Makefile
 	@mkdir -p $(LONG)
 	printf '%s\n' 'include = "signoff/shelteredsigma.toml"' '' \
 	  '[[bench]]' 'name = "dc_overload"' "command = \"env DC_LEAD='2.0 64' DC_LEVELS=-0.5 tclsh benches/dc.tcl\"" \
+	  'cell = ["integ1", "integ2", "comparator", "clockgen", "bias", "chopclock"]' 'minutes = 60' '' \
+	  '[[bench]]' 'name = "dc_overload_control"' "command = \"env DC_LEAD='-0.5 64' DC_LEVELS=-0.5 tclsh benches/dc.tcl\"" \
 	  'cell = ["integ1", "integ2", "comparator", "clockgen", "bias", "chopclock"]' 'minutes = 60' >$@
 
 overload: netlist rtl $(LONG)/overload.toml
 	signoff sim $(LONG)/overload.toml dc_overload --corner tt,ss_cold -j 2 --samples 0 $(OVERLOAD_FLAGS) --out $(LONG)/overload | tee $(LONG)/overload.log
 	tclsh scripts/overload_check.tcl $(LONG)/overload 1.5 tt ss_cold
+
+# The same plan with the lead at -0.5 FS, no overload, at tt: what the loop decodes without one
+.PHONY: overload-control
+overload-control: netlist rtl $(LONG)/overload.toml
+	signoff sim $(LONG)/overload.toml dc_overload_control --corner tt --samples 0 $(OVERLOAD_FLAGS) --out $(LONG)/overload_control

@@ -230,7 +230,7 @@ if {$lead_cycles > 0} {
         exit 1
     }
     dict for {key value} $overload {
-        if {$key ne "states"} {puts [format "%s = %.4f" $key $value]}
+        if {$key ne "states"} {puts "$key = [format [expr {$key eq "recovery_cycles" ? "%d" : "%.4f"}] $value]"}
     }
 }
 
@@ -280,8 +280,7 @@ if {!$mismatch} {
 
     # Compare the model's states with the transistors', limited and not
     if {$lead_cycles > 0} {
-        set index [expr {$first_level}]
-        set unlimited [dcest::level [lrange $unlimited_bits $index [expr {$index + $segment - 1}]] $settle $length]
+        set unlimited [dcest::level [lrange $unlimited_bits $first_level [expr {$first_level + $segment - 1}]] $settle $length]
         puts [format "model_unlimited_level_%s = %.5f" [string map {- minus . p} [lindex $levels 0]] $unlimited]
         foreach {prefix name} {model dc_model_states model_unlimited dc_model_unlimited_states} {
             if {[catch {
@@ -292,7 +291,7 @@ if {!$mismatch} {
                 exit 1
             }
             dict for {key value} $model_overload {
-                puts [format "%s_%s = %.4f" $prefix $key $value]
+                puts "${prefix}_$key = [format [expr {$key eq "recovery_cycles" ? "%d" : "%.4f"}] $value]"
             }
         }
     }

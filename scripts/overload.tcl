@@ -78,7 +78,7 @@ proc overload::window {rows from to} {
         out1_cm_low_v $cm1_low out1_cm_high_v $cm1_high out2_cm_low_v $cm2_low out2_cm_high_v $cm2_high]
 }
 
-# Differential outputs at given times, interpolated between time points
+# Differential outputs and common modes at given times, interpolated between time points
 proc overload::sample {rows times} {
     set samples {}
     set index 0
@@ -93,14 +93,18 @@ proc overload::sample {rows times} {
         lassign [lindex $rows $index] t0 a0 b0 c0 d0
         lassign [lindex $rows [expr {$index + 1}]] t1 a1 b1 c1 d1
         set weight [expr {$t1 > $t0 ? ($time - $t0) / ($t1 - $t0) : 0.0}]
-        set first [expr {($a0 - $b0) + $weight * (($a1 - $b1) - ($a0 - $b0))}]
-        set second [expr {($c0 - $d0) + $weight * (($c1 - $d1) - ($c0 - $d0))}]
-        lappend samples [list $first $second]
+        set values {}
+        foreach before [list $a0 $b0 $c0 $d0] after [list $a1 $b1 $c1 $d1] {
+            lappend values [expr {$before + $weight * ($after - $before)}]
+        }
+        lassign $values out1p out1n out2p out2n
+        lappend samples [list [expr {$out1p - $out1n}] [expr {$out2p - $out2n}] \
+            [expr {0.5 * ($out1p + $out1n)}] [expr {0.5 * ($out2p + $out2n)}]]
     }
     return $samples
 }
 
-# Each integrator's held state after every cycle, read in the middle of the next p1
+# Each integrator's held state and common mode after every cycle, read in the middle of the next p1
 proc overload::states {rows first_edge period cycles} {
     set times {}
     for {set cycle 0} {$cycle < $cycles - 1} {incr cycle} {
@@ -149,6 +153,23 @@ proc overload::state_peaks {states first last} {
     return [list $peak1 $peak2]
 }
 
+# Lowest and highest held common mode of each integrator over cycles first to last
+proc overload::held_common_modes {states first last} {
+    if {$first < 0 || $last >= [llength $states] || $last < $first} {
+        error "overload: cycles $first to $last lie outside [llength $states] states"
+    }
+    lassign [lrange [lindex $states $first] 2 3] low1 low2
+    lassign [list $low1 $low2] high1 high2
+    foreach state [lrange $states $first $last] {
+        lassign [lrange $state 2 3] cm1 cm2
+        set low1 [expr {min($low1, $cm1)}]
+        set high1 [expr {max($high1, $cm1)}]
+        set low2 [expr {min($low2, $cm2)}]
+        set high2 [expr {max($high2, $cm2)}]
+    }
+    return [list $low1 $high1 $low2 $high2]
+}
+
 # Cycles from the end of the overload until both states stay within the given swings
 proc overload::recovery {states after limit1 limit2} {
     set last [expr {$after - 1}]
@@ -192,6 +213,14 @@ proc overload::figures {rows first_edge period cycles lead_start level_start set
     }
     set states [states $rows $first_edge $period $cycles]
     dict set result states $states
+    set last [expr {[llength $states] - 1}]
+    foreach {name from to} [list overload $lead_start [expr {$level_start - 1}] after $level_start $last \
+            decoded [expr {$level_start + $settle}] $last] {
+        foreach key {out1_held_cm_low_v out1_held_cm_high_v out2_held_cm_low_v out2_held_cm_high_v} \
+                value [held_common_modes $states $from $to] {
+            dict set result [string map [list held_ ${name}_held_] $key] $value
+        }
+    }
     dict merge $result [state_figures $states $lead_start $level_start $settle]
 }
 

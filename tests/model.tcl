@@ -287,6 +287,7 @@ set rows [overload::read_outputs [scratch outputs.txt [outputs_rows]]]
 set figures [overload::figures $rows 0.0 1e-6 10 2 5 3]
 result "saturated swings" [expr {[near [dict get $figures out1_overload_peak_v] 1.3 1e-9] && [near [dict get $figures out2_overload_peak_v] 1.2 1e-9]}] $figures
 result "common mode through the overload" [expr {[near [dict get $figures out1_overload_cm_low_v] 0.7 1e-9] && [near [dict get $figures out2_overload_cm_high_v] 0.95 1e-9]}] $figures
+result "held common mode through the overload" [expr {[near [dict get $figures out1_overload_held_cm_low_v] 0.7 1e-9] && [near [dict get $figures out1_overload_held_cm_high_v] 0.9 1e-9] && [near [dict get $figures out2_decoded_held_cm_high_v] 0.95 1e-9]}] $figures
 result "saturated states" [expr {[near [dict get $figures out1_overload_state_v] 1.3 1e-9] && [near [dict get $figures out2_overload_state_v] 1.2 1e-9]}] $figures
 result "swings once decoded" [expr {[near [dict get $figures out1_decoded_peak_v] 0.2 1e-9] && [near [dict get $figures out1_decoded_state_v] 0.2 1e-9]}] $figures
 # The value held in cycle c is the state after cycle c - 1, so cycles 5 and 6 leave states of -0.7 V.
