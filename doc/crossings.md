@@ -67,3 +67,34 @@ These runs simulate the first integrator from its extracted layout, with its par
 | ota1_gain and ota2_gain at the nine crossings | `signoff sim crossings/crossings.toml ota1_gain ota2_gain --corner ss_cold_hv,ff_hot_lv,tt_hot_lv,ss_hot_lv,ff_cold_hv,tt_rc_high,tt_rc_low,ss_cold_rc_low,ff_hot_rc_high --samples 0` | ota1 at zero output 66.69 dB or more. At the 0.71 V peak 62.40 dB or more. At 0.81 V it is 55.45 dB at ss_hot_lv, 55.82 dB at tt_hot_lv and 55.84 dB at ff_hot_lv (under 60 dB, mended by the PMOS cascode change in the next row), and 61.95 dB or more at the other six. ota2 at its 0.48 V peak 67.03 dB or more, and at 0.58 V 65.83 dB or more |
 | ota1_gain at tt, ss_cold and ff_hot after the PMOS cascode change (vbpc diode W 54, cascodes W 1200 at L 1) | `signoff sim signoff/shelteredsigma.toml ota1_gain --corner tt,ss_cold,ff_hot --samples 0`, on commit 079cb2e | 69.24, 69.99 and 67.78 dB at zero output, 67.71, 68.78 and 64.83 dB at 0.71 V, and 66.79, 67.98 and 62.40 dB at 0.81 V. At 0.81 V the top sources keep 0.083 to 0.087 V above vdsat, the PMOS cascodes 0.137 V or more, the NMOS cascodes 0.097 V or more and the sinks 0.108 V or more. The crossings are in the table above, where ss_hot_lv keeps 0.099 V on the top source and 0.066 V on the PMOS cascode at 0.81 V |
 | selftest, product build of the logic (COUNT 1024, 30-count or 3% window), at tt | `make selftest-product` (`signoff sim build/long/long.toml selftest_product --corner tt --samples 0`), on commit a4d48ba (the circuits, layout script, logic and selftest deck are the same in the commit that adds this record) | pass, counts 256, 512 and 768 of 1024 (levels -0.5, 0 and +0.5), flag shifted 1, test_done at 1.568 ms, 0.396 mA; 113 minutes of wall time (10:33 to 12:26 on 2026-12-24) beside a CI run |
+
+## Overload beyond full scale
+
+`make overload` drives inp to 1.8 V and inn to 0 V (twice full scale) for 64 cycles with the chopper toggling, then returns them to -0.5 FS and decodes the next 160 cycles as the dc bench does (32 settling and 128 decoded). The run is the dc bench with `DC_LEAD='2.0 64' DC_LEVELS=-0.5`, in the configuration build/long/overload.toml that the Makefile writes, so CI never runs it. The decoded level must lie within 1.5% FS of -0.5, and scripts/overload_check.tcl fails the target when it does not. The same bench then runs the real-number model through the same plan, from its own block runs at the corner, with each integrator's state limited at the saturated state that the transistor run held during the overload (the same limit on either side), and once more with no limit.
+
+The figures below come from `make overload` (`signoff sim build/long/overload.toml dc_overload --corner tt,ss_cold -j 2 --samples 0 --schematic --out build/long/overload`) on commit 24813dc (2026-12-24). Every block, the chopped first integrator included, was simulated from its schematic, since the drawn first integrator does not yet contain the chopper. Swings are differential. A held figure is read in the middle of p1, when both integrators hold their result, and a peak or common-mode range over a window includes the switching transients within each cycle.
+
+| Figure | tt, transistors | tt, model | ss_cold, transistors | ss_cold, model |
+|---|---|---|---|---|
+| Decoded level after the overload (FS) | -0.57933 (missed) | -0.50000 | -0.48510 | -0.49952 |
+| Error against -0.5 (% FS) | 7.93 | 0 | 1.49 | 0.048 |
+| Model without a limit (FS) | | -0.50240 | | -0.45769 |
+| Held state in the overload, first and second integrator (V) | 1.523, 1.715 | 1.523, 1.715 (the limit) | 1.565, 1.563 | 1.565, 1.563 (the limit) |
+| Peak swing in the overload, first and second integrator (V) | 1.601, 1.718 | | 1.623, 1.566 | |
+| Peak swing over the 160 cycles after it (V) | 1.514, 1.727 | | 1.609, 1.571 | |
+| Peak swing over the decoded cycles (V) | 0.666, 0.526 | | 0.544, 0.305 | |
+| Largest held state over the decoded cycles (V) | 0.635, 0.475 | 0.609, 0.462 | 0.499, 0.303 | 0.569, 0.713 |
+| Cycles after the overload until both states stay within their decoded range | 19 | 25 | 26 | 32 |
+| Held output common mode in the overload, first integrator (V) | 0.895 to 0.908 | | 0.836 to 0.890 | |
+| Held output common mode in the overload, second integrator (V) | 0.882 to 0.917 | | 0.838 to 0.877 | |
+| Held output common mode after it, first and second integrator (V) | 0.872 to 0.897, 0.861 to 0.913 | | 0.853 to 0.921, 0.839 to 0.884 | |
+| Output common mode with transients in the overload, first and second integrator (V) | 0.598 to 1.033, 0.853 to 0.934 | | 0.521 to 1.198, 0.824 to 0.911 | |
+| Output common mode with transients after it, first and second integrator (V) | 0.429 to 0.935, 0.831 to 0.932 | | 0.403 to 1.198, 0.793 to 0.905 | |
+| Supply current over the run (mA) | 0.431 | | 0.293 | |
+| Analysis time of the transistor run (CPU s) | 422.7 | | 529.2 | |
+
+The waveforms are alike at both corners. When the input steps to the rails, the first integrator moves by 0.23 V and then 0.66 V in its first two cycles, climbs by a shrinking step and stops at 1.52 V (tt) or 1.56 V (ss_cold) within 9 cycles, with each output within 0.15 V of its rail. The second integrator follows within 7 cycles and stops at 1.71 V or 1.56 V, with y at 1 in every cycle. Both stay flat for the rest of the overload, and their held common modes stay within 65 mV of vref, so the CMFB keeps its hold while both OTAs are saturated. When the input returns to -0.5 FS, the first integrator leaves saturation at once, falls through zero within 4 to 6 cycles and reaches -1.30 V (tt) or -1.47 V (ss_cold) 8 to 10 cycles after the step. The second integrator then swings to -1.55 V at tt, short of its saturation, and at ss_cold it holds its negative saturation of -1.56 V for 6 cycles. Both return to their converting range 19 (tt) and 26 (ss_cold) cycles after the overload. The output common mode with transients dips to 0.40 to 0.43 V in the decoded cycles, as it does in the run without an overload below, so those dips belong to the switching within each cycle, not to the overload.
+
+The model limited at those states follows the same course within a cycle or two. At ss_cold its first integrator reaches -1.47 V one cycle before the transistors do, and its second holds its negative limit for 9 cycles rather than 6. After that the model rings longer (its second integrator reaches -0.71 V at ss_cold, where the transistors stay within -0.30 V), and its recovery count is 6 cycles longer at both corners. The first step out of saturation differs most: the transistors' first integrator moves by 0.11 V at ss_cold and 0.53 V at tt, where the model moves by 0.34 V at both. Without a limit, the model's states reach 7.5 V and 150 V, and its level is 4.2% FS off at ss_cold.
+
+At tt the level misses its limit, but the overload does not cause the miss. The same plan with the lead at -0.5 FS and no overload (`make overload-control`, run as `signoff sim build/try/control.toml dc_control --corner tt --samples 0 --schematic` with the same bench command on commit 70b4a65) decoded -0.60385, 10.38% FS off, in 444.6 CPU s of analysis. In both tt runs the comparator's decision is taken again as p1 falls in 20 of the 128 decoded cycles (dout switches about 250 ns into the cycle instead of 14 ns). The loop integrates that late decision in p2, while dout, read as clk falls, keeps the earlier one, so the bits no longer average to the level that the first integrator's steps show. ngspice on a copy of the tt deck that also saved the comparator's nodes shows that in such a cycle the latch flips while p1 is still high, within the same nanosecond as ch1 falls at the chopper's toggle and about 0.5 ns before p1 starts to fall. At ss_cold no late decision occurs after the hold, and the bits match the first integrator's steps in all 130 cycles compared.
