@@ -62,6 +62,11 @@ ideal-sndr:
 	tclsh scripts/ideal_sndr.tcl build/ideal_sndr
 	tclsh scripts/ideal_sndr.tcl build/ideal_sndr_ktc 91.04e-6
 
+# Decimated samples across a chop_en change, on the model with a 2 mV offset and no noise
+.PHONY: mode-change
+mode-change: rtl
+	tclsh scripts/mode_change.tcl build/mode_change
+
 .PHONY: plots
 plots: all build/convert.log $(PLOTS)/env/done
 	signoff sim signoff/shelteredsigma.toml model --corner tt --samples 0 --out $(PLOTS)/model

@@ -1,18 +1,21 @@
 # shelteredsigma datasheet
 
-shelteredsigma is the modulator of a microcontroller's general-purpose ADC. It is a second-order, 1-bit, fully differential switched-capacitor delta-sigma modulator on SKY130 at 1.8 V. It samples at 2.048 MHz and shapes its quantization noise out of an 8 kHz band, an oversampling ratio of 128, so your decimation filter gets a 1-bit stream whose in-band content is the input. A production self-test checks three internal levels with only the clock and the reference applied.
+shelteredsigma is the modulator of a microcontroller's general-purpose ADC. It is a second-order, 1-bit, fully differential switched-capacitor delta-sigma modulator on SKY130 at 1.8 V, with its first amplifier chopped and a sinc3 decimator behind it. It samples at 2.048 MHz and shapes its quantization noise out of an 8 kHz band, an oversampling ratio of 128. The decimator turns the bitstream into 20-bit samples at 64 kS/s for the 8 kHz band, or at 32 kS/s for a 4 kHz band at an oversampling ratio of 256, and your microcontroller finishes the filtering. A production self-test checks three internal levels with only the clock and the reference applied.
 
 ```
- inp,inn ──► integ1 ──► integ2 ──► comparator ──► y ──► buffer ──► dout ──► your decimator
-              ▲  ▲        ▲            │  decides early in p1
-              │  └────────┴─── y, yb ──┘  reference feedback in p2
+ inp,inn ──► integ1 (ota1 chopped) ──► integ2 ──► comparator ──► y ──► buffer ──► dout ──► sinc3 ──► sample[19:0], sample_valid
+              ▲  ▲  ▲                    ▲            │  decides early in p1                  ▲ band_4k
+              │  │  └─ ch1, ch1b, ch2, ch2b (chopclock, toggled as p1 falls) ◄── chop_en, por_n
+              │  └───────────────────────┴─── y, yb ──┘  reference feedback in p2
  tm,apos,aneg ┘  test levels on half A of Cs1
  clk ──► clockgen ──► p1, p1e, p2, p2e and complements
  bias (beta multiplier, own start-up) ──► ib1, ib2
- selftest logic ◄── dout ; ──► tm, apos, aneg, test_done, test_pass, test_sdo
+ selftest logic ◄── dout, por_n ; ──► tm, apos, aneg, test_done, test_pass, test_sdo
 ```
 
 Two delaying switched-capacitor integrators in the Boser-Wooley loop give Y = z^-2 X + (1 - z^-1)^2 E, with a1 = 1/4, a2 = 1/2 and a second-integrator feedback of 1/4. The first integrator samples the input and the reference on one capacitor, so the modulator's gain does not depend on capacitor matching. Full scale is ±0.9 V differential (±vref) about a 0.9 V common mode, and a decoded level of 2p - 1, where p is the density of ones, equals the differential input over vref.
+
+Two chopper stages of transmission gates swap the first OTA's inputs and outputs together once a cycle, in the non-overlap after p1 falls, so the loop's polarity never changes and only the OTA's own offset and flicker noise alternate in sign. They move to fs/2, a null of the decimator at both ratios. The common-mode feedback senses the integrator's outputs beyond the output chopper, so its capacitors never swap.
 
 ## Pins
 
@@ -24,11 +27,15 @@ Two delaying switched-capacitor integrators in the Boser-Wooley loop give Y = z^
 | clk | input | 2.048 MHz clock, 50% duty cycle |
 | inp, inn | input | differential analog input, 0.9 V common mode |
 | dout | output | bitstream, 1 for +vref feedback, valid from 30 ns after clk rises until the next rising edge |
-| por_n | input | power-on reset from the chip, active low, clears the self-test logic at once; hold it low for at least 20 us after vdd settles |
+| por_n | input | power-on reset from the chip, active low, clears the self-test logic, the decimator and the chopper's toggle at once; hold it low for at least 20 us after vdd settles |
 | test_en | input | high runs the self-test once por_n is high, low clears its logic |
 | test_done | output | high once the three test levels have been counted |
 | test_pass | output | self-test verdict, valid while test_done is high |
 | test_sdo | output | self-test result frame, one bit a clock |
+| chop_en | input | high (the default) toggles the first OTA's chopper every clock, low rests it in one state |
+| band_4k | input | low selects the 8 kHz band (R = 32, 64 kS/s), high the 4 kHz band (R = 64, 32 kS/s) |
+| sample[19:0] | output | decimated sample, two's complement, sign-extended |
+| sample_valid | output | high for one clock when a new sample is on sample[19:0] |
 
 Sample dout on the falling edge of clk. tm, apos and aneg join the self-test logic to the modulator inside the IP. The integrators' summing nodes and CMFB control nodes (sump, sumn, cmc) are labelled for test access and are left open.
 
@@ -106,6 +113,43 @@ The PSRR curve is the held first integrator on the extracted layout at tt withou
 ![The drawn first integrator](integ1_layout.png)
 
 The first integrator (ota1, its CMFB, the switches and a common-centroid array of 40 MIM units with a ring of dummies) is 137,530 um2, with zero DRC errors and an LVS match. Every track that touches the array has its place in a mirrored order, with vss shields beside each plate, summing-node and output track.
+
+## Modes
+
+The chopped mode (chop_en high) is the product's default, and every figure of the electrical characteristics is taken in it. With chop_en low the chopper rests in its straight state and the modulator works as an unchopped one, with the first OTA's offset and flicker noise in band.
+
+| Mode | chop_en | band_4k | Output | SNDR at -6 dBFS (dB) | Source |
+|---|---|---|---|---|---|
+| Chopped, 8 kHz | 1 | 0 | sample at 64 kS/s | @@sndr_8k_dec@@ after the decimator, @@sndr_8k_bits@@ from the bits | model, worst corner and record, @@run@@ |
+| Chopped, 4 kHz | 1 | 1 | sample at 32 kS/s | @@sndr_4k_dec@@ after the decimator, @@sndr_4k_bits@@ from the bits | model, worst corner and record near 1 kHz, @@run@@ |
+| Unchopped, 8 kHz | 0 | 0 | sample at 64 kS/s | @@sndr_unchopped@@ from the bits at tt | model, @@run@@ |
+
+You can change chop_en and band_4k while the modulator converts. A band_4k change clears the decimator, which withholds its next three samples (see the decimator's timing below). A chop_en change leaves the decimator running, and the level moves by the first OTA's own input offset, since the chopper no longer cancels it: discard three samples after the change, which is the sinc3 filter's whole response to a step. `make mode-change` shows it on the model with a 2 mV offset and no noise at -0.5 FS: the step settles within the third sample after the change at both ratios, and the third sample lies within @@mode_settle@@ of the step's size of its final value.
+
+## Decimator
+
+The sinc3 decimator turns dout into two's complement samples. It is a third-order cascaded integrator-comb filter: three integrators at the clock rate and three combs at the output rate, with wrap-around arithmetic in one 20-bit path. dout counts as +1 for a one and -1 for a zero, so a full-scale DC input gives ±R³. The combs and the final filtering, with droop compensation, are left to your microcontroller, as is usual for a sinc3 front end.
+
+| band_4k | Ratio R | Output rate | Band | Full scale (±R³) | Bits used | Droop at the band edge |
+|---|---|---|---|---|---|---|
+| 0 | 32 | 64 kS/s | 8 kHz | ±32768 | 17 | -0.67 dB |
+| 1 | 64 | 32 kS/s | 4 kHz, OSR 256 | ±262144 | 20 | -0.67 dB |
+
+sample[19:0] is sign-extended to 20 bits at both ratios, and equals what a 17-bit register would give at R = 32. A sample of s stands for a level of s / R³ of full scale. The filter's nulls lie at multiples of the output rate, so fs/2, where the chopper puts the first OTA's offset and flicker, falls in a null at both ratios.
+
+| Event | Timing |
+|---|---|
+| dout sampled | on the falling edge of clk in the cycle it was launched |
+| Integration | the first integrator takes the bit on the next rising edge |
+| sample and sample_valid | change together on a decimating rising edge; sample_valid is high for exactly one clock, and sample holds until the next valid sample |
+| Latency | a bit launched by rising edge n first enters the sample loaded on the first decimating edge m ≥ n + 4, and each bit enters three consecutive samples (3R - 2 taps) |
+| Group delay | 4 + 1.5 (R - 1) clocks: 50.5 clocks (24.7 us) at R = 32, 98.5 clocks (48.1 us) at R = 64 |
+| After por_n rises | a three-stage synchronizer; the filter is cleared through clock 3 and integrates from clock 4; the first sample_valid comes on clock 4R + 3 (131 at R = 32, 259 at R = 64) |
+| After band_4k changes | a two-stage synchronizer; the filter is cleared on clock 3; the first sample_valid at the new ratio comes on clock 4R + 3 after the change |
+
+The first three samples after por_n rises or band_4k changes are never strobed, which covers the filter's own start. Hold por_n low for at least 20 us after vdd settles: the bias can take up to 20 us to start and the loop needs 32 more clocks, and with that hold the first strobed sample at R = 32 takes none of its weight from the cycles before the loop has settled.
+
+A decimation that falls on the first or second clock after band_4k changes still completes at the old ratio and is strobed. Change band_4k just after a strobe, or ignore one strobe within two clocks of the change. A band change costs about four output periods with no samples. The decimator keeps running while test_en is high, so its samples then carry the self-test levels and not your input.
 
 ## Self-test
 
