@@ -197,3 +197,38 @@ The modulator with its drawn first integrator, the model, the logic and the flow
      - cost
      - stability clocks one copy from a supply ramp and starts both held copies from its node voltages with uic. settling clocks its lead-in at reltol 1e-4 and its measured phases at 1e-5 from the lead-in's nodes, shown to give the same figures. The selftest deck stops once the frame is read and raises test_en from power-up. Both sign-offs run side by side. The run order follows the locked rows, so listing the longest benches first does not start them first (design notes).
      - The clean-clone CI runs on commits a4d48ba, 76da487 and d5c5514, whose stability runs printed no operating-point fallback note. The runs on 76da487 and d5c5514 took 253.2 and 268.2 CPU minutes and 56.3 and 58.7 minutes of wall time, and their selftest runs 1904 and 1938 s, over the budget and over the 30 minutes allowed a run, because each clocked run grew heavier after the redraw and the cascode change (`make convert`'s dc run at tt from 861 s of analysis on commit b811f06 to 1021 s on commit 3fdd80d); the last run, on 82515b3, took 231.2 CPU minutes and 50.7 minutes (its selftest run 1711 s), still over the budget; the README gives each bench's time from that run, and ci_cpu_time stands in signoff/pending with its analysis.
+
+Modes review
+============
+
+The plan's modes, the chopped first integrator and the sinc3 decimator, were reviewed by working their cases by hand and with an ideal-loop run before they were built. The review found right the chopper's toggle after p1 falls, the fs/2 place of the chopped offset and flicker, the symmetric estimator's cancelling of an alternating offset, and the decimator's register widths, wrap-around, droop and fs/2 null. It did not check the charge-injection residual, the chopper edges' simulation cost or the decimator's timing. Each finding's failing case was reproduced before it was mended.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - MR1
+     - Each swap moves the first OTA's own output node (about 0.28 pF of drain and overlap) across the differential output, 0.17 pC a side at the -6 dBFS peak, and with the CMFB on the OTA's side of the chopper its capacitors would swap too. A 20 fF switch of 6 to 7.6 kohm at ss_cold would put the OTA's node 0.23 V beyond the output at the slew current, near where the cascode leaves saturation.
+     - high
+     - The CMFB senses the integrator's outputs beyond the output chopper. The output stage is N 12/0.15 and P 24/0.35 um per gate, sized for at most 50 mV of drop at the slew current, and each stage is driven by four lines, break-before-make, with the p gates opening after the n gates.
+     - @@mr1@@
+   * - MR2
+     - The psrr row is a held .ac in one chopper state, and each summing node gains well junction on vdd and gate capacitance. By LR4's figures 0.75 fF more imbalance would cost about 1 dB. On the drawn block before the chopper, 0.75 fF added from sumn to vdd in a copy of the extracted netlist took the worst of 10 samples at ss_cold from 58.50 to 55.34 dB, 3.2 dB.
+     - medium
+     - The chopper is drawn mirrored about the block's axis, each right-hand device flipped, with equal stubs for each twin pair of tracks, which leaves -0.020 and -0.036 fF of imbalance to the nets held high in the psrr bench (state 1 and state 2). The psrr bench holds a copy of the integrator in each chopper state, and the row takes the worse.
+     - @@mr2@@
+   * - MR3
+     - Released when vdd settles, por_n lets the decimator's first valid sample at R = 32 take 31.8% of its weight from cycles before the loop has settled (33.9% on the decimator as built), and lets a self-test with test_en high from power-up count its first level from cycle 64.
+     - medium
+     - por_n is held low for at least 20 us (41 clocks) after vdd settles, stated with the pin, and the decimator withholds its first three samples after por_n rises or band_4k changes. With that hold the first valid sample takes none of its weight from before the loop settles (a margin of 1 clock at R = 32 and 33 at R = 64).
+     - The decimator's bench replays a por_n in mid-run bit-exact against the reference (case sinc3_por_mid), and the reset test checks the first strobe on clock 259 after release at R = 64 and a known 0 on sample and sample_valid at time zero and 1 ns after por_n falls (logic_bench and logic_reset rows, @@run@@). The datasheet gives the hold and the timing.
+   * - MR4
+     - The mode budgets took the typical white noise for the worst corner: kT alone at 85 C gives 80.9 dB in 8 kHz and 86.2 dB in 4 kHz, and the specification's 5 kHz tone lies outside the 4 kHz band.
+     - medium
+     - The rows are judged at every corner from each corner's own .noise split, through the model bench's twelve records (worst record), and the 4 kHz band takes the six records near 1 kHz.
+     - @@mr4@@

@@ -139,6 +139,13 @@ A relaxed dc run of 203 cycles took 302 to 336 CPU s (1.5 to 1.65 s a cycle), ag
 - **The shields raise the clocked summing-node common mode.** Their wiring on the top plates took it from 0.50 to 0.53 V at tt and from 0.48 to 0.52 V at ss_cold in the clocked benches. The held benches hold it at 0.45 V and do not show it. It takes about 0.07 V from the input pair's tail headroom.
 - **A behavioural source tripled the test-level bench's cost.** Gating the decision pattern with a B source took 32 CPU s for four cycles against 11.8 s with plain sources. The decision is now a chain of pulse sources in series, each cancelled by a delayed copy of itself.
 
+- **The chopper's twin tracks first differed in length.** The n twin's track sat two slots higher, so its stub ran longer beside its own switch's gate lead and took 0.06 to 0.07 fF more of each chopper line. Both twins' stubs now run to the higher slot. The same asymmetry in the switch rows had put 0.16 fF more p1eb and 0.05 fF more p2e on the n-side top plates, and fixing it raised the nominal PSRR at tt from 69.7 and 68.6 to 74.3 and 72.1 dB (the two chopper states).
+- **A chopper stage drawn in mirrored order but with every device the same way round was not symmetric.** gatep took 0.25 fF more of vdd from the PMOS body ties, and gaten 0.24 fF more of ch1b from the end devices beside its gate bars. The right-hand half of each stage is now flipped, with two inner dummies. The flipped PMOS devices then failed LVS, because the generator places a guard-ring via only where asked, so they ask for it on the right (viagl 0, viagr 100).
+- **An output-stage NMOS of L 0.15 and two fingers failed LVS** with its second gate floating. It is drawn as one finger.
+- **The chopper's gate track under the input pair put 0.26 fF more on gatep.** The chopper's gate tracks now run at the bottom of that gate section. In the NMOS channel the lowest vdd track ended at the last chopper PMOS, so only drainp's stubs crossed it (0.51 fF); vdd now runs at the top of that channel's source and drain tracks.
+- **A new shield beside foldn lost a compensation.** It removed 13 fF of foldn to ib that had offset 15.6 fF of foldp to vbpc, and the nominal PSRR at tt fell to 68.05 and 66.87 dB. The fold tracks now lie side by side between shields. topp also had 21 fF more of vdd than topn, which the chopper turns into a state-dependent term (70.9 against 64.0 dB at ss_cold), and a vss shield beside the top-source tracks brought the states to 67.4 and 66.4 dB.
+- **The chopper's wiring exceeds its summing-node budget.** Each summing node gains about 57 fF of wiring and about 93 fF in all with the devices (the psrr bench's noise gain at tt went from 1.4704 to 1.4937), against about 12 fF in the plan, which counted wells and gates only and left out the switches' channels, the OTA-side junctions and the gatep and gaten tracks that must span the input pair with shields. It lowers the feedback factor by 1.6%. Leading the input pair's gates from the centre saved only 2 fF and added 0.4 fF of tail imbalance, and was not kept. The block is 149,360 um2, 8.6% more than before.
+
 ## Model, spectrum and logic
 
 - **The first model bench read no settling error.** The waveform scan paired the last eight p2 starts with the last eight early-phase edges, and the run stops inside a p2, so every start was paired with the edge of the phase before it and every step looked too small to count. Each start is now paired with the edge that follows it. The bound on the residue over the last 40 ns of p2 reads 1e-5 to 2e-3 of the step over the corners.
@@ -161,4 +168,9 @@ A relaxed dc run of 203 cycles took 302 to 336 CPU s (1.5 to 1.65 s a cycle), ag
 - **The record bench first clocked the model at 1.5 periods a cycle.** Its loop waited three quarters of a period before each rising edge and a quarter after the falling edge. The loop now waits a quarter period, rises, waits half a period, falls and reads dout, and waits the last quarter.
 - **The model bench's in-band noise figure named the wrong quantity.** in_band_noise_uv integrated the held integrator's input-referred density over the band, which leaves out the sampled white noise that the model spreads to fs/2 and draws each cycle. It is now held_in_band_uv, and model_in_band_uv gives the model's own in-band noise (24.1 uV rms at tt against 17.9 uV for the held figure).
 - **With HOME empty, the flow's KLayout and Yosys wrote their settings into /.** The flow script points HOME at a folder inside its own work folder, so nothing is written outside it.
-
+- **Icarus 13 refuses a ref argument to a function and a variable bit-select on a queue element.** The decimator's bench keeps its case lists at module level and copies each element into a sized variable before comparing.
+- **Icarus gives no negedge event at time zero for a por_n that takes its low value in its declaration**, so the decimator's asynchronously cleared registers stayed unknown until the first clock. The reset test now assigns por_n in an initial block, as the self-test harness does.
+- **A touched source rebuilt the flow from synthesis.** Touching rtl/sinc3.sv while the flow ran made its DRC step rebuild everything, and the run took 718.6 CPU s instead of about 385. The flow of the whole digital part costs about 6.4 CPU minutes against about 70 s for the self-test logic alone, half of it in pin access.
+- **The decimator's start after por_n first lagged its start after a band change.** A two-stage synchronizer on por_n started the filter one clock later than a band change when band_4k was high at power-up. Three stages on por_n give both the same start, 4R + 3 clocks.
+- **The model ran away under overload.** With the inputs at the rails its integrator states grew to about 150 V and the level after the overload came out 4.2% FS off at ss_cold. Each state is now limited at the differential swing where the transistors saturate (CLIP1 and CLIP2, from the overload runs), with defaults that never clip, so the records of the model bench are unchanged.
+- **signoff's ngspice settings keep a deck from reporting its progress.** The settings file that signoff gives ngspice sets norefvalue, so ngspice prints no transient time, and unsetting it in the deck did not bring it back. The dc deck now has no control block: ngspice writes its raw file as the transient goes, the bench reads the last point's time from it every 5 s to report each level, and takes the bits, the supply current and the swings from the raw file at the end. The bits of a one-level run at tt came out identical to the control-block deck's, with the same 46,231 time points (main circuit, trtol 30).
