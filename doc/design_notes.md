@@ -113,6 +113,19 @@ Every level agrees within 0.00048, the lightest weight of the estimator. At ss_c
 A relaxed dc run of 203 cycles took 302 to 336 CPU s (1.5 to 1.65 s a cycle), against 2.12 s a cycle with the first clock generator. The three-level dc run (521 cycles) is therefore expected near 14 minutes, and the selftest deck (about 1014 cycles) near 26 minutes; neither was run whole with the new clock generator yet. The make targets selftest-inputs, selftest-ss-cold and dc-slow-ramp were not run, because the reference runs held the three simulation slots.
 
 
+The dc bench's truncation tolerance was then raised from ngspice's default of 7 to 30 (trtol = 30), which halved the time points of the clock generator alone (19,319 against 9,343 over 40 cycles) and of a one-level dc run at tt (90,804 against 46,231 over 201 cycles). Against the same tight reference, one level a run with the bench's own 41-cycle hold, on the circuit of commit 93600dd (`REFERENCE_PARALLEL=2 tclsh scripts/reference.tcl tt ss_cold` on commit 433f565, the tight runs' times read from their files):
+
+| Corner | Level | Tight | Relaxed, trtol 30 | Difference | Differing bits of 160 | Tight s | Relaxed s |
+|---|---|---|---|---|---|---|---|
+| tt | -0.5 | -0.50048 | -0.50048 | 0 | 0 | 1744 | 261.5 |
+| tt | 0 | -0.00048 | 0.00000 | 0.00048 | 24 | 1767 | 255.3 |
+| tt | +0.5 | 0.49952 | 0.49952 | 0 | 33 | 1813 | 240.1 |
+| ss_cold | -0.5 | -0.50048 | -0.50048 | 0 | 53 | 1844 | 215.6 |
+| ss_cold | 0 | -0.00048 | -0.00048 | 0 | 92 | 1511 | 228.9 |
+| ss_cold | +0.5 | 0.49952 | 0.49952 | 0 | 60 | 1497 | 231.6 |
+
+Every level again agrees within 0.00048, one weight of the estimator, so the dc bench and the selftest deck (whose xtrtol gives its analog devices the same tolerance) run at trtol 30. The other clocked benches keep their own settings: gear integration and vntol 1e-5 gave no fewer points, and chgtol 1e-13 was not shown safe. The comparison ran on the unchopped circuit, since the chopped one was not final when it started; the chopper adds its own edges, which this table does not cover.
+
 - **A capacitance threshold was tried as a third way to cut the sign-off's CPU time, and not taken.** Dropping the extracted coupling capacitors under 0.5 fF removes 770 of 1235, which carry 1.8% of the 6.9 pF of wiring. In a settling run at tt the figure moved from 111.24 to 111.23 ns, and the run took 242 s against 295 s for the full netlist beside it (single runs on commit b742416, four runs sharing the machine). That 18% would not bring the sign-off within its 150 CPU minutes (239 in the CI run on commit 2fd2f41), and it trades the couplings that set the PSRR, so the full extraction stays.
 
 ## Layout
