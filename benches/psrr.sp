@@ -17,6 +17,8 @@ let out_diff_1 = 1000 * (v(outp) - v(outn))
 let sum_cm_1 = (v(sump) + v(sumn)) / 2
 echo "out_diff_state1_mv = $&out_diff_1"
 echo "sum_cm_state1_v = $&sum_cm_1"
+set kept_out_diff_1 = $&out_diff_1
+set kept_sum_cm_1 = $&sum_cm_1
 
 * signal path from vref, then the supply
 alter vreference acmag = 1
@@ -52,6 +54,9 @@ echo "psrr_state1_db = $&psrr_1"
 echo "a1_error_state1_db = $&a1_error_1"
 echo "psrr_input_state1_db = $&psrr_input_1"
 echo "noise_gain_state1 = $noise_gain"
+set kept_psrr_1 = $&psrr_1
+set kept_a1_error_1 = $&a1_error_1
+set kept_psrr_input_1 = $&psrr_input_1
 
 * cross the chopper and take the same figures
 alter ech1 gain = 0
@@ -64,6 +69,8 @@ let out_diff_2 = 1000 * (v(outp) - v(outn))
 let sum_cm_2 = (v(sump) + v(sumn)) / 2
 echo "out_diff_state2_mv = $&out_diff_2"
 echo "sum_cm_state2_v = $&sum_cm_2"
+set kept_out_diff_2 = $&out_diff_2
+set kept_sum_cm_2 = $&sum_cm_2
 
 * signal path from vref, then the supply
 alter vreference acmag = 1
@@ -99,18 +106,21 @@ echo "psrr_state2_db = $&psrr_2"
 echo "a1_error_state2_db = $&a1_error_2"
 echo "psrr_input_state2_db = $&psrr_input_2"
 echo "noise_gain_state2 = $noise_gain"
+set kept_psrr_2 = $&psrr_2
+set kept_a1_error_2 = $&a1_error_2
+set kept_psrr_input_2 = $&psrr_input_2
 
-* the rows take the worse state
-let psrr_db = min(psrr_1, psrr_2)
-let a1_error_db = max(a1_error_1, a1_error_2)
-let psrr_input = min(psrr_input_1, psrr_input_2)
-let out_diff_mv = out_diff_1
-if abs(out_diff_2) > abs(out_diff_1)
-  let out_diff_mv = out_diff_2
+* the rows take the worse state, from the values kept, since each analysis starts a new plot
+let psrr_db = min($kept_psrr_1, $kept_psrr_2)
+let a1_error_db = max($kept_a1_error_1, $kept_a1_error_2)
+let psrr_input = min($kept_psrr_input_1, $kept_psrr_input_2)
+let out_diff_mv = $kept_out_diff_1
+if abs($kept_out_diff_2) > abs($kept_out_diff_1)
+  let out_diff_mv = $kept_out_diff_2
 end
-let sum_cm_v = sum_cm_1
-if abs(sum_cm_2 - 0.45) > abs(sum_cm_1 - 0.45)
-  let sum_cm_v = sum_cm_2
+let sum_cm_v = $kept_sum_cm_1
+if abs($kept_sum_cm_2 - 0.45) > abs($kept_sum_cm_1 - 0.45)
+  let sum_cm_v = $kept_sum_cm_2
 end
 echo "psrr_db = $&psrr_db"
 echo "a1_error_db = $&a1_error_db"
