@@ -192,6 +192,9 @@ let gap_a = min(ch2_on_a, ch2b_on_a) - max(ch1_off_a, ch1b_off_a)
 let gap_b = min(ch1_on_b, ch1b_on_b) - max(ch2_off_b, ch2b_off_b)
 let chop_gap_ns = 1e9 * min(gap_a, gap_b)
 
+* the leaving state's p gates open after its n gates
+let chop_p_lag_ns = 1e9 * min(ch1b_off_a - ch1_off_a, ch2b_off_b - ch2_off_b)
+
 * start after both p1 gates are off, and both gates of the entering state on before either p2e gate
 let start_a = min(ch1_off_a, ch1b_off_a) - max(p1_fall_a, p1b_rise_a)
 let start_b = min(ch2_off_b, ch2b_off_b) - max(p1_fall_b, p1b_rise_b)
@@ -219,6 +222,7 @@ echo "width_ns = $&width_ns"
 echo "edge_ns = $&edge_ns"
 echo "idd_ua = $&idd_ua"
 echo "chop_gap_ns = $&chop_gap_ns"
+echo "chop_p_lag_ns = $&chop_p_lag_ns"
 echo "chop_start_ns = $&chop_start_ns"
 echo "chop_lead_ns = $&chop_lead_ns"
 echo "chop_edge_ns = $&chop_edge_ns"
