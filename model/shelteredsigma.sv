@@ -31,6 +31,10 @@ module shelteredsigma #(
     // chopper's input-referred residual offset while it toggles, from the model bench's clocked
     // block run
     parameter real CHOP_RESIDUAL_V = 0.0,
+
+    // share of the first integrator's output that each toggle adds to it, since the OTA's own
+    // output node swaps sides, from the same run
+    parameter real CHOP_LEAK = 0.0,
     parameter real COMPARATOR_OFFSET_V = 0.0,
     parameter real PSRR_INPUT_DB = 200.0,
     parameter real VDD_NOMINAL = 1.8,
@@ -220,6 +224,7 @@ module shelteredsigma #(
         // since r is under a thousandth of v.
         v2 = POLE2 * v2 + GAIN2 * (A2 * v1 - B2 * y);
         drive = v1 + residue1(v1, vref) + (1.0 - SETTLE1_ERROR) * A1 * (x - y);
+        if (por_n === 1'b1 && chop_en === 1'b1) drive += CHOP_LEAK * v1;
         v1 = drive;
         for (int step = 0; step < 4; step++) v1 = drive - (1.0 + A1) * residue1(v1, vref);
 

@@ -638,17 +638,18 @@ proc blocks::input_density {file beta} {
 }
 
 # All block runs, turned into the model's parameters
-# Without the clocked runs, settling and the comparator are taken as ideal.
+# Without the clocked runs, the chopper, settling and the comparator are taken as ideal.
 proc blocks::parameters {dir header netlist temp_c {clocked 1}} {
     variable boltzmann
     variable fs
     variable band
     set held [held $dir $header $netlist]
-    set chopper [chopper $dir $header $netlist]
     if {$clocked} {
+        set chopper [chopper $dir $header $netlist]
         set settling [settling $dir $header $netlist]
         set comparator [comparator $dir $header $netlist]
     } else {
+        set chopper [dict create chopper_offset_uv 0.0 chopper_rest_offset_uv 0.0 chopper_leak_ppm 0.0]
         set settling [dict create settle1_error 0.0 settle2_error 0.0]
         set comparator [dict create comparator_offset_mv 0.0]
     }
@@ -711,6 +712,7 @@ proc blocks::parameters {dir header netlist temp_c {clocked 1}} {
         comparator_offset_mv [dict get $comparator comparator_offset_mv] \
         chopper_offset_uv [dict get $chopper chopper_offset_uv] \
         chopper_rest_offset_uv [dict get $chopper chopper_rest_offset_uv] \
+        chopper_leak_ppm [dict get $chopper chopper_leak_ppm] \
         offset1_mv [dict get $held out_diff_mv] \
         out_diff_mv [dict get $held out_diff_mv] \
         out2_diff_mv [dict get $held out2_diff_mv] \

@@ -65,6 +65,8 @@ proc model::parameters {figures vdd} {
         SETTLE1_ERROR [dict get $figures settle1_error] \
         SETTLE2_ERROR [dict get $figures settle2_error] \
         OFFSET1_V [expr {1e-3 * [dict get $figures offset1_mv]}] \
+        CHOP_RESIDUAL_V [expr {1e-6 * [dict get $figures chopper_offset_uv]}] \
+        CHOP_LEAK [expr {1e-6 * [dict get $figures chopper_leak_ppm]}] \
         COMPARATOR_OFFSET_V [expr {1e-3 * [dict get $figures comparator_offset_mv]}] \
         PSRR_INPUT_DB [dict get $figures psrr_input_db] \
         VDD_NOMINAL $vdd \
