@@ -192,10 +192,10 @@ chopper-residual: all $(LONG)/long.toml
 	signoff sim $(LONG)/long.toml chopper --corner tt,ss_cold,ff_hot --samples 0 --out $(LONG)/chopper
 
 # Overload: inp and inn at the rails (twice full scale) for 64 cycles with the chopper toggling, then
-# -0.5 FS decoded as in the dc bench, at tt and ss_cold side by side, outside CI. integ1's layout
-# predates its chopper, so every block is simulated from its schematic.
+# -0.5 FS decoded as in the dc bench, at tt and ss_cold side by side, outside CI, on the extracted
+# first integrator (OVERLOAD_FLAGS=--schematic runs every block from its schematic)
 .PHONY: overload
-OVERLOAD_FLAGS ?= --schematic
+OVERLOAD_FLAGS ?=
 
 $(LONG)/overload.toml: Makefile
 	@mkdir -p $(LONG)
@@ -205,11 +205,11 @@ $(LONG)/overload.toml: Makefile
 	  '[[bench]]' 'name = "dc_overload_control"' "command = \"env DC_LEAD='-0.5 64' DC_LEVELS=-0.5 tclsh benches/dc.tcl\"" \
 	  'cell = ["integ1", "integ2", "comparator", "clockgen", "bias", "chopclock"]' 'minutes = 60' >$@
 
-overload: netlist rtl $(LONG)/overload.toml
+overload: all $(LONG)/overload.toml
 	signoff sim $(LONG)/overload.toml dc_overload --corner tt,ss_cold -j 2 --samples 0 $(OVERLOAD_FLAGS) --out $(LONG)/overload | tee $(LONG)/overload.log
 	tclsh scripts/overload_check.tcl $(LONG)/overload 1.5 tt ss_cold
 
 # The same plan with the lead at -0.5 FS, no overload, at tt: what the loop decodes without one
 .PHONY: overload-control
-overload-control: netlist rtl $(LONG)/overload.toml
+overload-control: all $(LONG)/overload.toml
 	signoff sim $(LONG)/overload.toml dc_overload_control --corner tt --samples 0 $(OVERLOAD_FLAGS) --out $(LONG)/overload_control
