@@ -58,6 +58,10 @@ The clock generator and comparator benches gave these figures on the schematic. 
 
 Every crossing meets the project's rows (3 ns, 2 ns, 230 ns, 20 ns, 10 mV, 40 kohm). The RC sets the delay, so the resistor corner moves the clock timing more than the transistors do, and ff_hot with low passives stays the tightest case.
 
+- **The chopper leaked in proportion to the output.** With both stages on the same four lines, the output stage's n devices (channel near 0.9 V) turned off before the input stage's (channel at 0.45 V) on the falling edge, and their output-dependent channel charge kicked the summing nodes (-20 mV at -0.25 V of output) while the OTA's gates were still attached. The gates carried that charge to the other side: a leak of 4720 ppm a cycle at tt, and a self-test level error of 0.504% FS on the schematic, over its 0.5% limit. The drive now opens the p gates 0.24 to 0.46 ns after the n gates (a delay cell and a NOR a line), so the larger p charge arrives once the gates are cut off. The leak fell to 1052 ppm at tt (211 at ss_cold, 1090 at ff_hot) and the level error to 0.389% FS at tt on the schematic. Separate lines for the two stages, the input stage opening first, would remove the rest, at the cost of new ports of integ1 and another redraw. The model takes the leak and the chopper's residual offset from the chopper block run.
+- **Stronger n-line drivers toggled the chopper in the middle of p1.** With buf_8 cells on the n lines the chopper run toggled once inside p1. It was not diagnosed, and buf_4 cells are kept.
+- **The settling step was first read from the wrong start.** Read from the output as p2 rises, a -450 mV step measured -240 mV, because the toggle had just collapsed the OTA's own output node. The step is read from the output as p1 falls.
+- **The comparator decided again at the toggle in the first drive.** On the schematic at tt, with the first drive, dout switched about 250 ns into the cycle instead of 14 ns in 20 of 128 decoded cycles of the overload's control run, within the same nanosecond as ch1 fell, and the level after a 64-cycle lead at -0.5 FS decoded 10.38% FS off. With the p gates delayed, the dc bench's -0.5 FS level at tt decoded -0.50096 on the schematic (a one-level run of the drive of commit d23ebfb).
 ## Benches
 
 - **A transmission gate is not a listed cell**, so a bench that instantiates it alone finds no subcircuit. The switch bench includes the gate's netlist itself.
