@@ -1,15 +1,16 @@
 # shelteredsigma
 
-shelteredsigma is a second-order, 1-bit, fully differential switched-capacitor delta-sigma modulator for a microcontroller's general-purpose ADC, on SKY130 at 1.8 V. Two delaying switched-capacitor integrators in the Boser-Wooley loop give Y = z^-2 X + (1 - z^-1)^2 E at a 2.048 MHz clock, an oversampling ratio of 128 over an 8 kHz band. Full scale is ±0.9 V differential about a 0.9 V common mode, set by a 0.9 V reference from the bench. A production test mode lets a tester raise one pin and read pass or fail on three internal levels, with only the clock and the reference applied.
+shelteredsigma is a second-order, 1-bit, fully differential switched-capacitor delta-sigma modulator for a microcontroller's general-purpose ADC, on SKY130 at 1.8 V, with its first amplifier chopped and a sinc3 decimator behind it. Two delaying switched-capacitor integrators in the Boser-Wooley loop give Y = z^-2 X + (1 - z^-1)^2 E at a 2.048 MHz clock, an oversampling ratio of 128 over an 8 kHz band. The decimator gives 20-bit samples at 64 kS/s for the 8 kHz band, or at 32 kS/s for a 4 kHz band (band_4k high). Full scale is ±0.9 V differential about a 0.9 V common mode, set by a 0.9 V reference from the bench. A production test mode lets a tester raise one pin and read pass or fail on three internal levels, with only the clock and the reference applied.
 
 ```
- inp,inn ──► integ1 ──► integ2 ──► comparator ──► y, yb ──► buffer ──► dout
-              ▲  ▲        ▲            │  decides early in p1
-              │  └────────┴─── y, yb ──┘  reference feedback in p2
+ inp,inn ──► integ1 (ota1 chopped) ──► integ2 ──► comparator ──► y, yb ──► buffer ──► dout ──► sinc3 ──► sample[19:0], sample_valid
+              ▲  ▲  ▲                    ▲            │  decides early in p1                           ▲ band_4k
+              │  │  └─ ch1, ch1b, ch2, ch2b ◄── chopclock (divide-by-two as p1 falls) ◄── chop_en, por_n
+              │  └───────────────────────┴─── y, yb ──┘  reference feedback in p2
  tm,apos,aneg ┘  test levels on half A of Cs1
  clk ──► clockgen ──► p1, p1e, p2, p2e and complements, to every block
  bias (beta multiplier on res_high_po, own start-up) ──► ib1, ib2
- selftest (SystemVerilog) ◄── dout, por_n ; ──► tm, apos, aneg, test_done, test_pass, test_sdo
+ digital (SystemVerilog: selftest and sinc3) ◄── dout, por_n, test_en, band_4k ; ──► tm, apos, aneg, test_done, test_pass, test_sdo, sample, sample_valid
 ```
 
 ## Results
