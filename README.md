@@ -83,21 +83,21 @@ The shelteredsigma spec check took 2742 s of wall time and its planted faults 27
 
 ## Running it
 
-The main job converts the three DC levels (-0.5, 0 and +0.5 of full scale) on transistors at the typical corner and prints the decoded levels, the worst error, the peak swing of each integrator and the supply current. It then runs the real-number model at the same corner, from its own block runs, and prints the model's levels beside the transistors'. It simulates the extracted first integrator and the other blocks' schematics. `make convert` on commit 3fdd80d took 1021 s of analysis on one core at tt, about 19 minutes of wall time in all with the model's block runs, and decoded the levels within 0.048% FS, with the model within 0.096% FS of them:
+The main job converts the three DC levels (-0.5, 0 and +0.5 of full scale) on transistors at the typical corner, with the chopper toggling, and prints the decoded levels, the worst error, the peak swing of each integrator and the supply current. It then runs the real-number model at the same corner, from its own block runs, and prints the model's levels beside the transistors'. It simulates the extracted first integrator and the other blocks' schematics, and reports each level as the transient starts and ends it:
 
 ```
 make convert
 ```
 
-The project's tests (the DC estimator against bitstreams of known density, the spectral measurement against numpy-made spectra, the finger merge, and the self-test logic in Icarus, alone and around the model) run with:
+The project's tests (the DC estimator against bitstreams of known density, the spectral measurement against numpy-made spectra, the raw file reader, the finger merge, the decimator bit-exact against its reference cases, the decimation tool, the model's parts and the self-test logic in Icarus, alone and around the model) run with:
 
 ```
 make test
 ```
 
-`make spectrum` runs the model bench at tt, with its parameters from that corner's block runs, and prints the worst SNDR of six -6 dBFS records and the largest in-band spur with a 20 mV, 5 kHz tone on vdd, in about two minutes. `make plots` draws the datasheet's plots from a model run at tt, the model's DC sweep and the last `make convert`, with matplotlib in a virtual environment under build/.
+`make spectrum` runs the model bench at tt and prints each record's SNDR from its bits and after the decimator in both bands as it goes, and the largest in-band spur with a 20 mV, 5 kHz tone on vdd. `make plots` draws the datasheet's plots from a model run at tt, the model's DC sweep and the last `make convert`, with matplotlib in a virtual environment under build/.
 
-`make all` netlists the xschem leaf cells into build/xschem, draws the first integrator into build/layout/integ1.gds, extracts it into build/layout/integ1_merged.spice (signoff's extraction, matched against the schematic, with each set of parallel fingers merged into one device by scripts/merge_parallel.tcl), and compiles the self-test logic for ngspice's d_cosim. `.ci/run` installs what it uses, builds everything, runs the tests, runs `signoff run` on every configuration in signoff/, and prints signoff/pending. Runs outside CI are make targets: `make crossings` (each block's short benches at the crossings of the ranges, written to doc/crossings.md), `make reference` (the relaxed simulator settings against reltol 1e-5 at a 1 ns step), `make selftest-ss-cold`, `make dc-slow-ramp`, `make selftest-inputs`, `make ideal-sndr` (the model's SNDR records with no device effects, and with the sampling kT/C alone, about two minutes), `make selftest-product` (the product build of the logic, 1024 cycles a level and a 3% window, on the extracted block at tt, about two hours) and `make picture` (doc/integ1_layout.png, drawn by KLayout from the GDS).
+`make all` netlists the xschem leaf cells into build/xschem, draws the first integrator into build/layout/integ1.gds, extracts it into build/layout/integ1_merged.spice (signoff's extraction, matched against the schematic, with each set of parallel fingers merged into one device by scripts/merge_parallel.tcl), and compiles the self-test logic for ngspice's d_cosim. `.ci/run` installs what it uses, builds everything, runs the tests, runs `signoff run` on every configuration in signoff/, and prints signoff/pending. Runs outside CI are make targets: `make crossings` (each block's short benches at the crossings of the ranges, written to doc/crossings.md), `make reference` (the relaxed simulator settings against reltol 1e-5 at a 1 ns step), `make overload` and `make overload-control` (the inputs at the rails for 64 cycles, then -0.5 FS, at tt and ss_cold, and the same plan without the overload), `make mode-change` (the decimated output across a chop_en change, on the model), `make chopper-residual` (the chopper's residual offset and leak at each corner), `make dc-chop-mismatch` (the three mismatch samples of the dc bench with the chopper toggling and resting), `make selftest-ss-cold`, `make dc-slow-ramp`, `make selftest-inputs`, `make ideal-sndr` (the model's SNDR records with no device effects, and with the sampling kT/C alone), `make selftest-product` (the product build of the logic, 1024 cycles a level and a 3% window, on the extracted block at tt) and `make picture` (doc/integ1_layout.png, drawn by KLayout from the GDS).
 
 ## Tools
 
@@ -108,13 +108,13 @@ The project needs these tools, all of them on the chip machine image:
 | signoff | the project's sign-off: every bench, corner and mismatch sample, judged against the specification's limits |
 | ngspice 45 (with XSPICE d_cosim) | every simulation |
 | xschem | netlists of the leaf cells |
-| Icarus Verilog 13 | the self-test logic, alone and inside ngspice |
+| Icarus Verilog 13 | the self-test logic and the decimator, alone and inside ngspice, and the model |
 | Magic with the sky130A technology | the first integrator's layout script, and its extraction inside signoff |
 | KLayout (through its Python module) | the layout picture, and DRC inside signoff |
 | tclsh 8.6 with tcllib | the DC estimator, the spectral measurement, the model and dc benches, the crossing table and the tests |
-| OpenROAD-flow-scripts with OpenROAD and Yosys (read_slang), under $FLOW_HOME | the self-test logic from RTL to a routed layout at the slow and fast corners |
+| OpenROAD-flow-scripts with OpenROAD and Yosys (read_slang), under $FLOW_HOME | the digital part (self-test logic and decimator) from RTL to a routed layout at the slow and fast corners |
 | the sky130A PDK under $PDK_ROOT | device models, sky130_fd_sc_hd cells and their Liberty |
-| python3 with numpy, and matplotlib from PyPI | the test cases' generators, and the datasheet plots (`make plots` installs matplotlib in build/) |
+| python3 with numpy, and matplotlib from PyPI | the test cases' generators (CI runs none of them), and the datasheet plots (`make plots` installs matplotlib in build/) |
 
 `signoff run signoff/shelteredsigma.toml` and `signoff run signoff/integ1.toml` each end in one verdict line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is listed in signoff/pending, which .ci/run prints.
 
@@ -123,13 +123,13 @@ The project needs these tools, all of them on the chip machine image:
 | Folder | Contents |
 |---|---|
 | xschem | leaf cells: bias, ota1, ota2, cmfb, tgate, comparator, clockgen |
-| spice | integ1, integ2 and the modulator, hand-written SPICE |
+| spice | integ1 with its chopper, integ2, the chopper's clock and the modulator, hand-written SPICE |
 | layout | the first integrator's Magic script and its picture script |
-| rtl | the self-test logic |
+| rtl | the self-test logic, the sinc3 decimator and the digital top that holds both |
 | model | the real-number SystemVerilog model of the modulator |
-| flow | the self-test logic's OpenROAD configuration, constraints and flow script |
+| flow | the digital part's OpenROAD configuration, constraints and flow script |
 | benches | sign-off benches: dc, model, logic, ota1_gain, ota2_gain, settling, psrr, stability, startup, selftest, test_levels, switch, clockgen, comparator, and the model's record bench |
-| scripts | the DC estimator, the spectral measurement, the model's block runs and record runs, the DC sweep, the merge of parallel fingers in the extracted netlist, the reference comparison, the SNDR of the loop alone and the bench time table |
+| scripts | the DC estimator, the spectral measurement, the model's block runs and record runs, the DC sweep, the merge of parallel fingers in the extracted netlist, the reference comparison, the SNDR of the loop alone, the decimation tool, the raw file reader, the overload figures, the chop_en change and the bench time table |
 | tests | the test command, its cases and their generators, the logic testbenches and the planted faults |
 | crossings | the configuration of the crossings of the specification's ranges and its table script |
 | signoff | the sign-off configuration, the locked limits and the pending list |
