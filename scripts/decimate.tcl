@@ -3,29 +3,7 @@
 namespace eval decimate {
     variable root [file dirname [file dirname [file normalize [info script]]]]
 }
-
-# Read a bitstream file, one bit a line, '#' lines and blank lines skipped
-proc decimate::read_bits {path} {
-    if {![file readable $path]} {
-        error "decimate: cannot read '$path'"
-    }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-
-    set bits {}
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} continue
-        if {$line ne "0" && $line ne "1"} {
-            error "decimate: $path line $number holds '$line', not a bit"
-        }
-        lappend bits $line
-    }
-    return $bits
-}
+source [file join $decimate::root scripts dcest.tcl]
 
 # Number of valid samples a record of a given length gives
 # Sample k covers bits R (k + 1) - 1 to R (k + 4) - 4 of the record, so the bits before
@@ -42,7 +20,9 @@ proc decimate::run {path band {output ""} {work ""}} {
     if {$band ne "0" && $band ne "1"} {
         error "decimate: band '$band' is not 0 (R = 32) or 1 (R = 64)"
     }
-    set bits [read_bits $path]
+    if {[catch {dcest::read_bits $path} bits]} {
+        error "decimate: $bits"
+    }
     set expected [sample_count [llength $bits] $band]
     if {$expected == 0} {
         error "decimate: $path holds [llength $bits] bits, too few for one valid sample at band $band"
