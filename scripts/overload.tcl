@@ -20,35 +20,6 @@ proc overload::lead {text} {
     return [list $level $cycles]
 }
 
-# Read the integrators' outputs from wrdata: time, out1p, out1n, out2p, out2n, each with its time
-proc overload::read_outputs {file} {
-    if {![file readable $file]} {
-        error "overload: cannot read '$file'"
-    }
-    set handle [open $file r]
-    set rows {}
-    while {[gets $handle line] >= 0} {
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] == 0} continue
-        if {[llength $fields] != 8} {
-            close $handle
-            error "overload: line of [llength $fields] fields in $file, 8 expected: $line"
-        }
-        foreach field $fields {
-            if {![string is double -strict $field]} {
-                close $handle
-                error "overload: unreadable line in $file: $line"
-            }
-        }
-        lappend rows [lmap index {0 1 3 5 7} {lindex $fields $index}]
-    }
-    close $handle
-    if {[llength $rows] < 2} {
-        error "overload: $file holds no data"
-    }
-    return $rows
-}
-
 # Peak differential swing and common-mode range of each integrator between two times
 proc overload::window {rows from to} {
     set found 0

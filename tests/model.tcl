@@ -271,19 +271,19 @@ fails_with "limit of no swing" {overload::clip_parameters {out1_overload_state_v
 # Outputs that step through a run: 0.2 and 0.1 V at rest, 1.3 and 1.2 V saturated in cycles 2 to 4,
 # back to rest from cycle 8, with common modes of 0.9 V and 0.95 V
 proc outputs_rows {} {
-    set lines {}
+    set rows {}
     set period 1e-6
     for {set step 0} {$step < 40} {incr step} {
         set time [expr {$step * 0.25 * $period}]
         set cycle [expr {$step / 4}]
         lassign [expr {$cycle >= 2 && $cycle < 5 ? {1.3 1.2} : ($cycle >= 5 && $cycle < 8 ? {-0.7 0.4} : {0.2 0.1})}] first second
         set cm1 [expr {$cycle >= 2 && $cycle < 5 ? 0.7 : 0.9}]
-        lappend lines [format "%g %g %g %g %g %g %g %g" $time [expr {$cm1 + $first / 2}] $time [expr {$cm1 - $first / 2}] \
-            $time [expr {0.95 + $second / 2}] $time [expr {0.95 - $second / 2}]]
+        lappend rows [list $time [expr {$cm1 + $first / 2}] [expr {$cm1 - $first / 2}] \
+            [expr {0.95 + $second / 2}] [expr {0.95 - $second / 2}]]
     }
-    return "[join $lines \n]\n"
+    return $rows
 }
-set rows [overload::read_outputs [scratch outputs.txt [outputs_rows]]]
+set rows [outputs_rows]
 set figures [overload::figures $rows 0.0 1e-6 10 2 5 3]
 result "saturated swings" [expr {[near [dict get $figures out1_overload_peak_v] 1.3 1e-9] && [near [dict get $figures out2_overload_peak_v] 1.2 1e-9]}] $figures
 result "common mode through the overload" [expr {[near [dict get $figures out1_overload_cm_low_v] 0.7 1e-9] && [near [dict get $figures out2_overload_cm_high_v] 0.95 1e-9]}] $figures
@@ -292,9 +292,6 @@ result "saturated states" [expr {[near [dict get $figures out1_overload_state_v]
 result "swings once decoded" [expr {[near [dict get $figures out1_decoded_peak_v] 0.2 1e-9] && [near [dict get $figures out1_decoded_state_v] 0.2 1e-9]}] $figures
 # The value held in cycle c is the state after cycle c - 1, so cycles 5 and 6 leave states of -0.7 V.
 result "recovery counted from the overload's end" [expr {[dict get $figures recovery_cycles] == 2}] $figures
-fails_with "outputs missing" [list overload::read_outputs [file join $scratch no_such_outputs.txt]] "cannot read"
-fails_with "outputs short of a column" [list overload::read_outputs [scratch outputs_short.txt "0 1 0 1 0 1 0\n1 1 1 1 1 1 1\n"]] "8 expected"
-fails_with "outputs garbled" [list overload::read_outputs [scratch outputs_garbled.txt [string map {"e-06" "e-O6"} [outputs_rows]]]] "unreadable"
 fails_with "window outside the run" [list overload::window $rows 1.0 2.0] "no time point"
 fails_with "states outside the run" [list overload::state_figures [lrepeat 6 {0.1 0.1}] 2 5 3] "outside"
 fails_with "model states garbled" [list overload::read_states [scratch states_garbled.txt "0.1 0.2\n0.1\n"]] "not two voltages"
