@@ -26,7 +26,7 @@ proc setting {name default} {
 }
 
 # Simulator settings, relaxed unless a reference run asks for tight ones
-set options [setting DC_OPTIONS "reltol=1e-4 klu trtol=30"]
+set options [setting DC_OPTIONS "reltol=1e-4 klu"]
 set max_step [setting DC_MAX_STEP 20n]
 set ramp [setting DC_RAMP 1e-6]
 set chop [setting DC_CHOP 1]

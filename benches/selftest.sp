@@ -52,7 +52,7 @@ rapos apos_out apos 200
 raneg aneg_out aneg 200
 
 * The relaxed settings decode the same levels as reltol 1e-5 at a 1 ns step, as the design notes record.
-.options reltol=1e-4 klu trtol=30
+.options reltol=1e-4 klu
 .ic v(xmod.y)=0 v(xmod.yb)={vdd}
 .tran 1n {t_stop} 0 20n
 .save v(clk) v(dout) v(tm) v(apos) v(aneg) v(test_done) v(test_pass) v(test_sdo) i(vsupply)
@@ -61,8 +61,8 @@ raneg aneg_out aneg 200
 .control
 set num_threads=1
 
-* Keep the dc bench's truncation tolerance. XSPICE devices cut it to 1 otherwise, which doubles the time points.
-set xtrtol=30
+* Keep the analog truncation tolerance. XSPICE devices cut it to 1 otherwise, which doubles the time points.
+set xtrtol=7
 run
 let half = 0.5 * vecmax(v(clk))
 let count = vecmax(v(count_value))

@@ -11,7 +11,7 @@ set length 128
 set parallel [expr {[info exists env(REFERENCE_PARALLEL)] ? $env(REFERENCE_PARALLEL) : 3}]
 set settings {
     tight   {reltol=1e-5} 1n
-    relaxed {reltol=1e-4 klu trtol=30} 20n
+    relaxed {reltol=1e-4 klu} 20n
 }
 
 # List one run for each corner, level and setting, the long tight runs first
