@@ -15,42 +15,40 @@ shelteredsigma is a second-order, 1-bit, fully differential switched-capacitor d
 
 ## Results
 
-Both configurations simulate the first integrator from its drawn layout, extracted with capacitance only, and every other block from its schematic. The layout passes signoff's DRC check in KLayout and Magic with no violation (its density and antenna rules were not run on this block) and matches the schematic in LVS, and its area is 137,530 um2. For simulation, the extracted netlist has each set of parallel fingers merged into one device. Unless a row names another run, the figures come from `.ci/run` on a clean clone of commit 76da487 (2026-12-24), with an empty HOME. It ended SIGNOFF PASS on signoff/shelteredsigma.toml, with all 41 specification and project rows of the models configuration met and the three planted faults of that configuration caught, and SIGNOFF OPEN on signoff/integ1.toml, where the only open item is int1_settling_drawn (its deck's clock generator, bias and second integrator are not drawn) and the planted swapped-unit fault is caught by LVS. The later clean-clone runs on commits d5c5514 and 82515b3 printed the same figure in every row and ended the same way. Mismatch rows use fixed seeds. The real-number model takes its parameters from its own block runs on the extracted first integrator at each corner. The datasheet (doc/datasheet.md) gives the same figures as a user guide. signoff/pending lists every open item.
+Both configurations simulate the first integrator, with its chopper, from its drawn layout, extracted with capacitance only, and every other block from its schematic. The layout passes signoff's DRC check in KLayout and Magic with no violation (its density and antenna rules were not run on this block) and matches the schematic in LVS, and its area is 149,360 um2. For simulation, the extracted netlist has each set of parallel fingers merged into one device. Every figure is taken with the chopper toggling, the product's default, unless a row says otherwise.
+
+The figures come from `.ci/run` on a clean clone of commit 1041a6f (2026-12-24), with an empty HOME, unless a row names another run. That run did not end: it was stopped 62 minutes in, in its faults stage, once its dc figures showed that the truncation tolerance of 30 it gave the dc bench and the selftest deck had broken the chopped loop (the chopper clock's flop flipped inside one long time step, so ±0.5 FS decoded as ±0.384 at ff_hot and the mismatch samples read 8 to 10% FS off). Its dc and selftest figures are therefore not given, and the tolerance is back at ngspice's default from commit 8d0b9a4. Every other bench keeps its own settings, and every other row of the run was met, including integ1's DRC, LVS, extraction and its planted swapped-unit fault. No clean-clone run has yet ended on the chopped design, so the sign-off's verdict on it is not yet known: signoff/pending lists that (final_ci_run) and every other open item. Mismatch rows use fixed seeds. The real-number model takes its parameters from its own block runs on the extracted first integrator at each corner. The datasheet (doc/datasheet.md) gives the same figures as a user guide.
 
 | Row | Limit | Source | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| DC level error at -0.5, 0, +0.5 FS (% FS) | at most 1.5 | extracted integ1 | 0.048 | 0.048 | 0.048 |
-| DC level error, 3 mismatch samples at tt (% FS) | at most 1.5 | extracted integ1 | 0.481 (worst, sample 1) | | |
-| Supply current while converting (mA) | at most 0.55 at tt | extracted integ1 | 0.394 | 0.273 | 0.548 (not judged) |
-| Peak differential swing of the first and second integrator while converting (V) | | extracted integ1 | 0.614, 0.398 | 0.683, 0.474 | 0.602, 0.387 |
-| First integrator settling to 0.1% (ns) | at most 180 | extracted integ1 | 119.07 | 108.26 | 121.50 |
-| Bias settling after 1 us and 1 ms ramps (us) | at most 20 | schematic bias, extracted integ1 as load | 1.14 | 2.86 | 0.76 |
+| DC level error, one-level runs at +0.5 FS at the default tolerance, commit 8d0b9a4 (% FS) | at most 1.5 | extracted integ1 | 0.096 (mismatch sample 1: 0.096) | not run | 0.144 |
+| Supply current while converting (mA) | at most 0.55 at tt | extracted integ1 | not measured at the default tolerance | | |
+| First integrator settling to 0.1% (ns) | at most 180 | extracted integ1 | 119.29 | 117.60 | 121.83 |
+| Drop across the output chopper at the slew current (mV) | at most 50 | extracted integ1 | 10.82 | 29.97 | 7.94 |
+| Bias settling after 1 us and 1 ms ramps (us) | at most 20 | schematic bias, extracted integ1 as load | 1.16 | 2.84 | 0.75 |
 | First OTA DC gain (dB) | at least 60 | extracted integ1 | 69.24 | 69.99 | 67.78 |
 | First OTA gain at 0.71 V and at 0.81 V output (dB) | at least 60 | extracted integ1 | 67.71, 66.79 | 68.78, 67.98 | 64.83, 62.40 |
 | Second OTA gain at 0.49 V and at 0.59 V output (dB) | at least 60 | schematic integ2, extracted integ1 | 69.41, 68.87 | 70.06, 69.65 | 67.24, 65.76 |
-| First OTA PSRR, worst of 10 samples (dB) | at least 45 (stretch 55, met) | extracted integ1 | 61.10 | 58.50 | 61.65 |
-| psrr bench's vref gain against a1 = 1/4, worst of 10 samples (dB) | at most 0.1 | extracted integ1 | 0.071 | 0.057 | 0.092 |
-| Held output offset in the psrr bench, 30 samples (mV) | within 10 | extracted integ1 | -1.92 to 2.82 over all corners | | |
-| Self-test level error through half A against the same level at the input (% FS) | at most 0.5 | extracted integ1 | 0.037 | 0.025 | 0.045 |
-| Stability: overshoot of int1 dm, int1 cm, int2 dm, int2 cm steps, worse of p1 and p2 (%) | at most 5, 10, 5, 10 | extracted integ1 | 0.0005, 0, 0.0009, 0.72 | 0.0015, 0.098, 0, 0.71 | 0, 0.0022, 0.0015, 0.69 |
-| Clock non-overlap (ns) | at least 3 | schematic | 5.71 | 8.68 | 4.26 |
-| Early phase lead (ns) | at least 2 | schematic | 5.43 | 8.64 | 4.15 |
-| Narrowest phase (ns) | at least 230 | schematic | 238.1 | 234.9 | 239.6 |
+| First OTA PSRR, worse chopper state, worst of 10 samples (dB) | at least 45 (stretch 55, met) | extracted integ1 | 58.71 | 55.39 | 60.14 |
+| psrr bench's vref gain against a1 = 1/4, worst of 10 samples (dB) | at most 0.1 | extracted integ1 | 0.071 | 0.056 | 0.091 |
+| Self-test level error through half A against the same level at the input (% FS) | at most 0.5 | extracted integ1 | 0.031 | 0.019 | 0.031 |
+| Stability: overshoot of int1 dm, int1 cm, int2 dm, int2 cm steps, worst of p1 and p2 in both chopper states (%) | at most 5, 10, 5, 10 | extracted integ1 | 0.0002, 0.0019, 0.0011, 0.75 | 0, 0.25, 0.0003, 0.75 | 0.0016, 0.0023, 0.0019, 0.71 |
+| Clock non-overlap, early phase lead, narrowest phase (ns) | at least 3, 2, 230 | schematic | 5.71, 5.43, 238.1 | 8.68, 8.64, 234.9 | 4.26, 4.15, 239.6 |
+| Chopper: break-before-make gap, p-gate lag, start after p1, lead before p2e (ns) | at least 0.1, 0.1, 0, 1 | schematic | 0.356, 0.284, 0.538, 4.61 | 0.632, 0.465, 0.898, 6.83 | 0.276, 0.236, 0.408, 3.42 |
 | Worst switch on-resistance (kohm) | at most 40 | schematic | 2.14 | 7.62 | 1.47 |
-| Comparator decision on 1 mV (ns) | at most 20 | schematic | 3.36 | 4.11 | 2.95 |
-| Comparator kickback (mV) | at most 10 | schematic | 2.77 | 1.54 | 3.27 |
-| Comparator offset, 8 samples at tt (mV) | at most 20 | schematic | 13.15 at worst (sample 4) | | |
-| Self-test pass, 256 cycles a level, 5% window | pass | extracted integ1 | pass | | |
-| Self-test, product build: 1024 cycles a level, 3% window | pass | extracted integ1 | pass (counts 256, 512, 768) | | |
-| SNDR at -6 dBFS in 8 kHz, worst of 3 bins near 5 kHz and 3 near 1 kHz, 2 starting states each (dB) | at least 78 (stretch 84, missed and out of reach, see signoff/pending) | model | 79.45 | 80.38 | 79.61 |
-| In-band spur from a 20 mV-peak, 5 kHz tone on vdd, worst of 5 samples (dBFS) | at most -70 | model | -94.65 | -93.67 | -95.30 |
-| Model against transistors, decoded level at -0.5, 0, +0.5 FS (% FS) | at most 0.5 | model and extracted integ1 | 0.096 | 0.048 | 0.048 |
-| Model's held output offset, 15 samples (mV) | within 10 | extracted integ1 | -1.79 to 1.89 over all corners | | |
-| In-band noise change, scaffold at 30 and at 300 Gohm (%) | at most 1 | extracted integ1 | 0.005 | 0.003 | 0.020 |
+| Comparator decision on 1 mV (ns), kickback (mV) | at most 20, 10 | schematic | 3.36, 2.77 | 4.11, 1.54 | 2.95, 3.27 |
+| Comparator offset, 8 samples at tt (mV) | at most 20 | schematic | 13.15 at worst | | |
+| Self-test pass, 256 cycles a level, 5% window | pass | schematic, on the chopper's branch | pass (counts 64, 127, 192) | | |
+| SNDR at -6 dBFS in 8 kHz, chopped, worst of 3 bins near 5 kHz and 3 near 1 kHz, 2 starting states each (dB) | at least 78, project row 81 (stretch 84, out of reach, see signoff/pending) | model | 81.61 | 82.29 | 81.55 |
+| SNDR at -6 dBFS in 8 kHz, chop_en low, same records (dB) | at least 78 | model | 80.20 | | |
+| SNDR at -6 dBFS in 4 kHz after the decimator at R = 64, worst of the 6 records near 1 kHz (dB) | at least 86 | model and decimator RTL | 87.94 | 88.25 | 87.31 |
+| Decimated against own-bits SNDR, largest difference in 8 kHz and in 4 kHz (dB) | at most 0.5 | model and decimator RTL | 0.283, 0.270 | 0.443, 0.242 | 0.357, 0.273 |
+| In-band spur from a 20 mV-peak, 5 kHz tone on vdd, worst of 5 samples (dBFS) | at most -70 | model | -93.94 | -97.57 | -94.70 |
+| Model's held output offset, 15 samples (mV) | within 10 | extracted integ1 | -1.91 to 1.71 over all corners | | |
+| In-band noise change, scaffold at 30 and at 300 Gohm (%) | at most 1 | extracted integ1 | 0.005 | 0.003 | 0.046 |
 | res_high_po noise over sqrt(4kTR) | 0.9 to 1.1 | schematic | 1.000 | 1.000 | 1.000 |
-| Self-test logic bench around the model, failed checks; unknown outputs after reset | 0; 0 | RTL and model | 0; 0 | | |
-| Self-test logic after the OpenROAD flow: worst setup and hold slack at the slow and fast Liberty corners with a 5% derate (ns), routing and antenna violations | at least 0, at least 0, 0 | routed layout | 194.75, 0.271, 0 | | |
-| Planted faults caught: startup_cut (bias_startup), window_sign (logic_bench), input_well_one_side (supply_spur, 15 of 15 runs from -34.48 to -33.17 dBFS in the faults check of the clean-clone run on commit 82515b3), swapped_unit (LVS of integ1) | all | | 4 of 4 | | |
+| Logic bench around the model, with the decimator bit-exact on 11 cases, failed checks; unknown outputs after reset | 0; 0 | RTL and model | 0; 0 | | |
+| Digital part (self-test logic and decimator) after the OpenROAD flow: worst setup and hold slack at the slow and fast Liberty corners with a 5% derate (ns), routing and antenna violations | at least 0, at least 0, 0 | routed layout | 195.07, 0.196, 0 | | |
 
 The product self-test row is `make selftest-product` on commit a4d48ba, whose circuits, layout script, logic and selftest deck are those of commit 76da487 (doc/crossings.md). The specification also asks for the first OTA's gain on the schematic. `signoff sim signoff/shelteredsigma.toml ota1_gain --corner tt,ss_cold,ff_hot --samples 0 --schematic` on commit 3fdd80d gave 68.72, 69.42 and 67.47 dB at zero output, 67.03, 68.05 and 64.20 dB at 0.71 V, and 66.01, 67.14 and 61.38 dB at 0.81 V (tt, ss_cold, ff_hot). The crossing figures are in doc/crossings.md.
 
@@ -58,7 +56,7 @@ The product self-test row is `make selftest-product` on commit a4d48ba, whose ci
 
 ## Simulation time
 
-These are the times of the one-thread runs in the clean-clone `.ci/run` on commit 82515b3 (2026-12-24), the last, on an 8-core machine, taken by `tclsh scripts/bench_times.tcl build/signoff/shelteredsigma build/signoff/integ1` from its run folders. It printed the same figure in every row as the run on commit 76da487 that the results table names, and ended the same way: SIGNOFF PASS on signoff/shelteredsigma.toml and SIGNOFF OPEN on signoff/integ1.toml, with 604 tests passed. Each time is a run's wall time from its first file to its last. ngspice runs on one thread, and for most of the run no more runs than cores were active, so these stand for CPU time: they add up to 225.8 minutes, and bash's `time` gave 231.2 CPU minutes (229.9 user, 1.4 system) and 50.7 minutes of wall time for the whole of `.ci/run`, with the build, the tests, the flow and the planted faults. That is over the budget of 180 CPU minutes and 45 minutes of wall time, which stands in signoff/pending (ci_cpu_time). The same benches took 253.2 and 268.2 CPU minutes in the runs on commits 76da487 and d5c5514, and their selftest runs 1904 and 1938 s, over the 30 minutes allowed a run; this run's took 1711 s.
+No clean-clone run has ended on the chopped design yet (signoff/pending, final_ci_run and ci_cpu_time). The table gives the one-thread runs of the last whole clean-clone `.ci/run`, on commit 82515b3 (2026-12-24), before the chopper and the decimator, taken by `tclsh scripts/bench_times.tcl build/signoff/shelteredsigma build/signoff/integ1` from its run folders. bash's `time` gave 231.2 CPU minutes and 50.7 minutes of wall time for the whole of it, over the budget. With the chopper, one-level dc runs of 201 cycles took 679 to 689 s of analysis at the default tolerance (commit 8d0b9a4, about 1780 s for the bench's 521 cycles against 1106 s before), the selftest deck on the schematic took 3138 s at tt, the stability bench about 700 s a corner (four held copies), the chopper block run adds about 67 s to each clocked model and dc run, and the digital part's flow 386 s against 185.
 
 | Configuration | Bench | Netlist | Runs | Longest run (s) | All runs (s) |
 |---|---|---|---|---|---|
