@@ -57,44 +57,44 @@ Keep sine inputs within 0.7 of full scale. At 0.9 of full scale the second integ
 
 ## Electrical characteristics
 
-Every figure is untrimmed. The corners are tt (typical, 1.8 V, 27 C), ss_cold (slow, 1.62 V, -40 C, high resistors and capacitors) and ff_hot (fast, 1.98 V, 85 C, low resistors and capacitors). A figure comes from the real-number model, from the schematic, or from the first integrator's extracted layout with every other block as its schematic. Unless a row says otherwise, the figures come from the clean-clone CI run on commit 76da487 (2026-12-24), which ended SIGNOFF PASS on the modulator's sign-off.
+Every figure is untrimmed and taken with the chopper toggling. The corners are tt (typical, 1.8 V, 27 C), ss_cold (slow, 1.62 V, -40 C, high resistors and capacitors) and ff_hot (fast, 1.98 V, 85 C, low resistors and capacitors). A figure comes from the real-number model, from the schematic, or from the first integrator's extracted layout with every other block as its schematic. Unless a row says otherwise, the figures come from the clean-clone CI run on commit 1041a6f (2026-12-24). That run was stopped in its faults stage and gave no verdict, and its dc bench and selftest deck ran at a simulator setting that broke the chopped loop, so their figures are left out. The dc rows below come from one-level runs at ngspice's default setting on commit 8d0b9a4, and the rows that only a whole dc or selftest run gives are marked as not yet measured.
 
 | Parameter | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| SNDR at -6 dBFS in 8 kHz, worst of the 3 odd bins nearest 5 kHz and the 3 nearest 1 kHz, 2 starting states each (dB) | at least 78 | 79.45 | 80.38 | 79.61 | model, from each corner's block runs |
-| In-band spur from a 20 mV-peak, 5 kHz tone on vdd, worst of 5 mismatch samples (dBFS) | at most -70 | -94.65 | -93.67 | -95.30 | model |
-| DC level error at -0.5, 0 and +0.5 of full scale (% FS) | at most 1.5 | 0.048 | 0.048 | 0.048 | extracted |
-| DC level error, worst of 3 mismatch samples at tt (% FS) | at most 1.5 | 0.481 | | | extracted |
-| Model against transistors, decoded DC level, worst of three levels (% FS) | at most 0.5 | 0.096 | 0.048 | 0.048 | model and extracted |
-| Supply current while converting (mA) | at most 0.55 at tt | 0.394 | 0.273 | 0.548 | extracted |
+| SNDR at -6 dBFS in 8 kHz, worst of the 3 odd bins nearest 5 kHz and the 3 nearest 1 kHz, 2 starting states each (dB) | at least 78 | 81.61 | 82.29 | 81.55 | model, from each corner's block runs |
+| SNDR at -6 dBFS in 4 kHz after the decimator at R = 64, worst of the 6 records near 1 kHz (dB) | at least 86 (project) | 87.94 | 88.25 | 87.31 | model and decimator RTL |
+| In-band spur from a 20 mV-peak, 5 kHz tone on vdd, worst of 5 mismatch samples (dBFS) | at most -70 | -93.94 | -97.57 | -94.70 | model |
+| DC level at +0.5 of full scale, error (% FS) | at most 1.5 | 0.096 | not yet measured | 0.144 | extracted, one level |
+| DC level error, 3 mismatch samples at tt (% FS) | at most 1.5 | sample 1 at +0.5: 0.096 | | | extracted, one level |
+| Supply current while converting (mA) | at most 0.55 at tt | not yet measured | | | extracted |
 | First OTA DC gain (dB) | at least 60 | 69.24 | 69.99 | 67.78 | extracted |
 | First OTA gain with its output held at 0.71 V and at 0.81 V (dB) | at least 60 | 67.71, 66.79 | 68.78, 67.98 | 64.83, 62.40 | extracted |
-| First integrator settling to 0.1% of its largest step (ns) | at most 180 | 119.07 | 108.26 | 121.50 | extracted |
-| First OTA PSRR in integrating-phase feedback, 10 Hz to 100 kHz, worst of 10 samples (dB) | at least 45 | 61.10 | 58.50 | 61.65 | extracted |
-| Self-test level error through half A against the same input level (% FS) | at most 0.5 | 0.037 | 0.025 | 0.045 | extracted |
-| Bias start-up after 1 us and 1 ms supply ramps (us) | at most 20 | 1.14 | 2.86 | 0.76 | schematic bias, extracted load |
-| Self-test at 256 cycles a level and a 5% window, released by por_n | pass | pass | | | extracted |
-| Self-test at 1024 cycles a level and a 3% window (the product build) | pass | pass, counts 256, 512, 768 | | | extracted, `make selftest-product` on commit a4d48ba |
-| Self-test logic bench around the model, failed checks | 0 | 0 | | | RTL and model |
+| First integrator settling to 0.1% of its largest step, chopper toggling (ns) | at most 180 | 119.29 | 117.60 | 121.83 | extracted |
+| Drop across the output chopper at the OTA's slew current (mV) | at most 50 (project) | 10.82 | 29.97 | 7.94 | extracted |
+| First OTA PSRR in integrating-phase feedback, 10 Hz to 100 kHz, worse chopper state, worst of 10 samples (dB) | at least 45 | 58.71 | 55.39 | 60.14 | extracted |
+| Self-test level error through half A against the same input level (% FS) | at most 0.5 | 0.031 | 0.019 | 0.031 | extracted |
+| Bias start-up after 1 us and 1 ms supply ramps (us) | at most 20 | 1.16 | 2.84 | 0.75 | schematic bias, extracted load |
+| Self-test at 256 cycles a level and a 5% window, released by por_n | pass | pass, counts 64, 127, 192 | | | schematic, at the default setting |
+| Self-test logic and decimator bench around the model, failed checks | 0 | 0 | | | RTL and model |
 | Unknown outputs of the logic after its reset, test_en high from time zero | 0 | 0 | | | RTL |
-| Self-test logic, worst setup and hold slack at the slow and fast Liberty corners with a 5% derate (ns) | at least 0 | 194.75, 0.271 | | | OpenROAD, routed |
-| Routing and antenna violations of the self-test logic | 0 | 0 | | | OpenROAD, routed |
+| Digital part, worst setup and hold slack at the slow and fast Liberty corners with a 5% derate (ns) | at least 0 | 195.07, 0.196 | | | OpenROAD, routed |
+| Routing and antenna violations of the digital part | 0 | 0 | | | OpenROAD, routed |
 
-The supply current at ff_hot is printed but not judged: the specification gives the limit at typical and 1.8 V only. The SNDR stretch row is missed. SNDR reads 79.45 dB at worst against a stretch of 84 dB, and the model with no device effects (both OTA gains 100 dB, no noise, offset, settling error or supply tone) read through the same twelve records and measurement gives 84.19 dB at worst and 86.27 dB at best, and 83.37 dB at worst with the sampling phase's 2kT/Cs1 alone (`make ideal-sndr` on the commit that adds scripts/ideal_sndr.tcl). 84 dB is therefore out of reach for a 1-bit second-order loop at this oversampling ratio, and the row stands in signoff/pending with that analysis. The PSRR stretch of 55 dB is met at every corner, at 58.50 dB at worst.
+The specification gives the supply current's limit at typical and 1.8 V only. The SNDR stretch row is missed. SNDR reads 81.55 dB at worst against a stretch of 84 dB, and the model with no device effects (both OTA gains 100 dB, no noise, offset, settling error, chopper or supply tone) read through the same twelve records and measurement gives 84.35 dB at worst and 86.18 dB at best, and 83.30 dB at worst with the sampling phase's 2kT/Cs1 alone (`make ideal-sndr` on commit 1041a6f). 84 dB is therefore out of reach for a 1-bit second-order loop at this oversampling ratio, and the row stands in signoff/pending with that analysis. The PSRR stretch of 55 dB is met at every corner, at 55.39 dB at worst.
 
 The model's noise is an estimate. ngspice has no periodic noise analysis and its devices are silent in transient, so the first integrator's noise comes from .noise with the integrator held in its integrating phase, split by device. The amplifier's devices (ota1 and the CMFB) act at the summing node, so their part of the output noise is referred to the input through the measured feedback factor. The switches of Cs1 leave their noise as charge on Cs1, which reaches the output as the input does, so their part is referred through the measured vref gain (Cs1/Ci1). This is the integrating phase's kT/C on both sides, and the sampling phase adds 2kT/Cs1 at the corner's temperature. The split tells a switch from its gate: a MOSFET gated from a clock phase, y, yb or the test decode is a switch, except the CMFB's on the outputs. The rule reads only nets, so it holds on the extracted block, whose devices are renumbered. The model then draws seeded white and 1/f samples of the same power, the 1/f part being the held spectrum's in-band excess over its white floor.
 
 | Noise referred to the input, uV rms a cycle | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| ota1 and CMFB, through the feedback factor | 143.2 | 121.5 | 162.8 |
-| Cs1 switches in the integrating phase, as charge | 107.3 | 96.7 | 108.6 |
+| ota1 and CMFB, through the feedback factor | 136.8 | 116.8 | 154.7 |
+| Cs1 switches in the integrating phase, as charge | 97.8 | 103.7 | 97.2 |
 | Sampling phase, 2kT/Cs1 | 91.0 | 75.3 | 106.3 |
-| Bias, second integrator and bench sources, through the feedback factor | 2.1 | 7.1 | 1.6 |
-| White noise a cycle | 200.8 | 172.7 | 222.7 |
-| 1/f corner, referred to the input (kHz) | 130 | 165 | 117 |
-| The model's in-band noise, white and 1/f (uV rms) | 25.1 | 22.6 | 27.1 |
+| Bias, second integrator and bench sources, through the feedback factor | 1.5 | 5.9 | 1.2 |
+| White noise a cycle | 191.2 | 173.5 | 211.4 |
+| 1/f corner of the held OTA, referred to the input (kHz) | 133 | 165 | 120 |
+| The held noise's in-band part, white and 1/f, before chopping (uV rms) | 24.5 | 22.6 | 26.3 |
 
-The figures come from the model bench's runs at each corner, without mismatch, in the same CI run. The estimate leaves out the noise of the second integrator and the comparator, which the loop shapes, the reference's noise beyond its 10 ohm source, clock jitter, and any correlation of the held noise from one cycle to the next, since each cycle draws its own sample. The held noise is integrated to 1 GHz and taken as sampled once a cycle.
+The figures come from the model bench's runs at each corner, without mismatch, in the same CI run. The held run keeps the chopper in one state, so its 1/f part is the OTA's own. The model turns the OTA's offset and 1/f noise with the chopper, which puts them at fs/2, and adds the chopper's residual offset and leak from a short clocked block run at each corner (-0.4, -9.6 and 63.6 uV and 565, 135 and 530 ppm a cycle at tt, ss_cold and ff_hot). That run takes the nominal devices only, so the residual's spread under mismatch (-214 to +79 uV over three samples at tt in a separate run on the schematic) is left out, as is any noise of the chopper's own edges beyond what the held state's switches show. The estimate leaves out the noise of the second integrator and the comparator, which the loop shapes, the reference's noise beyond its 10 ohm source, clock jitter, and any correlation of the held noise from one cycle to the next, since each cycle draws its own sample. The held noise is integrated to 1 GHz and taken as sampled once a cycle.
 
 The first OTA's gain enters the model as a function of its differential output, piecewise linear in dB through the held run's gains at rest and at the gain bench's 0.71 V and 0.81 V of either sign (69.2, 67.7 and 66.8 dB at tt, 67.8, 64.8 and 62.4 dB at ff_hot, in the CI run on commit 76da487), so the first integrator's leakage follows its swing. A held level whose summing nodes leave their state at rest, which only ngspice's transient fallback has produced, is held again along a dc path from rest; no run of the CI run needed it. The SNDR records at 1 kHz put the second to eighth harmonics in band. The supply tone enters the model through the first OTA's supply rejection referred to the input as the psrr row refers it, the held transfer from vdd to the output over the vref gain (70.0, 70.8 and 69.0 dB at 5 kHz without mismatch at tt, ss_cold and ff_hot, in the same run).
 
@@ -120,11 +120,11 @@ The chopped mode (chop_en high) is the product's default, and every figure of th
 
 | Mode | chop_en | band_4k | Output | SNDR at -6 dBFS (dB) | Source |
 |---|---|---|---|---|---|
-| Chopped, 8 kHz | 1 | 0 | sample at 64 kS/s | @@sndr_8k_dec@@ after the decimator, @@sndr_8k_bits@@ from the bits | model, worst corner and record, @@run@@ |
-| Chopped, 4 kHz | 1 | 1 | sample at 32 kS/s | @@sndr_4k_dec@@ after the decimator, @@sndr_4k_bits@@ from the bits | model, worst corner and record near 1 kHz, @@run@@ |
-| Unchopped, 8 kHz | 0 | 0 | sample at 64 kS/s | @@sndr_unchopped@@ from the bits at tt | model, @@run@@ |
+| Chopped, 8 kHz | 1 | 0 | sample at 64 kS/s | 81.54 after the decimator, 81.55 from the bits (ff_hot) | model, worst corner and record, CI run on commit 1041a6f |
+| Chopped, 4 kHz | 1 | 1 | sample at 32 kS/s | 87.31 after the decimator, 87.11 from the bits | model, worst corner and record near 1 kHz, CI run on commit 1041a6f |
+| Unchopped, 8 kHz | 0 | 0 | sample at 64 kS/s | 80.20 from the bits at tt | model, CI run on commit 1041a6f |
 
-You can change chop_en and band_4k while the modulator converts. A band_4k change clears the decimator, which withholds its next three samples (see the decimator's timing below). A chop_en change leaves the decimator running, and the level moves by the first OTA's own input offset, since the chopper no longer cancels it: discard three samples after the change, which is the sinc3 filter's whole response to a step. `make mode-change` shows it on the model with a 2 mV offset and no noise at -0.5 FS: the step settles within the third sample after the change at both ratios, and the third sample lies within @@mode_settle@@ of the step's size of its final value.
+You can change chop_en and band_4k while the modulator converts. A band_4k change clears the decimator, which withholds its next three samples (see the decimator's timing below). A chop_en change leaves the decimator running, and the level moves by the first OTA's own input offset, since the chopper no longer cancels it: discard three samples after the change, which is the sinc3 filter's whole response to a step. `make mode-change` shows it on the model with a 2 mV offset and no noise at -0.5 FS: the step settles within the third sample after the change at both ratios, and the third sample lies within 5% of the step's size of its final value.
 
 ## Decimator
 
