@@ -128,7 +128,9 @@ The dc bench's truncation tolerance was then raised from ngspice's default of 7 
 | ss_cold | 0 | -0.00048 | -0.00048 | 0 | 92 | 1511 | 228.9 |
 | ss_cold | +0.5 | 0.49952 | 0.49952 | 0 | 60 | 1497 | 231.6 |
 
-Every level again agrees within 0.00048, one weight of the estimator, so the dc bench and the selftest deck (whose xtrtol gives its analog devices the same tolerance) run at trtol 30. The other clocked benches keep their own settings: gear integration and vntol 1e-5 gave no fewer points, and chgtol 1e-13 was not shown safe. The comparison ran on the unchopped circuit, since the chopped one was not final when it started; the chopper adds its own edges, which this table does not cover.
+Every level again agrees within 0.00048, one weight of the estimator, on the unchopped circuit. Gear integration and vntol 1e-5 gave no fewer points, and chgtol 1e-13 was not shown safe.
+
+- **trtol 30 broke the chopped loop, and was taken out.** The clean-clone CI run on commit 1041a6f gave the dc bench and the selftest deck trtol 30. At ff_hot ±0.5 FS decoded as ±0.384 (11.59% FS), and the three mismatch samples at tt read 8.0 to 9.9% FS off, while tt and ss_cold without mismatch read within 0.29% FS. A 44-cycle copy of the ff_hot deck that saved the chopper clock's nodes showed its flop's output falling inside one accepted time step of 0.39 ns, with p1 still at 1.98 V and its reset high, and rising again as p1 fell, so the chopper left state 2 for about 2 ns each cycle instead of toggling. The same deck at ngspice's default trtol of 7 toggled once a cycle as p1 fell, and a one-level dc run at ff_hot then decoded +0.5 FS as 0.49856 (commit 8d0b9a4). The tight reference had run on the unchopped circuit, which has no such latch. The dc bench and the selftest deck are back at the default, and the design notes' first comparison stands for them.
 
 - **A capacitance threshold was tried as a third way to cut the sign-off's CPU time, and not taken.** Dropping the extracted coupling capacitors under 0.5 fF removes 770 of 1235, which carry 1.8% of the 6.9 pF of wiring. In a settling run at tt the figure moved from 111.24 to 111.23 ns, and the run took 242 s against 295 s for the full netlist beside it (single runs on commit b742416, four runs sharing the machine). That 18% would not bring the sign-off within its 150 CPU minutes (239 in the CI run on commit 2fd2f41), and it trades the couplings that set the PSRR, so the full extraction stays.
 
