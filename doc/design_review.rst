@@ -216,19 +216,19 @@ The plan's modes, the chopped first integrator and the sinc3 decimator, were rev
      - Each swap moves the first OTA's own output node (about 0.28 pF of drain and overlap) across the differential output, 0.17 pC a side at the -6 dBFS peak, and with the CMFB on the OTA's side of the chopper its capacitors would swap too. A 20 fF switch of 6 to 7.6 kohm at ss_cold would put the OTA's node 0.23 V beyond the output at the slew current, near where the cascode leaves saturation.
      - high
      - The CMFB senses the integrator's outputs beyond the output chopper. The output stage is N 12/0.15 and P 24/0.35 um per gate, sized for at most 50 mV of drop at the slew current, and each stage is driven by four lines, break-before-make, with the p gates opening after the n gates.
-     - @@mr1@@
+     - Settling is measured from the output as p1 falls with the chopper toggling: 119.29, 117.60 and 121.83 ns at tt, ss_cold and ff_hot on the extracted block (on the schematic at ss_cold 88.04 ns before the chopper and 88.90 ns with it). The project row chop_drop reads the drop across the output chopper at 10.82, 29.97 and 7.94 mV, under 50 mV. Stability clocks its prelude with the chopper toggling and holds four copies, each phase in each chopper state: every overshoot met at every corner. All in the clean-clone CI run on commit 1041a6f, which was stopped in its faults stage; these benches ran at their own simulator settings.
    * - MR2
      - The psrr row is a held .ac in one chopper state, and each summing node gains well junction on vdd and gate capacitance. By LR4's figures 0.75 fF more imbalance would cost about 1 dB. On the drawn block before the chopper, 0.75 fF added from sumn to vdd in a copy of the extracted netlist took the worst of 10 samples at ss_cold from 58.50 to 55.34 dB, 3.2 dB.
      - medium
      - The chopper is drawn mirrored about the block's axis, each right-hand device flipped, with equal stubs for each twin pair of tracks, which leaves -0.020 and -0.036 fF of imbalance to the nets held high in the psrr bench (state 1 and state 2). The psrr bench holds a copy of the integrator in each chopper state, and the row takes the worse.
-     - @@mr2@@
+     - The psrr rows at every corner over 10 samples, the worse of the two states: 58.71, 55.39 and 60.14 dB at tt, ss_cold and ff_hot (CI run on commit 1041a6f), down from 58.50 dB at worst before the chopper, and still above the 55 dB stretch. Each summing node gained about 57 fF of wiring, against 12 fF in the plan (design notes).
    * - MR3
      - Released when vdd settles, por_n lets the decimator's first valid sample at R = 32 take 31.8% of its weight from cycles before the loop has settled (33.9% on the decimator as built), and lets a self-test with test_en high from power-up count its first level from cycle 64.
      - medium
      - por_n is held low for at least 20 us (41 clocks) after vdd settles, stated with the pin, and the decimator withholds its first three samples after por_n rises or band_4k changes. With that hold the first valid sample takes none of its weight from before the loop settles (a margin of 1 clock at R = 32 and 33 at R = 64).
-     - The decimator's bench replays a por_n in mid-run bit-exact against the reference (case sinc3_por_mid), and the reset test checks the first strobe on clock 259 after release at R = 64 and a known 0 on sample and sample_valid at time zero and 1 ns after por_n falls (logic_bench and logic_reset rows, @@run@@). The datasheet gives the hold and the timing.
+     - The decimator's bench replays a por_n in mid-run bit-exact against the reference (case sinc3_por_mid), and the reset test checks the first strobe on clock 259 after release at R = 64 and a known 0 on sample and sample_valid at time zero and 1 ns after por_n falls (logic_bench and logic_reset rows, CI run on commit 1041a6f). The datasheet gives the hold and the timing.
    * - MR4
      - The mode budgets took the typical white noise for the worst corner: kT alone at 85 C gives 80.9 dB in 8 kHz and 86.2 dB in 4 kHz, and the specification's 5 kHz tone lies outside the 4 kHz band.
      - medium
      - The rows are judged at every corner from each corner's own .noise split, through the model bench's twelve records (worst record), and the 4 kHz band takes the six records near 1 kHz.
-     - @@mr4@@
+     - The project rows sndr_chopped (at least 81 dB: 81.61, 82.29 and 81.55 dB), sndr_4k (at least 86 dB after the decimator: 87.94, 88.25 and 87.31 dB), decimation_8k and decimation_4k (at most 0.5 dB: 0.443 dB at worst) and sndr_unchopped (80.20 dB at tt), in the CI run on commit 1041a6f, from each corner's own noise split.
