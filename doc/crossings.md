@@ -72,29 +72,26 @@ These runs simulate the first integrator from its extracted layout, with its par
 
 `make overload` drives inp to 1.8 V and inn to 0 V (twice full scale) for 64 cycles with the chopper toggling, then returns them to -0.5 FS and decodes the next 160 cycles as the dc bench does (32 settling and 128 decoded). The run is the dc bench with `DC_LEAD='2.0 64' DC_LEVELS=-0.5`, in the configuration build/long/overload.toml that the Makefile writes, so CI never runs it. The decoded level must lie within 1.5% FS of -0.5, and scripts/overload_check.tcl fails the target when it does not. The same bench then runs the real-number model through the same plan, from its own block runs at the corner, with each integrator's state limited at the saturated state that the transistor run held during the overload (the same limit on either side), and once more with no limit.
 
-The figures below come from `make overload` (`signoff sim build/long/overload.toml dc_overload --corner tt,ss_cold -j 2 --samples 0 --schematic --out build/long/overload`) on commit 24813dc (2026-12-24). Every block, the chopped first integrator included, was simulated from its schematic, since the drawn first integrator does not yet contain the chopper. Swings are differential. A held figure is read in the middle of p1, when both integrators hold their result, and a peak or common-mode range over a window includes the switching transients within each cycle.
+The figures below come from `make overload` (`signoff sim build/long/overload.toml dc_overload --corner tt,ss_cold -j 2 --samples 0 --out build/long/overload`) on commit 8d0b9a4 (2026-12-24), on the extracted first integrator with its chopper and every other block from its schematic, at ngspice's default truncation tolerance. Swings are differential. A held figure is read in the middle of p1, when both integrators hold their result, and a peak or common-mode range over a window includes the switching transients within each cycle.
 
 | Figure | tt, transistors | tt, model | ss_cold, transistors | ss_cold, model |
 |---|---|---|---|---|
-| Decoded level after the overload (FS) | -0.57933 (missed) | -0.50000 | -0.48510 | -0.49952 |
-| Error against -0.5 (% FS) | 7.93 | 0 | 1.49 | 0.048 |
-| Model without a limit (FS) | | -0.50240 | | -0.45769 |
-| Held state in the overload, first and second integrator (V) | 1.523, 1.715 | 1.523, 1.715 (the limit) | 1.565, 1.563 | 1.565, 1.563 (the limit) |
-| Peak swing in the overload, first and second integrator (V) | 1.601, 1.718 | | 1.623, 1.566 | |
-| Peak swing over the 160 cycles after it (V) | 1.514, 1.727 | | 1.609, 1.571 | |
-| Peak swing over the decoded cycles (V) | 0.666, 0.526 | | 0.544, 0.305 | |
-| Largest held state over the decoded cycles (V) | 0.635, 0.475 | 0.609, 0.462 | 0.499, 0.303 | 0.569, 0.713 |
-| Cycles after the overload until both states stay within their decoded range | 19 | 25 | 26 | 32 |
-| Held output common mode in the overload, first integrator (V) | 0.895 to 0.908 | | 0.836 to 0.890 | |
-| Held output common mode in the overload, second integrator (V) | 0.882 to 0.917 | | 0.838 to 0.877 | |
-| Held output common mode after it, first and second integrator (V) | 0.872 to 0.897, 0.861 to 0.913 | | 0.853 to 0.921, 0.839 to 0.884 | |
-| Output common mode with transients in the overload, first and second integrator (V) | 0.598 to 1.033, 0.853 to 0.934 | | 0.521 to 1.198, 0.824 to 0.911 | |
-| Output common mode with transients after it, first and second integrator (V) | 0.429 to 0.935, 0.831 to 0.932 | | 0.403 to 1.198, 0.793 to 0.905 | |
-| Supply current over the run (mA) | 0.431 | | 0.293 | |
-| Analysis time of the transistor run (CPU s) | 422.7 | | 529.2 | |
+| Decoded level after the overload (FS) | -0.50144 | -0.50048 | -0.50144 | -0.50000 |
+| Error against -0.5 (% FS) | 0.144 (met) | 0.048 | 0.144 (met) | 0 |
+| Model without a limit (FS) | | -0.45769 | | -0.38702 |
+| Held state in the overload, first and second integrator (V) | 1.683, 1.715 | 1.683, 1.715 (the limit) | 1.566, 1.563 | 1.566, 1.563 (the limit) |
+| Peak swing in the overload, first and second integrator (V) | 1.726, 1.728 | | 1.594, 1.571 | |
+| Peak swing over the 160 cycles after it (V) | 1.648, 1.726 | | 1.585, 1.571 | |
+| Peak swing over the decoded cycles (V) | 0.562, 0.358 | | 0.616, 0.462 | |
+| Largest held state over the decoded cycles (V) | 0.540, 0.339 | 0.467, 0.399 | 0.599, 0.448 | 0.569, 0.718 |
+| Cycles after the overload until both states stay within their decoded range | 26 | 32 | 25 | 32 |
+| Held output common mode in the overload, first and second integrator (V) | 0.836 to 0.892, 0.883 to 0.917 | | 0.811 to 0.871, 0.838 to 0.876 | |
+| Held output common mode after it, first and second integrator (V) | 0.701 to 0.943, 0.861 to 0.915 | | 0.738 to 0.926, 0.839 to 0.883 | |
+| Output common mode with transients in the overload, first and second integrator (V) | 0.678 to 0.980, 0.850 to 0.953 | | 0.748 to 1.024, 0.822 to 0.920 | |
+| Output common mode with transients after it, first and second integrator (V) | 0.610 to 0.983, 0.819 to 0.948 | | 0.636 to 1.086, 0.784 to 0.915 | |
+| Supply current over the run (mA) | 0.393 | | 0.267 | |
+| Analysis time of the transistor run, 265 cycles (CPU s) | 902.3 | | 924.1 | |
 
-The waveforms are alike at both corners. When the input steps to the rails, the first integrator moves by 0.23 V and then 0.66 V in its first two cycles, climbs by a shrinking step and stops at 1.52 V (tt) or 1.56 V (ss_cold) within 9 cycles, with each output within 0.15 V of its rail. The second integrator follows within 7 cycles and stops at 1.71 V or 1.56 V, with y at 1 in every cycle. Both stay flat for the rest of the overload, and their held common modes stay within 65 mV of vref, so the CMFB keeps its hold while both OTAs are saturated. When the input returns to -0.5 FS, the first integrator leaves saturation at once, falls through zero within 4 to 6 cycles and reaches -1.30 V (tt) or -1.47 V (ss_cold) 8 to 10 cycles after the step. The second integrator then swings to -1.55 V at tt, short of its saturation, and at ss_cold it holds its negative saturation of -1.56 V for 6 cycles. Both return to their converting range 19 (tt) and 26 (ss_cold) cycles after the overload. The output common mode with transients dips to 0.40 to 0.43 V in the decoded cycles, as it does in the run without an overload below, so those dips belong to the switching within each cycle, not to the overload.
+During the overload both integrators saturate and hold, the first at 1.68 V (tt) or 1.57 V (ss_cold) and the second at 1.72 V or 1.56 V, while their held common modes stay within 90 mV of vref, so the CMFB keeps its hold while both OTAs are saturated. With the chopper toggling, the first integrator's held common mode sags by up to 0.2 V in the cycles right after the overload (0.70 V at tt, 0.74 V at ss_cold) and returns to 0.88 to 0.90 V in the decoded cycles. Both integrators return to their converting range 26 (tt) and 25 (ss_cold) cycles after the overload, inside the 32 settling cycles, and the decoded level lies one estimator weight from -0.5. The model limited at the saturated states decodes within 0.1% FS of the transistors and recovers in 32 cycles, 6 to 7 more, since it rings longer. Without a limit, its states reach 7.7 V and 156 V and its level is 4.2 (tt) and 11.3% FS (ss_cold) off, which is why the limits are there.
 
-The model limited at those states follows the same course within a cycle or two. At ss_cold its first integrator reaches -1.47 V one cycle before the transistors do, and its second holds its negative limit for 9 cycles rather than 6. After that the model rings longer (its second integrator reaches -0.71 V at ss_cold, where the transistors stay within -0.30 V), and its recovery count is 6 cycles longer at both corners. The first step out of saturation differs most: the transistors' first integrator moves by 0.11 V at ss_cold and 0.53 V at tt, where the model moves by 0.34 V at both. Without a limit, the model's states reach 7.5 V and 150 V, and its level is 4.2% FS off at ss_cold.
-
-At tt the level misses its limit, but the overload does not cause the miss. The same plan with the lead at -0.5 FS and no overload (`make overload-control`, run as `signoff sim build/try/control.toml dc_control --corner tt --samples 0 --schematic` with the same bench command on commit 70b4a65) decoded -0.60385, 10.38% FS off, in 444.6 CPU s of analysis. In both tt runs the comparator's decision is taken again as p1 falls in 20 of the 128 decoded cycles (dout switches about 250 ns into the cycle instead of 14 ns). The loop integrates that late decision in p2, while dout, read as clk falls, keeps the earlier one, so the bits no longer average to the level that the first integrator's steps show. ngspice on a copy of the tt deck that also saved the comparator's nodes shows that in such a cycle the latch flips while p1 is still high, within the same nanosecond as ch1 falls at the chopper's toggle and about 0.5 ns before p1 starts to fall. At ss_cold no late decision occurs after the hold, and the bits match the first integrator's steps in all 130 cycles compared.
+An earlier run of the same plan on the schematic (commit 24813dc) missed at tt by 7.93% FS, and the plan without an overload missed there by 10.38% FS. It ran at the truncation tolerance of 30 that the dc bench then used, which lets the chopper clock's flop flip inside one long time step (design notes), and the chopper's first drive, whose p gates opened with its n gates. Neither is in the run above.
