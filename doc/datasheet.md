@@ -149,6 +149,12 @@ sample[19:0] is sign-extended to 20 bits at both ratios, and equals what a 17-bi
 
 The first three samples after por_n rises or band_4k changes are never strobed, which covers the filter's own start. Hold por_n low for at least 20 us after vdd settles: the bias can take up to 20 us to start and the loop needs 32 more clocks, and with that hold the first strobed sample at R = 32 takes none of its weight from the cycles before the loop has settled.
 
+![Decimated spectrum in the 8 kHz band](decimated_8k.png)
+
+![Decimated spectrum in the 4 kHz band](decimated_4k.png)
+
+The two spectra are the decimator's output for the model at tt in the CI run on commit 1041a6f: record sndr_161_5 (-6 dBFS at 5031 Hz) at R = 32 over 2048 samples, and record sndr_31_9 (-6 dBFS at 969 Hz) at R = 64 over 1024 samples, each with a 4-term Blackman-Harris window, drawn by doc/plots.py from that run's samples. Beyond each band the sinc3 filter leaves the shaped quantization noise for your filter to remove.
+
 A decimation that falls on the first or second clock after band_4k changes still completes at the old ratio and is strobed. Change band_4k just after a strobe, or ignore one strobe within two clocks of the change. A band change costs about four output periods with no samples. The decimator keeps running while test_en is high, so its samples then carry the self-test levels and not your input.
 
 ## Self-test
