@@ -21,8 +21,9 @@ The figures come from `.ci/run` on a clean clone of commit 1041a6f (2026-12-24),
 
 | Row | Limit | Source | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| DC level error, one-level runs at +0.5 FS at the default tolerance, commit 8d0b9a4 (% FS) | at most 1.5 | extracted integ1 | 0.096 (mismatch sample 1: 0.096) | not run | 0.144 |
-| Supply current while converting (mA) | at most 0.55 at tt | extracted integ1 | not measured at the default tolerance | | |
+| DC level error at -0.5, 0, +0.5 FS, commit 8d0b9a4 outside CI (% FS; ss_cold not run, ff_hot one level at +0.5) | at most 1.5 | extracted integ1 | 0.144 | not run | 0.144 |
+| DC level error, 3 mismatch samples at tt, chopped and with chop_en low, `make dc-chop-mismatch` on commit 8d0b9a4 (% FS) | at most 1.5, chopped lower than unchopped | extracted integ1 | 0.144 chopped, 0.481 unchopped (worst) | | |
+| Supply current while converting, model against transistors (mA, % FS), same run | at most 0.55 at tt, at most 0.5 | extracted integ1 | 0.396, 0.096 | | |
 | First integrator settling to 0.1% (ns) | at most 180 | extracted integ1 | 119.29 | 117.60 | 121.83 |
 | Drop across the output chopper at the slew current (mV) | at most 50 | extracted integ1 | 10.82 | 29.97 | 7.94 |
 | Bias settling after 1 us and 1 ms ramps (us) | at most 20 | schematic bias, extracted integ1 as load | 1.16 | 2.84 | 0.75 |

@@ -64,9 +64,9 @@ Every figure is untrimmed and taken with the chopper toggling. The corners are t
 | SNDR at -6 dBFS in 8 kHz, worst of the 3 odd bins nearest 5 kHz and the 3 nearest 1 kHz, 2 starting states each (dB) | at least 78 | 81.61 | 82.29 | 81.55 | model, from each corner's block runs |
 | SNDR at -6 dBFS in 4 kHz after the decimator at R = 64, worst of the 6 records near 1 kHz (dB) | at least 86 (project) | 87.94 | 88.25 | 87.31 | model and decimator RTL |
 | In-band spur from a 20 mV-peak, 5 kHz tone on vdd, worst of 5 mismatch samples (dBFS) | at most -70 | -93.94 | -97.57 | -94.70 | model |
-| DC level at +0.5 of full scale, error (% FS) | at most 1.5 | 0.096 | not yet measured | 0.144 | extracted, one level |
-| DC level error, 3 mismatch samples at tt (% FS) | at most 1.5 | sample 1 at +0.5: 0.096 | | | extracted, one level |
-| Supply current while converting (mA) | at most 0.55 at tt | not yet measured | | | extracted |
+| DC level error at -0.5, 0 and +0.5 of full scale (% FS) | at most 1.5 | 0.144 | not yet measured | 0.144 at +0.5 | extracted, commit 8d0b9a4 |
+| DC level error, worst of 3 mismatch samples at tt, chopped and with chop_en low (% FS) | at most 1.5 | 0.144, 0.481 | | | extracted, `make dc-chop-mismatch` on commit 8d0b9a4 |
+| Supply current while converting (mA) | at most 0.55 at tt | 0.396 | | | extracted, commit 8d0b9a4 |
 | First OTA DC gain (dB) | at least 60 | 69.24 | 69.99 | 67.78 | extracted |
 | First OTA gain with its output held at 0.71 V and at 0.81 V (dB) | at least 60 | 67.71, 66.79 | 68.78, 67.98 | 64.83, 62.40 | extracted |
 | First integrator settling to 0.1% of its largest step, chopper toggling (ns) | at most 180 | 119.29 | 117.60 | 121.83 | extracted |
