@@ -8,7 +8,15 @@ set failure_prefix "rawfile:"
 
 set scratch [file join $root build tests rawfile]
 file mkdir $scratch
-set steps [file join $cases rawfile_steps.raw]
+
+# Write the case's raw file from its committed deck, since raw files are simulator output
+set steps [file join $scratch rawfile_steps.raw]
+file delete $steps
+if {[catch {exec ngspice -b -r $steps [file join $cases rawfile_steps.sp] 2>@1} message] || ![file exists $steps]} {
+    puts "FAIL  ngspice writes the case's raw file: $message"
+    puts "0 passed, 1 failed"
+    exit 1
+}
 
 # Value of a column at the first point at or after a time
 proc at {columns name time} {
