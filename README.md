@@ -57,7 +57,7 @@ The product self-test row is `make selftest-product` on commit a4d48ba, whose ci
 
 ## Simulation time
 
-No clean-clone run has ended on the chopped design yet (signoff/pending, final_ci_run and ci_cpu_time). The table gives the one-thread runs of the last whole clean-clone `.ci/run`, on commit 82515b3 (2026-12-24), before the chopper and the decimator, taken by `tclsh scripts/bench_times.tcl build/signoff/shelteredsigma build/signoff/integ1` from its run folders. bash's `time` gave 231.2 CPU minutes and 50.7 minutes of wall time for the whole of it, over the budget. With the chopper, one-level dc runs of 201 cycles took 679 to 689 s of analysis at the default tolerance (commit 8d0b9a4, about 1780 s for the bench's 521 cycles against 1106 s before), the selftest deck on the schematic took 3138 s at tt, the stability bench about 700 s a corner (four held copies), the chopper block run adds about 67 s to each clocked model and dc run, and the digital part's flow 386 s against 185.
+No clean-clone run has ended on the chopped design yet (signoff/pending, final_ci_run and ci_cpu_time). The table gives the one-thread runs of the last whole clean-clone `.ci/run`, on commit 82515b3 (2026-12-24), before the chopper and the decimator, taken by `tclsh scripts/bench_times.tcl build/signoff/shelteredsigma build/signoff/integ1` from its run folders. bash's `time` gave 231.2 CPU minutes and 50.7 minutes of wall time for the whole of it, over the budget. With the chopper, one-level dc runs of 201 cycles took 679 to 689 s of analysis at the default tolerance (commit 8d0b9a4), and the whole 521-cycle bench at tt 1886 to 2029 s over its nominal run and three mismatch samples against 1106 s before, the selftest deck on the schematic took 3138 s at tt, the stability bench about 700 s a corner (four held copies), the chopper block run adds about 67 s to each clocked model and dc run, and the digital part's flow 386 s against 185.
 
 | Configuration | Bench | Netlist | Runs | Longest run (s) | All runs (s) |
 |---|---|---|---|---|---|
