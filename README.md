@@ -39,7 +39,7 @@ The figures come from `.ci/run` on a clean clone of commit 1041a6f (2026-12-24),
 | Worst switch on-resistance (kohm) | at most 40 | schematic | 2.14 | 7.62 | 1.47 |
 | Comparator decision on 1 mV (ns), kickback (mV) | at most 20, 10 | schematic | 3.36, 2.77 | 4.11, 1.54 | 2.95, 3.27 |
 | Comparator offset, 8 samples at tt (mV) | at most 20 | schematic | 13.15 at worst | | |
-| Self-test pass, 256 cycles a level, 5% window | pass | schematic, on the chopper's branch | pass (counts 64, 127, 192) | | |
+| Self-test pass, 256 cycles a level, 5% window | pass | schematic, `signoff sim ... selftest --corner tt --schematic` on commit d23ebfb (the chopper's final drive) | pass (counts 64, 127, 192) | | |
 | SNDR at -6 dBFS in 8 kHz, chopped, worst of 3 bins near 5 kHz and 3 near 1 kHz, 2 starting states each (dB) | at least 78, project row 81 (stretch 84, out of reach, see signoff/pending) | model | 81.61 | 82.29 | 81.55 |
 | SNDR at -6 dBFS in 8 kHz, chop_en low, same records (dB) | at least 78 | model | 80.20 | | |
 | SNDR at -6 dBFS in 4 kHz after the decimator at R = 64, worst of the 6 records near 1 kHz (dB) | at least 86 | model and decimator RTL | 87.94 | 88.25 | 87.31 |

@@ -74,7 +74,7 @@ Every figure is untrimmed and taken with the chopper toggling. The corners are t
 | First OTA PSRR in integrating-phase feedback, 10 Hz to 100 kHz, worse chopper state, worst of 10 samples (dB) | at least 45 | 58.71 | 55.39 | 60.14 | extracted |
 | Self-test level error through half A against the same input level (% FS) | at most 0.5 | 0.031 | 0.019 | 0.031 | extracted |
 | Bias start-up after 1 us and 1 ms supply ramps (us) | at most 20 | 1.16 | 2.84 | 0.75 | schematic bias, extracted load |
-| Self-test at 256 cycles a level and a 5% window, released by por_n | pass | pass, counts 64, 127, 192 | | | schematic, at the default setting |
+| Self-test at 256 cycles a level and a 5% window, released by por_n | pass | pass, counts 64, 127, 192 | | | schematic, at the default setting, commit d23ebfb |
 | Self-test logic and decimator bench around the model, failed checks | 0 | 0 | | | RTL and model |
 | Unknown outputs of the logic after its reset, test_en high from time zero | 0 | 0 | | | RTL |
 | Digital part, worst setup and hold slack at the slow and fast Liberty corners with a 5% derate (ns) | at least 0 | 195.07, 0.196 | | | OpenROAD, routed |
