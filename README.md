@@ -39,7 +39,7 @@ The figures come from `.ci/run` on a clean clone of commit 1041a6f (2026-12-24),
 | Worst switch on-resistance (kohm) | at most 40 | schematic | 2.14 | 7.62 | 1.47 |
 | Comparator decision on 1 mV (ns), kickback (mV) | at most 20, 10 | schematic | 3.36, 2.77 | 4.11, 1.54 | 2.95, 3.27 |
 | Comparator offset, 8 samples at tt (mV) | at most 20 | schematic | 13.15 at worst | | |
-| Self-test pass, 256 cycles a level, 5% window | pass | schematic, `signoff sim ... selftest --corner tt --schematic` on commit d23ebfb (the chopper's final drive) | pass (counts 64, 127, 192) | | |
+| Self-test pass, 256 cycles a level, 5% window (28-bit frame, 9-bit counts) | pass | schematic, `signoff sim ... selftest --corner tt --schematic` on commit d23ebfb (the chopper's final drive) | pass (counts 64, 127, 192) | | |
 | SNDR at -6 dBFS in 8 kHz, chopped, worst of 3 bins near 5 kHz and 3 near 1 kHz, 2 starting states each (dB) | at least 78, project row 81 (stretch 84, out of reach, see signoff/pending) | model | 81.61 | 82.29 | 81.55 |
 | SNDR at -6 dBFS in 8 kHz, chop_en low, same records (dB) | at least 78 | model | 80.20 | | |
 | SNDR at -6 dBFS in 4 kHz after the decimator at R = 64, worst of the 6 records near 1 kHz (dB) | at least 86 | model and decimator RTL | 87.94 | 88.25 | 87.31 |
@@ -51,7 +51,7 @@ The figures come from `.ci/run` on a clean clone of commit 1041a6f (2026-12-24),
 | Logic bench around the model, with the decimator bit-exact on 11 cases, failed checks; unknown outputs after reset | 0; 0 | RTL and model | 0; 0 | | |
 | Digital part (self-test logic and decimator) after the OpenROAD flow: worst setup and hold slack at the slow and fast Liberty corners with a 5% derate (ns), routing and antenna violations | at least 0, at least 0, 0 | routed layout | 195.07, 0.196, 0 | | |
 
-The product self-test row is `make selftest-product` on commit a4d48ba, whose circuits, layout script, logic and selftest deck are those of commit 76da487 (doc/crossings.md). The specification also asks for the first OTA's gain on the schematic. `signoff sim signoff/shelteredsigma.toml ota1_gain --corner tt,ss_cold,ff_hot --samples 0 --schematic` on commit 3fdd80d gave 68.72, 69.42 and 67.47 dB at zero output, 67.03, 68.05 and 64.20 dB at 0.71 V, and 66.01, 67.14 and 61.38 dB at 0.81 V (tt, ss_cold, ff_hot). The crossing figures are in doc/crossings.md.
+The product build of the self-test logic (1024 cycles a level, 3% window, 34-bit frame with 11-bit counts) has not been run on the chopped design. Before the chopper, `make selftest-product` on commit a4d48ba, whose circuits, layout script, logic and selftest deck are those of commit 76da487, ran it on the extracted block at tt and it passed with counts 256, 512 and 768 (doc/crossings.md). The specification also asks for the first OTA's gain on the schematic. `signoff sim signoff/shelteredsigma.toml ota1_gain --corner tt,ss_cold,ff_hot --samples 0 --schematic` on commit 3fdd80d gave 68.72, 69.42 and 67.47 dB at zero output, 67.03, 68.05 and 64.20 dB at 0.71 V, and 66.01, 67.14 and 61.38 dB at 0.81 V (tt, ss_cold, ff_hot). The crossing figures are in doc/crossings.md.
 
 ![The drawn first integrator: the ota1 rows and the CMFB at the top, the transmission gates below them, and the common-centroid capacitor array with its dummy ring](doc/integ1_layout.png)
 

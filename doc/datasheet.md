@@ -74,7 +74,7 @@ Every figure is untrimmed and taken with the chopper toggling. The corners are t
 | First OTA PSRR in integrating-phase feedback, 10 Hz to 100 kHz, worse chopper state, worst of 10 samples (dB) | at least 45 | 58.71 | 55.39 | 60.14 | extracted |
 | Self-test level error through half A against the same input level (% FS) | at most 0.5 | 0.031 | 0.019 | 0.031 | extracted |
 | Bias start-up after 1 us and 1 ms supply ramps (us) | at most 20 | 1.16 | 2.84 | 0.75 | schematic bias, extracted load |
-| Self-test at 256 cycles a level and a 5% window, released by por_n | pass | pass, counts 64, 127, 192 | | | schematic, at the default setting, commit d23ebfb |
+| Self-test at 256 cycles a level and a 5% window (28-bit frame, 9-bit counts), released by por_n | pass | pass, counts 64, 127, 192 | | | schematic, at the default setting, commit d23ebfb |
 | Self-test logic and decimator bench around the model, failed checks | 0 | 0 | | | RTL and model |
 | Unknown outputs of the logic after its reset, test_en high from time zero | 0 | 0 | | | RTL |
 | Digital part, worst setup and hold slack at the slow and fast Liberty corners with a 5% derate (ns) | at least 0 | 195.07, 0.196 | | | OpenROAD, routed |
@@ -159,7 +159,7 @@ A decimation that falls on the first or second clock after band_4k changes still
 
 ## Self-test
 
-While you hold test_en high, the self-test logic applies three test levels to the modulator in place of its input, in the order -1/2, 0 and +1/2 of full scale. Half A of the first sampling capacitor samples the reference, and half B samples zero. At each level the logic waits for the loop to settle, counts the ones of dout over 1024 clocks and checks the count against a window. It then raises test_done, holds the verdict on test_pass and shifts the verdict and the three counts out on test_sdo.
+While you hold test_en high, the self-test logic applies three test levels to the modulator in place of its input, in the order -1/2, 0 and +1/2 of full scale. Half A of the first sampling capacitor samples the reference, and half B samples zero. At each level the logic waits for the loop to settle, counts the ones of dout over COUNT clocks (1024 in the product's build, 256 in a shorter build) and checks the count against a window. It then raises test_done, holds the verdict on test_pass and shifts the verdict and the three counts out on test_sdo.
 
 por_n clears the logic at once while it is low, whatever test_en does, so no output is unknown or a stale pass after power-up. The logic is also cleared while test_en is low, and it starts a new test every time test_en rises with por_n high. While a test runs, dout carries the test levels and not the input, so your decimation filter should ignore it until test_en is low again.
 
@@ -167,29 +167,29 @@ por_n clears the logic at once while it is low, whatever test_en does, so no out
 
 1. Power up vdd, vref and clk. The chip's power-on reset holds por_n low for at least 20 us after vdd has settled, because the bias can take up to 20 us to start and the loop needs 32 more clocks.
 2. Raise test_en, before or after por_n rises. The test starts from the later of the two.
-3. Keep test_en high. test_done rises on the 3203rd rising edge of clk after test_en rises, about 1564 us later. test_pass is valid from the same edge.
-4. Read test_pass, or read the frame on test_sdo on the 34 falling edges of clk that follow, starting with the falling edge just after test_done rises.
+3. Keep test_en high. test_done rises on rising edge 131 + 3 × COUNT of clk after test_en rises, which is edge 3203 (about 1564 us) at COUNT = 1024 and edge 899 (about 439 us) at COUNT = 256. test_pass is valid from the same edge.
+4. Read test_pass, or read the frame on test_sdo on the falling edges of clk that follow, one for each bit of the frame given under Result frame, starting with the falling edge just after test_done rises.
 5. Take test_en low to end the test. Every output is 0 after at most two rising edges of clk. Keep test_en low for at least two clocks before you start another test.
 
 Taking test_en low before test_done rises aborts the test in the same way.
 
-| Edge after test_en rises (or por_n, if test_en is already high) | Time (us) | Event |
-|---|---|---|
-| 3 | 1.5 | tm and aneg rise, and the -1/2 level settles for 64 clocks |
-| 67 | 32.7 | the ones of dout are counted over 1024 clocks |
-| 1091 | 532.7 | aneg falls, and the 0 level settles for 32 clocks |
-| 1123 | 548.3 | the 0 level is counted over 1024 clocks |
-| 2147 | 1048.3 | apos rises, and the +1/2 level settles for 32 clocks |
-| 2179 | 1064.0 | the +1/2 level is counted over 1024 clocks |
-| 3203 | 1564.0 | tm and apos fall, test_done rises, test_pass is valid and test_sdo carries the pass flag |
-| 3236 | 1580.1 | test_sdo carries the last bit of the frame |
-| 3237 | 1580.6 | test_sdo stays 0 from here while test_en is high |
+| Edge at COUNT = 1024 | Time (us) | Edge at COUNT = 256 | Event |
+|---|---|---|---|
+| 3 | 1.5 | 3 | tm and aneg rise, and the -1/2 level settles for 64 clocks |
+| 67 | 32.7 | 67 | the ones of dout are counted over COUNT clocks |
+| 1091 | 532.7 | 323 | aneg falls, and the 0 level settles for 32 clocks |
+| 1123 | 548.3 | 355 | the 0 level is counted over COUNT clocks |
+| 2147 | 1048.3 | 611 | apos rises, and the +1/2 level settles for 32 clocks |
+| 2179 | 1064.0 | 643 | the +1/2 level is counted over COUNT clocks |
+| 3203 | 1564.0 | 899 | tm and apos fall, test_done rises, test_pass is valid and test_sdo carries the pass flag |
+| 3236 | 1580.1 | 926 | test_sdo carries the last bit of the frame |
+| 3237 | 1580.6 | 927 | test_sdo stays 0 from here while test_en is high |
 
-The times are the edge number times the clock period, so the actual delay from test_en or por_n can be up to one period shorter.
+Edges are counted from the rising edge of test_en, or of por_n if test_en is already high. The times are for COUNT = 1024. They are the edge number times the clock period, so the actual delay from test_en or por_n can be up to one period shorter.
 
 ### Result frame
 
-The frame is 34 bits long and is shifted out MSB first, one bit after each rising edge of clk from the edge that raises test_done. Sample each bit on the falling edge that follows. Each count is an unsigned 11-bit number of ones, from 0 to 1024.
+Each count is an unsigned number of ones from 0 to COUNT, ceil(log2(COUNT + 1)) bits wide, and the frame is 1 + 3 times that long. It is shifted out MSB first, one bit after each rising edge of clk from the edge that raises test_done. Sample each bit on the falling edge that follows. The table is for COUNT = 1024, with 11-bit counts in a 34-bit frame.
 
 | Bits | Width | Field | On test_sdo after edge |
 |---|---|---|---|
@@ -198,15 +198,17 @@ The frame is 34 bits long and is shifted out MSB first, one bit after each risin
 | 21:11 | 11 | ones counted at the 0 level | 3215 to 3225 |
 | 10:0 | 11 | ones counted at the +1/2 level | 3226 to 3236 |
 
+At COUNT = 256 the frame is 28 bits long, with 9-bit counts in bits 26:18, 17:9 and 8:0, shifted out after edges 899 (the pass flag), 900 to 908, 909 to 917 and 918 to 926.
+
 ### Window and counts
 
-At a level L, a count of ones over 1024 clocks decodes to 2 × ones / 1024 - 1, so the expected count is 512 × (1 + L). A level passes when |2 × ones - 1024 × (1 + L)| is at most 30, a decoded error of at most 2.93% of full scale, so each count must lie within 15 of its expected value. test_pass is high only if all three levels pass. The count length and the window are parameters of the logic (COUNT and WINDOW). The transistor-level bench runs 256 cycles a level with a 12-count (5%) window.
+At a level L, a count of ones over COUNT clocks decodes to 2 × ones / COUNT - 1, so the expected count is COUNT × (1 + L) / 2. A level passes when |2 × ones - COUNT × (1 + L)| is at most WINDOW, and test_pass is high only if all three levels pass. The product's build (COUNT = 1024, WINDOW = 30) allows a decoded error of at most 2.93% of full scale, so each count must lie within 15 of its expected value. The 256-cycle build (COUNT = 256, WINDOW = 12) allows 4.69% of full scale, or 6 counts, and is the build that the transistor-level bench runs.
 
-| Level | tm, apos, aneg | Expected ones | Passing counts |
-|---|---|---|---|
-| -1/2 | 1, 0, 1 | 256 | 241 to 271 |
-| 0 | 1, 0, 0 | 512 | 497 to 527 |
-| +1/2 | 1, 1, 0 | 768 | 753 to 783 |
+| Level | tm, apos, aneg | Expected ones at COUNT = 1024 | Passing counts at COUNT = 1024 | Expected ones at COUNT = 256 | Passing counts at COUNT = 256 |
+|---|---|---|---|---|---|
+| -1/2 | 1, 0, 1 | 256 | 241 to 271 | 64 | 58 to 70 |
+| 0 | 1, 0, 0 | 512 | 497 to 527 | 128 | 122 to 134 |
+| +1/2 | 1, 1, 0 | 768 | 753 to 783 | 192 | 186 to 198 |
 
 A modulator without level error can still read one count away from the expected value, because the ones are counted over a rectangular window of the loop's output.
 
