@@ -94,6 +94,7 @@ Every crossing meets the project's rows (3 ns, 2 ns, 230 ns, 20 ns, 10 mV, 40 ko
 - **The extracted first integrator made each dc run take 35 to 40 CPU minutes**, against about 8 on the schematic, because the drawn block extracts as 482 MOSFETs (one for each finger) and 1249 capacitors against about 190 devices. The selftest deck would then pass its 90 minute limit. The models configuration simulates the schematic for now, and only the settling row runs on the extracted block. A copy with fewer, wider fingers on the top sources, cascodes and tail (302 MOSFETs) passed DRC and LVS but has not been simulated.
 
 - **CI went over its budget after the redraw.** The clean-clone runs on commits 76da487 and d5c5514 took 253.2 and 268.2 CPU minutes and 56.3 and 58.7 minutes of wall time, and their selftest runs 1904 and 1938 s, over the 30 minutes allowed a run (1747 s on commit fe2915f). The run on commit 82515b3, with the same benches, took 231.2 CPU minutes and 50.7 minutes, and its selftest run 1711 s, so a run's time varies by about a tenth from one CI run to the next on this machine. `make convert`'s dc run at tt went from 861 s of analysis on commit b811f06 to 1021 s on commit 3fdd80d, and read 1106 s in that CI run (235,212 time points, 451 a clock). The block was redrawn with shields and its PMOS cascodes lengthened in between, and which of the two costs the time was not measured. The cut made for it (one stability prelude, a relaxed settling lead-in, the selftest deck stopped after its frame) did not make up for it. Not mended: ci_cpu_time stands in signoff/pending.
+- **The test-level bench ran past its 10 minute limit at ss_cold** in the clean-clone CI run on commit 694576c, and the spec check stopped with an error. The limit was set when the bench took at most 185 s, before both clocked copies carried a toggling chopper. Run outside CI from that run's decks, two at a time, it took 445 CPU s at tt and 468 CPU s at ss_cold, and in the CI run 585 s and 513 s of wall time at tt and ff_hot beside the other benches. The bench's limit is now 20 minutes, inside the 30 allowed a run.
 
 ## Simulator settings
 
