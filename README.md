@@ -17,13 +17,14 @@ shelteredsigma is a second-order, 1-bit, fully differential switched-capacitor d
 
 Both configurations simulate the first integrator, with its chopper, from its drawn layout, extracted with capacitance only, and every other block from its schematic. The layout passes signoff's DRC check in KLayout and Magic with no violation (its density and antenna rules were not run on this block) and matches the schematic in LVS, and its area is 149,360 um2. For simulation, the extracted netlist has each set of parallel fingers merged into one device. Every figure is taken with the chopper toggling, the product's default, unless a row says otherwise.
 
-The figures come from `.ci/run` on a clean clone of commit 1041a6f (2026-12-24), with an empty HOME, unless a row names another run. That run did not end: it was stopped 62 minutes in, in its faults stage, once its dc figures showed that the truncation tolerance of 30 it gave the dc bench and the selftest deck had broken the chopped loop (the chopper clock's flop flipped inside one long time step, so ±0.5 FS decoded as ±0.384 at ff_hot and the mismatch samples read 8 to 10% FS off). Its dc and selftest figures are therefore not given, and the tolerance is back at ngspice's default from commit 8d0b9a4. Every other bench keeps its own settings, and every other row of the run was met, including integ1's DRC, LVS, extraction and its planted swapped-unit fault. No clean-clone run has yet ended on the chopped design, so the sign-off's verdict on it is not yet known: signoff/pending lists that (final_ci_run) and every other open item. Mismatch rows use fixed seeds. The real-number model takes its parameters from its own block runs on the extracted first integrator at each corner. The datasheet (doc/datasheet.md) gives the same figures as a user guide.
+The figures come from `.ci/run` on a clean clone of commit 8945c61 (2026-12-25), with an empty HOME, unless a row names another run. In that run shelteredsigma signed off (SIGNOFF PASS), with every row met and the SNDR stretch printed as missed, and integ1 ended open (SIGNOFF OPEN) on its one row int1_settling_drawn, which counts as met only on the schematic until the rest of the core is drawn. integ1's DRC, LVS, extraction and planted swapped-unit fault passed. signoff/pending lists every open item. Mismatch rows use fixed seeds. The real-number model takes its parameters from its own block runs on the extracted first integrator at each corner. The datasheet (doc/datasheet.md) gives the same figures as a user guide.
 
 | Row | Limit | Source | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| DC level error at -0.5, 0, +0.5 FS, commit 8d0b9a4 outside CI (% FS; ss_cold not run, ff_hot one level at +0.5) | at most 1.5 | extracted integ1 | 0.144 | not run | 0.144 |
-| DC level error, 3 mismatch samples at tt, chopped and with chop_en low, `make dc-chop-mismatch` on commit 8d0b9a4 (% FS) | at most 1.5, chopped lower than unchopped | extracted integ1 | 0.144 chopped, 0.481 unchopped (worst) | | |
-| Supply current while converting, model against transistors (mA, % FS), same run | at most 0.55 at tt, at most 0.5 | extracted integ1 | 0.396, 0.096 | | |
+| DC level error at -0.5, 0, +0.5 FS (% FS) | at most 1.5 | extracted integ1 | 0.144 | 0.144 | 0.192 |
+| DC level error, 3 mismatch samples at tt, chopped; with chop_en low from `make dc-chop-mismatch` on commit 8d0b9a4 (% FS) | at most 1.5, chopped lower than unchopped | extracted integ1 | 0.144 chopped (every sample), 0.481 unchopped (worst) | | |
+| Supply current while converting (mA) | at most 0.55 at tt | extracted integ1 | 0.396 | | |
+| Decoded DC level, model against transistors, worst of the three levels (% FS) | at most 0.5 | model and extracted integ1 | 0.096 | 0.192 | 0.192 |
 | First integrator settling to 0.1% (ns) | at most 180 | extracted integ1 | 119.29 | 117.60 | 121.83 |
 | Drop across the output chopper at the slew current (mV) | at most 50 | extracted integ1 | 10.82 | 29.97 | 7.94 |
 | Bias settling after 1 us and 1 ms ramps (us) | at most 20 | schematic bias, extracted integ1 as load | 1.16 | 2.84 | 0.75 |
@@ -39,7 +40,7 @@ The figures come from `.ci/run` on a clean clone of commit 1041a6f (2026-12-24),
 | Worst switch on-resistance (kohm) | at most 40 | schematic | 2.14 | 7.62 | 1.47 |
 | Comparator decision on 1 mV (ns), kickback (mV) | at most 20, 10 | schematic | 3.36, 2.77 | 4.11, 1.54 | 2.95, 3.27 |
 | Comparator offset, 8 samples at tt (mV) | at most 20 | schematic | 13.15 at worst | | |
-| Self-test pass, 256 cycles a level, 5% window (28-bit frame, 9-bit counts) | pass | schematic, `signoff sim ... selftest --corner tt --schematic` on commit d23ebfb (the chopper's final drive) | pass (counts 64, 127, 192) | | |
+| Self-test pass, 256 cycles a level, 5% window (28-bit frame, 9-bit counts) | pass | extracted integ1 | pass (counts 63, 128, 192) | | |
 | SNDR at -6 dBFS in 8 kHz, chopped, worst of 3 bins near 5 kHz and 3 near 1 kHz, 2 starting states each (dB) | at least 78, project row 81 (stretch 84, out of reach, see signoff/pending) | model | 81.61 | 82.29 | 81.55 |
 | SNDR at -6 dBFS in 8 kHz, chop_en low, same records (dB) | at least 78 | model | 80.20 | | |
 | SNDR at -6 dBFS in 4 kHz after the decimator at R = 64, worst of the 6 records near 1 kHz (dB) | at least 86 | model and decimator RTL | 87.94 | 88.25 | 87.31 |
@@ -57,28 +58,28 @@ The product build of the self-test logic (1024 cycles a level, 3% window, 34-bit
 
 ## Simulation time
 
-No clean-clone run has ended on the chopped design yet (signoff/pending, final_ci_run and ci_cpu_time). The table gives the one-thread runs of the last whole clean-clone `.ci/run`, on commit 82515b3 (2026-12-24), before the chopper and the decimator, taken by `tclsh scripts/bench_times.tcl build/signoff/shelteredsigma build/signoff/integ1` from its run folders. bash's `time` gave 231.2 CPU minutes and 50.7 minutes of wall time for the whole of it, over the budget. With the chopper, one-level dc runs of 201 cycles took 679 to 689 s of analysis at the default tolerance (commit 8d0b9a4), and the whole 521-cycle bench at tt 1886 to 2029 s over its nominal run and three mismatch samples against 1106 s before, the selftest deck on the schematic took 3138 s at tt, the stability bench about 700 s a corner (four held copies), the chopper block run adds about 67 s to each clocked model and dc run, and the digital part's flow 386 s against 185.
+The table gives the one-thread runs of the clean-clone `.ci/run` on commit 8945c61, taken by `tclsh scripts/bench_times.tcl build/signoff/shelteredsigma build/signoff/integ1` from its run folders, each from its first file to its last. bash's `time` gave 417.6 CPU minutes (415.7 user, 1.9 system) and 64.6 minutes of wall time for the whole of it on 8 cores, against a budget of 200 CPU minutes, and the selftest run took 3469 s, over the 30 minutes allowed a run. Both stand open in signoff/pending (ci_cpu_time).
 
 | Configuration | Bench | Netlist | Runs | Longest run (s) | All runs (s) |
 |---|---|---|---|---|---|
-| shelteredsigma | dc, with the model at each corner | extracted integ1 | 6 | 1206 | 6672 |
-| shelteredsigma | selftest | extracted integ1 | 1 | 1711 | 1711 |
-| shelteredsigma | stability | extracted integ1 | 3 | 396 | 1131 |
-| shelteredsigma | model, 3 corners and 15 samples | extracted integ1 | 18 | 169 | 940 |
-| integ1 | settling | extracted integ1 | 3 | 205 | 606 |
-| shelteredsigma | test_levels | extracted integ1 | 3 | 185 | 548 |
-| shelteredsigma | settling | extracted integ1 | 3 | 197 | 502 |
-| shelteredsigma | comparator | schematic | 11 | 47 | 411 |
-| shelteredsigma | startup | extracted integ1 as load | 3 | 139 | 400 |
-| shelteredsigma | clockgen | schematic | 3 | 74 | 211 |
-| shelteredsigma | flow | routed logic | 1 | 185 | 185 |
-| shelteredsigma | psrr | extracted integ1 | 30 | 17 | 169 |
-| shelteredsigma | ota1_gain | extracted integ1 | 3 | 15 | 30 |
-| shelteredsigma | ota2_gain | extracted integ1 | 3 | 18 | 27 |
-| shelteredsigma | logic | RTL and model | 1 | 5 | 5 |
+| shelteredsigma | dc, with the model at each corner | extracted integ1 | 6 | 2298 | 12266 |
+| shelteredsigma | selftest | extracted integ1 | 1 | 3469 | 3469 |
+| shelteredsigma | stability | extracted integ1 | 3 | 832 | 2426 |
+| shelteredsigma | test_levels | extracted integ1 | 3 | 491 | 1434 |
+| shelteredsigma | model, 3 corners and 15 samples | extracted integ1 | 18 | 332 | 1266 |
+| integ1 | settling | extracted integ1 | 3 | 416 | 1161 |
+| shelteredsigma | settling | extracted integ1 | 3 | 400 | 938 |
+| shelteredsigma | startup | extracted integ1 as load | 3 | 175 | 501 |
+| shelteredsigma | comparator | schematic | 11 | 53 | 432 |
+| shelteredsigma | flow | routed logic | 1 | 403 | 403 |
+| shelteredsigma | clockgen | schematic | 3 | 145 | 391 |
+| shelteredsigma | psrr | extracted integ1 | 30 | 18 | 258 |
+| shelteredsigma | ota1_gain | extracted integ1 | 3 | 22 | 39 |
+| shelteredsigma | ota2_gain | extracted integ1 | 3 | 12 | 23 |
+| shelteredsigma | logic | RTL and model | 1 | 7 | 7 |
 | shelteredsigma | switch | schematic, one gate | 3 | 1 | 1 |
 
-The shelteredsigma spec check took 2742 s of wall time and its planted faults 278 s. The run order follows the locked rows, so the six dc runs take six of the eight slots for their first 20 minutes, the selftest run starts 17 minutes into the spec check, and it runs alone for most of its time. A dc run at tt takes 235,212 time points (451 a clock) at reltol 1e-4.
+The shelteredsigma spec check took 3477 s of wall time and its planted faults 370 s, and integ1's spec check 426 s. The selftest row is listed first among the locked rows, so its run starts first and sets the run's length. A dc run at tt took 2090.2 CPU s of analysis for its 521 cycles and 274,577 time points (527 a clock); the dc runs at ss_cold and ff_hot took 2027.2 and 1777.8 s.
 
 ## Running it
 

@@ -57,16 +57,17 @@ Keep sine inputs within 0.7 of full scale. At 0.9 of full scale the second integ
 
 ## Electrical characteristics
 
-Every figure is untrimmed and taken with the chopper toggling. The corners are tt (typical, 1.8 V, 27 C), ss_cold (slow, 1.62 V, -40 C, high resistors and capacitors) and ff_hot (fast, 1.98 V, 85 C, low resistors and capacitors). A figure comes from the real-number model, from the schematic, or from the first integrator's extracted layout with every other block as its schematic. Unless a row says otherwise, the figures come from the clean-clone CI run on commit 1041a6f (2026-12-24). That run was stopped in its faults stage and gave no verdict, and its dc bench and selftest deck ran at a simulator setting that broke the chopped loop, so their figures are left out. The dc rows below come from one-level runs at ngspice's default setting on commit 8d0b9a4, and the rows that only a whole dc or selftest run gives are marked as not yet measured.
+Every figure is untrimmed and taken with the chopper toggling. The corners are tt (typical, 1.8 V, 27 C), ss_cold (slow, 1.62 V, -40 C, high resistors and capacitors) and ff_hot (fast, 1.98 V, 85 C, low resistors and capacitors). A figure comes from the real-number model, from the schematic, or from the first integrator's extracted layout with every other block as its schematic. Unless a row says otherwise, the figures come from the clean-clone CI run on commit 8945c61 (2026-12-25).
 
 | Parameter | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
 | SNDR at -6 dBFS in 8 kHz, worst of the 3 odd bins nearest 5 kHz and the 3 nearest 1 kHz, 2 starting states each (dB) | at least 78 | 81.61 | 82.29 | 81.55 | model, from each corner's block runs |
 | SNDR at -6 dBFS in 4 kHz after the decimator at R = 64, worst of the 6 records near 1 kHz (dB) | at least 86 (project) | 87.94 | 88.25 | 87.31 | model and decimator RTL |
 | In-band spur from a 20 mV-peak, 5 kHz tone on vdd, worst of 5 mismatch samples (dBFS) | at most -70 | -93.94 | -97.57 | -94.70 | model |
-| DC level error at -0.5, 0 and +0.5 of full scale (% FS) | at most 1.5 | 0.144 | not yet measured | 0.144 at +0.5 | extracted, commit 8d0b9a4 |
-| DC level error, worst of 3 mismatch samples at tt, chopped and with chop_en low (% FS) | at most 1.5 | 0.144, 0.481 | | | extracted, `make dc-chop-mismatch` on commit 8d0b9a4 |
-| Supply current while converting (mA) | at most 0.55 at tt | 0.396 | | | extracted, commit 8d0b9a4 |
+| DC level error at -0.5, 0 and +0.5 of full scale (% FS) | at most 1.5 | 0.144 | 0.144 | 0.192 | extracted |
+| DC level error, worst of 3 mismatch samples at tt, chopped and with chop_en low (% FS) | at most 1.5 | 0.144, 0.481 | | | extracted, chop_en low from `make dc-chop-mismatch` on commit 8d0b9a4 |
+| Supply current while converting (mA) | at most 0.55 at tt | 0.396 | | | extracted |
+| Decoded DC level, model against transistors, worst of the three levels (% FS) | at most 0.5 | 0.096 | 0.192 | 0.192 | model and extracted |
 | First OTA DC gain (dB) | at least 60 | 69.24 | 69.99 | 67.78 | extracted |
 | First OTA gain with its output held at 0.71 V and at 0.81 V (dB) | at least 60 | 67.71, 66.79 | 68.78, 67.98 | 64.83, 62.40 | extracted |
 | First integrator settling to 0.1% of its largest step, chopper toggling (ns) | at most 180 | 119.29 | 117.60 | 121.83 | extracted |
@@ -74,7 +75,7 @@ Every figure is untrimmed and taken with the chopper toggling. The corners are t
 | First OTA PSRR in integrating-phase feedback, 10 Hz to 100 kHz, worse chopper state, worst of 10 samples (dB) | at least 45 | 58.71 | 55.39 | 60.14 | extracted |
 | Self-test level error through half A against the same input level (% FS) | at most 0.5 | 0.031 | 0.019 | 0.031 | extracted |
 | Bias start-up after 1 us and 1 ms supply ramps (us) | at most 20 | 1.16 | 2.84 | 0.75 | schematic bias, extracted load |
-| Self-test at 256 cycles a level and a 5% window (28-bit frame, 9-bit counts), released by por_n | pass | pass, counts 64, 127, 192 | | | schematic, at the default setting, commit d23ebfb |
+| Self-test at 256 cycles a level and a 5% window (28-bit frame, 9-bit counts), released by por_n | pass | pass, counts 63, 128, 192 | | | extracted |
 | Self-test logic and decimator bench around the model, failed checks | 0 | 0 | | | RTL and model |
 | Unknown outputs of the logic after its reset, test_en high from time zero | 0 | 0 | | | RTL |
 | Digital part, worst setup and hold slack at the slow and fast Liberty corners with a 5% derate (ns) | at least 0 | 195.07, 0.196 | | | OpenROAD, routed |
@@ -104,7 +105,7 @@ The spectrum is the model's output at tt for a -6 dBFS input at 5031 Hz (bin 161
 
 ![Decoded DC level against the input, and the model's integral nonlinearity](dc_transfer.png)
 
-The three circles are the transistors' decoded levels at tt from `make convert` on commit 3fdd80d (the same levels as the CI run). The line is the model at tt from the same `make plots` run, averaged over 8192 cycles a level from -0.9 to +0.9 of full scale. Its INL of 0.030% FS at most is near the granularity of the 8192-cycle average (0.024% FS), so it bounds the model's nonlinearity in this sweep rather than measures it. A full transistor-level linearity sweep is too long a record for CI.
+The three circles are the transistors' decoded levels at tt from `make convert` on commit 3fdd80d, before the chopper. The line is the model at tt from the same `make plots` run, averaged over 8192 cycles a level from -0.9 to +0.9 of full scale. Its INL of 0.030% FS at most is near the granularity of the 8192-cycle average (0.024% FS), so it bounds the model's nonlinearity in this sweep rather than measures it. A full transistor-level linearity sweep is too long a record for CI.
 
 ![First OTA PSRR against frequency](psrr.png)
 
