@@ -17,7 +17,7 @@ shelteredsigma is a second-order, 1-bit, fully differential switched-capacitor d
 
 Both configurations simulate the first integrator, with its chopper, from its drawn layout, extracted with capacitance only, and every other block from its schematic. The layout passes signoff's DRC check in KLayout and Magic with no violation (its density and antenna rules were not run on this block) and matches the schematic in LVS, and its area is 149,360 um2. For simulation, the extracted netlist has each set of parallel fingers merged into one device. Every figure is taken with the chopper toggling, the product's default, unless a row says otherwise.
 
-The figures come from `.ci/run` on a clean clone of commit 8945c61 (2026-12-25), with an empty HOME, unless a row names another run. In that run shelteredsigma signed off (SIGNOFF PASS), with every row met and the SNDR stretch printed as missed, and integ1 ended open (SIGNOFF OPEN) on its one row int1_settling_drawn, which counts as met only on the schematic until the rest of the core is drawn. integ1's DRC, LVS, extraction and planted swapped-unit fault passed. signoff/pending lists every open item. Mismatch rows use fixed seeds. The real-number model takes its parameters from its own block runs on the extracted first integrator at each corner. The datasheet (doc/datasheet.md) gives the same figures as a user guide.
+The figures come from `.ci/run` on a clean clone of commit 8945c61 (2026-12-25), with an empty HOME, unless a row names another run. In that run shelteredsigma signed off (SIGNOFF PASS), with every binding row met and the SNDR stretch, which gates nothing, printed as missed, and integ1 ended open (SIGNOFF OPEN) on its one row int1_settling_drawn, which counts as met only on the schematic until the rest of the core is drawn. integ1's DRC, LVS, extraction and planted swapped-unit fault passed. signoff/pending lists every open item. Mismatch rows use fixed seeds. The real-number model takes its parameters from its own block runs on the extracted first integrator at each corner. The datasheet (doc/datasheet.md) gives the same figures as a user guide.
 
 | Row | Limit | Source | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
